@@ -1,0 +1,96 @@
+Texel-Gain ac bench: gain at codes 0, 32, 63 (default trim), bandwidth, weak inversion, headroom
+* Rows: gain_range (range_db), bandwidth (bw_mhz), weak_inversion (gmid_ratio); also prints gain63_db,
+* gain0_db, gain32_db, gds_rl2 (DR-1: the cascoded pair's output conductance times R_L2, <= 0.02),
+* and the headroom margins of DR-6 (V_DS - V_dsat of sinks and cascodes, V_DS of weak-inversion devices)
+* and of DR-9 (vdd - V(iref) >= 0.3 V).
+* Gain = |v(outp) - v(outn)| / |v(inp) - v(inn)| at 10 kHz; bandwidth from the source (sp - sn), so the
+* 50 ohm source impedance counts.
+.include benches/harness.inc
+.param c5=1 c4=1 c3=1 c2=1 c1=1 c0=1
+Vlpd lpd 0 0
+Vlg5 lg5 0 {vdd*c5}
+Vlg4 lg4 0 {vdd*c4}
+Vlg3 lg3 0 {vdd*c3}
+Vlg2 lg2 0 {vdd*c2}
+Vlg1 lg1 0 {vdd*c1}
+Vlg0 lg0 0 {vdd*c0}
+* default trim 8 = 1000
+Vlt3 lt3 0 {vdd}
+Vlt2 lt2 0 0
+Vlt1 lt1 0 0
+Vlt0 lt0 0 0
+Vsp sp 0 dc 0.9 ac 0.5
+Vsn sn 0 dc 0.9 ac -0.5
+.save v(outp) v(outn) v(inp) v(inn) v(sp) v(sn) v(vdd) v(iref) v(xdut.tail) v(xdut.o2p) v(xdut.o2n)
+.save @m.xdut.xs2.xm1.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xs2.xm1.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xs2.xm1.msky130_fd_pr__nfet_01v8[gds] @m.xdut.xs2.xm1.msky130_fd_pr__nfet_01v8[vds]
++ @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[gmbs]
++ @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[gds] @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[vds]
+.control
+set num_threads=1
+* ---- code 63 ----
+op
+let gmid63 = @m.xdut.xs2.xm1.msky130_fd_pr__nfet_01v8[gm]/@m.xdut.xs2.xm1.msky130_fd_pr__nfet_01v8[id]
+let gds1 = @m.xdut.xs2.xm1.msky130_fd_pr__nfet_01v8[gds]
+let gm3 = @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[gmbs]
+let gds3 = @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[gds]
+let rl2 = (v(vdd) - v(xdut.o2n))/@m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[id]
+let gds_rl2 = rl2*gds1*gds3/(gm3 + gds3 + gds1)
+let vds_pair = @m.xdut.xs2.xm1.msky130_fd_pr__nfet_01v8[vds]
+let vds_cas = @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[vds]
+let iref_margin = v(vdd) - v(iref)
+let vtail63 = v(xdut.tail)
+let vo2cm63 = 0.5*(v(xdut.o2p) + v(xdut.o2n))
+let vocm63 = 0.5*(v(outp) + v(outn))
+echo "gmid63 = $&gmid63"
+echo "gds_rl2 = $&gds_rl2"
+echo "vds_pair63_v = $&vds_pair"
+echo "vds_cas63_v = $&vds_cas"
+echo "iref_margin_v = $&iref_margin"
+echo "vtail63_v = $&vtail63"
+echo "vo2cm63_v = $&vo2cm63"
+echo "vocm63_v = $&vocm63"
+ac dec 20 1k 1g
+let gout = db(v(outp) - v(outn))
+let gpin = db(v(inp) - v(inn))
+let gsrc = gout - db(v(sp) - v(sn))
+meas ac g63_10k find gout at=10k
+meas ac in63_10k find gpin at=10k
+meas ac src63_10k find gsrc at=10k
+let bw_level = src63_10k - 3
+meas ac bw63 when gsrc=bw_level fall=1
+let gain63_db = g63_10k - in63_10k
+let bw_mhz = bw63/1e6
+echo "gain63_db = $&gain63_db"
+echo "bw_mhz = $&bw_mhz"
+* ---- code 32 ----
+alterparam c4=0
+alterparam c3=0
+alterparam c2=0
+alterparam c1=0
+alterparam c0=0
+reset
+op
+ac lin 1 10k 10k
+let gain32_db = db(v(outp) - v(outn)) - db(v(inp) - v(inn))
+echo "gain32_db = $&gain32_db"
+* ---- code 0 ----
+alterparam c5=0
+reset
+op
+let gmid0 = @m.xdut.xs2.xm1.msky130_fd_pr__nfet_01v8[gm]/@m.xdut.xs2.xm1.msky130_fd_pr__nfet_01v8[id]
+let gmid_ratio = op1.gmid63/gmid0
+let vtail0 = v(xdut.tail)
+let vocm0 = 0.5*(v(outp) + v(outn))
+echo "gmid0 = $&gmid0"
+echo "gmid_ratio = $&gmid_ratio"
+echo "vtail0_v = $&vtail0"
+echo "vocm0_v = $&vocm0"
+ac lin 1 10k 10k
+let gain0_db = db(v(outp) - v(outn)) - db(v(inp) - v(inn))
+let range_db = ac1.gain63_db - gain0_db
+echo "gain0_db = $&gain0_db"
+echo "range_db = $&range_db"
+.endc
+.end

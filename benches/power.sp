@@ -1,0 +1,35 @@
+Texel-Gain power bench: supply power at code 63, then power-down current
+* Rows power (p63_mw, tt) and powerdown_current (ipd_ua, ff_hot, stretch). Only the macro's vdd pin (Vdd)
+* is measured: the PTAT model and the pin drivers have their own supplies (DR-9). Taken from a transient,
+* never from an operating point (a failed op would pass silently into a transient one).
+*   0 to 20 us: code 63, default trim, inputs at 0.9 V; power averaged over 10 to 20 us
+*   20 us: pd rises (kit buffer edge); current averaged over 35 to 40 us
+.include benches/harness.inc
+Vlpd lpd 0 pwl(0 0 20u 0 20.002u {vdd})
+Vlg5 lg5 0 {vdd}
+Vlg4 lg4 0 {vdd}
+Vlg3 lg3 0 {vdd}
+Vlg2 lg2 0 {vdd}
+Vlg1 lg1 0 {vdd}
+Vlg0 lg0 0 {vdd}
+Vlt3 lt3 0 {vdd}
+Vlt2 lt2 0 0
+Vlt1 lt1 0 0
+Vlt0 lt0 0 0
+Vsp sp 0 0.9
+Vsn sn 0 0.9
+.save v(vdd) i(Vdd) v(pd)
+.control
+set num_threads=1
+tran 20n 40u
+meas tran i63 avg i(Vdd) from=10u to=20u
+meas tran ipd avg i(Vdd) from=35u to=40u
+meas tran vdd_v avg v(vdd) from=10u to=20u
+let p63_mw = -i63*vdd_v*1e3
+let ipd_ua = -ipd*1e6
+let i63_ua = -i63*1e6
+echo "p63_mw = $&p63_mw"
+echo "i63_ua = $&i63_ua"
+echo "ipd_ua = $&ipd_ua"
+.endc
+.end

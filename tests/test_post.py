@@ -1,0 +1,155 @@
+"""Tests of tg.post: the figures of the dnl, thd and function benches from their written data."""
+
+import math
+import os
+
+import numpy as np
+import pytest
+
+from tg import post
+
+
+def exp_settle(tau, t_start=2e-6, t_end=25e-6, final=0.03, n=20001):
+    t = np.linspace(0, t_end + 1e-6, n)
+    y = np.where(t < t_start, 0.0, final * (1 - np.exp(-(t - t_start) / tau)))
+    return t, y
+
+
+def test_settle_time_known_answer():
+    # first-order step: within 1 % after tau*ln(100)
+    tau = 1e-6
+    t, y = exp_settle(tau)
+    got = post.settle_time(t, y, 2e-6, 25e-6, 0.01)
+    assert got == pytest.approx(tau * math.log(100), rel=0.01)
+
+
+def test_settle_time_scales_with_tau():
+    # a factor of 2 in tau shows as a factor of 2 in the answer
+    t, y = exp_settle(2e-6)
+    assert post.settle_time(t, y, 2e-6, 25e-6, 0.01) == pytest.approx(2e-6 * math.log(100), rel=0.01)
+
+
+def test_settle_time_negative_final_value():
+    # the band is around the settled value whatever its sign
+    t, y = exp_settle(1e-6, final=-0.03)
+    assert post.settle_time(t, y, 2e-6, 25e-6, 0.01) == pytest.approx(1e-6 * math.log(100), rel=0.01)
+
+
+def test_settle_time_late_excursion_counts():
+    # settled early, then a glitch at 20 us: the last excursion decides
+    t, y = exp_settle(0.2e-6)
+    y = y.copy()
+    y[(t > 20e-6) & (t < 20.1e-6)] *= 1.5
+    assert post.settle_time(t, y, 2e-6, 25e-6, 0.01) == pytest.approx(18.1e-6, abs=0.05e-6)
+
+
+def test_settle_time_zero_final_fails():
+    t = np.linspace(0, 30e-6, 1001)
+    with pytest.raises(post.PostError):
+        post.settle_time(t, np.zeros_like(t), 2e-6, 25e-6, 0.01)
+
+
+def test_settle_time_window_outside_record_fails():
+    t, y = exp_settle(1e-6)
+    with pytest.raises(post.PostError):
+        post.settle_time(t, y, 2e-6, 60e-6, 0.01)
+
+
+def test_window_gain_known_ratio():
+    t = np.linspace(0, 40e-6, 4001)
+    inp = 0.9 + 2.5e-3 * np.sin(2 * np.pi * 1e5 * t)
+    out = 0.1 + 40e-3 * np.sin(2 * np.pi * 1e5 * t + 0.3)
+    assert post.window_gain(t, out, inp, 0, 40e-6, 1e5) == pytest.approx(16.0, rel=1e-6)
+    # swapped arguments give the reciprocal
+    assert post.window_gain(t, inp, out, 0, 40e-6, 1e5) == pytest.approx(1 / 16.0, rel=1e-6)
+
+
+def test_law_error_exact_law_is_zero():
+    g = {c: 0.25 * (c + 4) for c in (0, 21, 42, 63)}
+    assert post.law_error_db(g) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("low", [0.8, 1.25])
+def test_law_error_worst_code_either_sign(low):
+    # code 0 off by a factor `low` (below or above the law): |20 log10 low| whatever the order of codes
+    g = {63: 16.75, 42: 0.25 * 46, 21: 0.25 * 25, 0: 1.0 * low}
+    assert post.law_error_db(g) == pytest.approx(abs(20 * math.log10(low)), rel=1e-9)
+    g2 = dict(reversed(list(g.items())))
+    assert post.law_error_db(g2) == pytest.approx(abs(20 * math.log10(low)), rel=1e-9)
+
+
+def test_law_error_needs_code_63():
+    with pytest.raises(post.PostError):
+        post.law_error_db({0: 1.0, 21: 6.25})
+
+
+def write(path, text):
+    with open(path, "w") as f:
+        f.write(text)
+
+
+def test_read_columns_missing_file(tmp_path):
+    with pytest.raises(post.PostError):
+        post.read_columns(str(tmp_path / "none.txt"), 1)
+
+
+def test_read_columns_garbled(tmp_path):
+    p = tmp_path / "g.txt"
+    write(p, "0 1\n1 nan\n")
+    with pytest.raises(post.PostError):
+        post.read_columns(str(p), 1)
+    write(p, "0 1\n1 2 3\n")
+    with pytest.raises(post.PostError):
+        post.read_columns(str(p), 1)
+    write(p, "0 1 0 2\n1 2 1.5 3\n")   # scale columns disagree
+    with pytest.raises(post.PostError):
+        post.read_columns(str(p), 2)
+
+
+def test_post_dnl_known_answer(tmp_path):
+    # a perfect law with code 32 one half LSB high: DNL(32) = +0.5, DNL(33) = -0.5
+    codes = np.arange(64)
+    g = 0.25 * (codes + 4.0)
+    g[32] += 0.5 * 0.25
+    write(tmp_path / "dnl_gain.txt", "".join("%d %.12e\n" % (c, v) for c, v in zip(codes, g)))
+    figs = dict(post.post_dnl(str(tmp_path)))
+    assert figs["dnl_abs_lsb"] == pytest.approx(0.5, abs=1e-9)
+    assert figs["dnl_worst_code"] in (32, 33)
+
+
+def test_post_dnl_wrong_count_fails(tmp_path):
+    write(tmp_path / "dnl_gain.txt", "".join("%d %.6e\n" % (c, c + 4.0) for c in range(63)))
+    with pytest.raises(post.PostError):
+        post.post_dnl(str(tmp_path))
+
+
+def test_post_thd_takes_the_worse_trim(tmp_path):
+    t = np.linspace(20e-6, 120e-6, 20001)
+    w = 2 * np.pi * 1e5 * t
+
+    def save(name, hd3):
+        out = 0.1 * np.sin(w) + hd3 * 0.1 * np.sin(3 * w)
+        inp = 0.01 * np.sin(w)
+        write(tmp_path / name, "".join("%.9e %.9e %.9e %.9e\n" % (a, b, a, c)
+                                       for a, b, c in zip(t, out, inp)))
+
+    save("thd_t8.txt", 10 ** (-45 / 20))
+    save("thd_t0.txt", 10 ** (-41 / 20))
+    figs = dict(post.post_thd(str(tmp_path)))
+    assert figs["thd_dbc"] == pytest.approx(-41, abs=0.05)
+    assert figs["thd_t8_dbc"] == pytest.approx(-45, abs=0.05)
+    assert figs["vout_mvpp"] == pytest.approx(200, rel=1e-3)
+    # and the other way round
+    save("thd_t8.txt", 10 ** (-40.5 / 20))
+    save("thd_t0.txt", 10 ** (-44 / 20))
+    assert dict(post.post_thd(str(tmp_path)))["thd_dbc"] == pytest.approx(-40.5, abs=0.05)
+
+
+def test_main_fails_without_output(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["function"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_main_rejects_unknown_bench(capsys):
+    assert post.main(["nobench"]) == 2

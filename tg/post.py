@@ -1,0 +1,170 @@
+"""Post-processing of the benches dnl, thd and function: reads what the deck wrote in $SIGNOFF_DIR and
+prints the figures that the locked rows name, as `name = number` lines.
+
+    python3 -m tg.post dnl        dnl_gain.txt  -> dnl_abs_lsb, inl_lsb, dnl_worst_code
+    python3 -m tg.post thd        thd_t8.txt, thd_t0.txt -> thd_dbc (the worse), thd_t8_dbc, thd_t0_dbc,
+                                  vout_mvpp (at the worse trim)
+    python3 -m tg.post function   function.txt -> gain63_db, law_err_db, wake_us, gain_CODE_db
+
+A missing or garbled file, a wrong number of points or a measure that can't be taken ends the command
+with a message on stderr and exit status 1; nothing is printed before every figure is computed.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from tg import measure
+
+THD_FREQ = 100e3          # thd bench: 100 kHz
+THD_PERIODS = 10          # the last 10 periods of the transient are analysed
+
+# function bench timeline (benches/function.sp): seconds
+WAKE_PD_FALL = 2e-6       # pd falls
+WAKE_END = 25e-6          # end of the wake window: the settled value is taken here
+WAKE_TOL = 0.01           # within 1 % of the settled value (DR-8)
+FUNC_FREQ = 100e3
+FUNC_WINDOWS = ((0, 30e-6, 70e-6), (21, 75e-6, 115e-6), (42, 120e-6, 160e-6), (63, 165e-6, 205e-6))
+
+
+class PostError(RuntimeError):
+    """A bench's output can't give its figures."""
+
+
+def read_columns(path, vectors):
+    """The columns of an ngspice `wrdata` file holding `vectors` vectors: (scale, v1, ..., vn).
+
+    wrdata writes a scale column before each vector; all scale columns must agree."""
+    if not os.path.isfile(path):
+        raise PostError("missing file %s" % path)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as e:
+        raise PostError("garbled file %s: %s" % (path, e))
+    if data.shape[0] == 0 or data.shape[1] != 2 * vectors:
+        raise PostError("%s: expected %d columns, found %d" % (path, 2 * vectors, data.shape[1]))
+    if not np.all(np.isfinite(data)):
+        raise PostError("%s holds NaN or non-finite values" % path)
+    scale = data[:, 0]
+    for k in range(1, vectors):
+        if not np.array_equal(scale, data[:, 2 * k]):
+            raise PostError("%s: scale columns differ" % path)
+    return (scale,) + tuple(data[:, 2 * k + 1] for k in range(vectors))
+
+
+def settle_time(t, y, t_start, t_end, tol):
+    """Time from t_start until y stays within tol*|y(t_end)| of y(t_end), in the same unit as t.
+
+    The settled value is y at t_end (interpolated); the answer is the last sample in (t_start, t_end]
+    outside the band, minus t_start (0 if none). A settled value of zero has no band: PostError."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.size < 2 or t.size != y.size or not (t[0] <= t_start < t_end <= t[-1]):
+        raise PostError("settling window %g..%g not inside the record" % (t_start, t_end))
+    final = float(np.interp(t_end, t, y))
+    band = tol * abs(final)
+    if band == 0:
+        raise PostError("settled value is zero: no band to settle into")
+    inside = (t > t_start) & (t <= t_end)
+    out = inside & (np.abs(y - final) > band)
+    if not np.any(out):
+        return 0.0
+    return float(t[np.nonzero(out)[0][-1]] - t_start)
+
+
+def window_gain(t, out, inp, t0, t1, freq):
+    """|out|/|inp| of the fundamental at freq, each fitted over t0 <= t <= t1."""
+    sel = (t >= t0) & (t <= t1)
+    if np.count_nonzero(sel) < 50:
+        raise PostError("too few samples between %g and %g" % (t0, t1))
+    a_out = measure.sine_fit(t[sel], out[sel], freq).amplitude
+    a_in = measure.sine_fit(t[sel], inp[sel], freq).amplitude
+    return a_out / a_in
+
+
+def law_error_db(gains_by_code):
+    """Worst |gain(code) / ((code + 4)/67 * gain(63))| in dB over the given codes; needs code 63."""
+    if 63 not in gains_by_code:
+        raise PostError("no gain at code 63")
+    g63 = gains_by_code[63]
+    worst = 0.0
+    for code, g in gains_by_code.items():
+        if not (g > 0 and g63 > 0):
+            raise PostError("gain at code %d is not positive" % code)
+        ideal = (code + measure.LAW_OFFSET) / (63 + measure.LAW_OFFSET) * g63
+        worst = max(worst, abs(20 * math.log10(g / ideal)))
+    return worst
+
+
+def post_dnl(folder):
+    scale, gains = read_columns(os.path.join(folder, "dnl_gain.txt"), 1)
+    if gains.size != measure.N_CODES:
+        raise PostError("dnl_gain.txt holds %d gains, not %d" % (gains.size, measure.N_CODES))
+    dnl = measure.dnl_lsb(gains)
+    inl = measure.inl_lsb(gains)
+    worst = int(np.argmax(np.abs(dnl))) + 1
+    return [("dnl_abs_lsb", float(np.max(np.abs(dnl)))), ("dnl_worst_code", worst),
+            ("inl_lsb", float(np.max(np.abs(inl)))), ("gain0_lin", float(gains[0])),
+            ("gain63_lin", float(gains[-1]))]
+
+
+def thd_of(path):
+    t, out, _inp = read_columns(path, 2)
+    t_last = t[-1] - THD_PERIODS / THD_FREQ
+    sel = t >= t_last - 1e-12
+    if np.count_nonzero(sel) < 200:
+        raise PostError("%s: too few samples in the last %d periods" % (path, THD_PERIODS))
+    fit = measure.sine_fit(t[sel], out[sel], THD_FREQ)
+    return fit.thd_dbc, 2e3 * fit.amplitude
+
+
+def post_thd(folder):
+    thd8, vpp8 = thd_of(os.path.join(folder, "thd_t8.txt"))
+    thd0, vpp0 = thd_of(os.path.join(folder, "thd_t0.txt"))
+    worse_vpp = vpp8 if thd8 >= thd0 else vpp0
+    return [("thd_dbc", max(thd8, thd0)), ("thd_t8_dbc", thd8), ("thd_t0_dbc", thd0),
+            ("vout_mvpp", worse_vpp), ("vout_t8_mvpp", vpp8), ("vout_t0_mvpp", vpp0)]
+
+
+def post_function(folder):
+    t, out, inp = read_columns(os.path.join(folder, "function.txt"), 2)
+    wake = settle_time(t, out, WAKE_PD_FALL, WAKE_END, WAKE_TOL)
+    gains = {}
+    for code, t0, t1 in FUNC_WINDOWS:
+        gains[code] = window_gain(t, out, inp, t0, t1, FUNC_FREQ)
+    figures = [("gain63_db", 20 * math.log10(gains[63])), ("law_err_db", law_error_db(gains)),
+               ("wake_us", wake * 1e6)]
+    figures += [("gain%d_db" % code, 20 * math.log10(gains[code])) for code, _, _ in FUNC_WINDOWS[:-1]]
+    return figures
+
+
+POSTS = {"dnl": post_dnl, "thd": post_thd, "function": post_function}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in POSTS:
+        print("usage: python3 -m tg.post {%s}" % "|".join(sorted(POSTS)), file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("tg.post: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        figures = POSTS[argv[0]](folder)
+    except (PostError, ValueError) as e:
+        print("tg.post %s: %s" % (argv[0], e), file=sys.stderr)
+        return 1
+    for name, value in figures:
+        if not math.isfinite(value):
+            print("tg.post %s: %s is not finite" % (argv[0], name), file=sys.stderr)
+            return 1
+    for name, value in figures:
+        print("%s = %.6g" % (name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

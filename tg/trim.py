@@ -1,0 +1,248 @@
+"""The production gain trim and its command bench (`python3 -m tg.trim`).
+
+architecture.md "Trim", DR-2, DR-3. Production measures the gain at code 32 at 1.8 V and 27 C on the
+die's own process, for each of the 16 trim codes, and picks the code whose gain is nearest
+
+    G32* = 24 dB - 20*log10(G63/G32)_design
+         = 24 dB + 20*log10(36/67) - c,      c = 20*log10(G63/G32) - 20*log10(67/36)   (dB)
+
+c is the design's departure from the ideal law (code + 4) between codes 32 and 63: negative when
+the top codes compress. It is a constant of the product (C_DB below), set from one simulation of the
+macro at tt.
+
+The bench, run by signoff once per corner (env SIGNOFF_*), makes two ngspice runs:
+  1. trim.sp: the corner's header as given (process models, seed), then .temp 27 and .param vdd=1.8;
+     code 32, the 16 trim codes: G32(t) and the stage-2 tail current I_tail(t) at each.
+  2. corner.sp: the header as given (the corner's own supply and temperature): code 63 with the
+     picked trim and with the default trim 8.
+Each run prints its own supply and temperature, and the bench stops unless they are the ones asked
+for. It prints gain63_db, gain63_untrimmed_db, step_max_db, down_pct, up_pct, trim_code,
+sensitivity_s and g32_target_db, or exits non-zero with a message on stderr and prints nothing.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from tg.spice import SimulationError, read_values, run_ngspice, write_spiceinit
+
+# ---- constants of the product -------------------------------------------------------------------
+GAIN63_TARGET_DB = 24.0     # specification: gain at code 63 after trim
+# c in dB, as defined above: c = gain63 - g32 - 20*log10(67/36) at default trim, 1.8 V, 27 C, from the
+# ac bench at tt on the schematic (gain63_db = 24.012, gain32_db = 18.879; R_L2 segments of 7.9 um).
+# It is negative: the law compresses at the top codes (gm/ID falls by 7.5 % from code 0 to 63).
+C_DB = -0.263
+N_TRIM = 16                 # 4-bit trim, codes 0 .. 15
+TRIM_DEFAULT = 8            # trim code 1000 at reset
+TRIM_GAIN_CODE = 32         # gain code at which the trim is measured
+FULL_CODE = 63
+TRIM_VDD = 1.8              # the trim point: typical supply, 27 C, the die's process
+TRIM_TEMP = 27.0
+GAIN_FREQ_HZ = 10e3         # gain is taken at 10 kHz (locked limits file, header comment)
+
+# Stage-2 pair drain currents, whose sum is the tail current (device names of the schematic).
+I_TAIL_PROBE = ("@m.xdut.xs2.xm1.msky130_fd_pr__nfet_01v8[id]"
+                " + @m.xdut.xs2.xm2.msky130_fd_pr__nfet_01v8[id]")
+
+GAIN_BITS = ("g5", "g4", "g3", "g2", "g1", "g0")
+TRIM_BITS = ("t3", "t2", "t1", "t0")
+FIGURES = ("gain63_db", "gain63_untrimmed_db", "step_max_db", "down_pct", "up_pct",
+           "trim_code", "sensitivity_s", "g32_target_db")
+
+
+# ---- the trim arithmetic ------------------------------------------------------------------------
+def g32_target_db(c_db=None):
+    """G32* in dB: the code-32 gain that puts code 63 at 24 dB, given the design's c (default C_DB)."""
+    if c_db is None:
+        c_db = C_DB
+    return GAIN63_TARGET_DB + 20 * math.log10(36 / 67) - c_db
+
+
+def c_from_run_db(gain63_db, gain32_db):
+    """c of one run: 20*log10(G63/G32) - 20*log10(67/36), both gains in dB at the same trim."""
+    return gain63_db - gain32_db - 20 * math.log10(67 / 36)
+
+
+def _codes_and_values(codes, values, full=False):
+    """Codes as int array and values as float array of equal length, sorted by code."""
+    c = np.asarray(codes)
+    v = np.asarray(values, dtype=float)
+    if c.ndim != 1 or v.ndim != 1 or c.size == 0 or c.size != v.size:
+        raise ValueError("codes and values must be non-empty and of equal length")
+    if not np.all(np.isfinite(v)):
+        raise ValueError("values hold NaN or non-finite entries")
+    if not np.all(np.equal(np.mod(c, 1), 0)):
+        raise ValueError("codes must be integers")
+    c = c.astype(int)
+    if np.unique(c).size != c.size:
+        raise ValueError("codes repeat")
+    if full and sorted(c.tolist()) != list(range(N_TRIM)):
+        raise ValueError("need every trim code 0..%d once" % (N_TRIM - 1))
+    order = np.argsort(c)
+    return c[order], v[order]
+
+
+def pick_trim(codes, gains_db, target_db):
+    """The trim code whose gain (dB) is nearest target_db; on an exact tie, the lower code."""
+    c, g = _codes_and_values(codes, gains_db)
+    if not math.isfinite(target_db):
+        raise ValueError("target must be finite")
+    return int(c[np.argmin(np.abs(g - target_db))])   # argmin keeps the first, lowest code
+
+
+def step_max_db(codes, gains_db):
+    """Largest |G(t+1) - G(t)| in dB over the 15 steps of trim codes 0..15."""
+    _, g = _codes_and_values(codes, gains_db, full=True)
+    return float(np.max(np.abs(np.diff(g))))
+
+
+def trim_range_pct(codes, gains_lin):
+    """(down_pct, up_pct): 100*(1 - G(0)/G(8)) and 100*(G(15)/G(8) - 1), linear gains."""
+    _, g = _codes_and_values(codes, gains_lin, full=True)
+    if np.any(g <= 0):
+        raise ValueError("linear gains must be positive")
+    g_def = g[TRIM_DEFAULT]
+    return 100 * (1 - g[0] / g_def), 100 * (g[-1] / g_def - 1)
+
+
+def sensitivity(i_tail, gains_lin):
+    """s = d ln G / d ln I_tail, the least-squares slope of ln G against ln I_tail."""
+    i = np.asarray(i_tail, dtype=float)
+    g = np.asarray(gains_lin, dtype=float)
+    if i.ndim != 1 or i.size < 2 or i.size != g.size:
+        raise ValueError("need two or more pairs of current and gain of equal length")
+    if not (np.all(np.isfinite(i)) and np.all(np.isfinite(g))):
+        raise ValueError("currents or gains hold NaN or non-finite entries")
+    if np.any(i <= 0) or np.any(g <= 0):
+        raise ValueError("currents and gains must be positive")
+    x = np.log(i)
+    if np.ptp(x) == 0:
+        raise ValueError("the tail current does not move with the trim")
+    return float(np.polyfit(x, np.log(g), 1)[0])
+
+
+# ---- the decks ----------------------------------------------------------------------------------
+def _bits(value, names):
+    n = len(names)
+    return {name: (value >> (n - 1 - k)) & 1 for k, name in enumerate(names)}
+
+
+def deck_text(title, header, netlist, v_high, points, override=None):
+    """A plain ngspice deck around benches/harness.inc.
+
+    points: (label, gain code, trim code) in run order; each gets one ac point at 10 kHz and prints
+    g_LABEL (linear gain) and it_LABEL (stage-2 tail current, A). override: (temp, vdd) written
+    after the header. v_high: the level of a 1 on the code pins (the supply the run is at).
+    Before the points the run prints vdd_chk and temp_chk from an operating point.
+    """
+    lines = ["* Texel-Gain trim bench: " + title, ".include %s" % header]
+    if override is not None:
+        lines += ["* the trim point, after the corner's header: these lines win",
+                  ".temp %g" % override[0], ".param vdd=%g" % override[1]]
+    lines += [".include %s" % netlist, ".include benches/harness.inc",
+              "Vlpd lpd 0 0"]
+    lines += ["Vl%s l%s 0 0" % (b, b) for b in GAIN_BITS + TRIM_BITS]
+    lines += ["Vsp sp 0 dc 0.9 ac 0.5", "Vsn sn 0 dc 0.9 ac -0.5",
+              "* the run's own temperature, read back as a voltage",
+              "Btchk tchk 0 V=temper", "Rtchk tchk 0 1meg",
+              ".control", "op", "let vdd_chk = v(vdd)", "let temp_chk = v(tchk)",
+              "print vdd_chk", "print temp_chk", "destroy all"]
+    for label, code, trim in points:
+        levels = dict(_bits(code, GAIN_BITS), **_bits(trim, TRIM_BITS))
+        lines.append("* %s: code %d, trim %d" % (label, code, trim))
+        lines += ["alter vl%s dc = %.6g" % (b, v_high * levels[b]) for b in GAIN_BITS + TRIM_BITS]
+        lines += ["ac lin 1 %g %g" % (GAIN_FREQ_HZ, GAIN_FREQ_HZ),
+                  "let g_%s = abs(v(outp) - v(outn)) / abs(v(inp) - v(inn))" % label,
+                  "let it_%s = %s" % (label, I_TAIL_PROBE),
+                  "print g_%s" % label, "print it_%s" % label,
+                  "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _check_conditions(values, vdd, temp, run):
+    if abs(values["vdd_chk"] - vdd) > 1e-6 or abs(values["temp_chk"] - temp) > 1e-6:
+        raise SimulationError("%s ran at %.4g V, %.4g C instead of %.4g V, %.4g C"
+                              % (run, values["vdd_chk"], values["temp_chk"], vdd, temp))
+
+
+def _run(runner, folder, name, text, labels, vdd, temp):
+    out = runner(text, folder, name)
+    names = ["vdd_chk", "temp_chk"] + ["g_" + s for s in labels] + ["it_" + s for s in labels]
+    values = read_values(out, names)
+    _check_conditions(values, vdd, temp, name)
+    return values
+
+
+def trim_bench(env, runner=run_ngspice, root=None):
+    """Both runs and every figure, as a dict; raises on any failure."""
+    try:
+        header, netlist, folder = (env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                                   env["SIGNOFF_DIR"])
+        vdd, temp = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"])
+    except KeyError as e:
+        raise SimulationError("environment variable %s is not set" % e) from None
+    header, netlist = os.path.abspath(header), os.path.abspath(netlist)
+    write_spiceinit(folder, os.getcwd() if root is None else root)
+
+    trims = list(range(N_TRIM))
+    labels = ["t%02d" % t for t in trims]
+    points = [(s, TRIM_GAIN_CODE, t) for s, t in zip(labels, trims)]
+    text = deck_text("code 32, trim codes 0..15, at 1.8 V and 27 C", header, netlist,
+                     TRIM_VDD, points, override=(TRIM_TEMP, TRIM_VDD))
+    v = _run(runner, folder, "trim", text, labels, TRIM_VDD, TRIM_TEMP)
+    g32 = np.array([v["g_" + s] for s in labels])
+    i_tail = np.array([v["it_" + s] for s in labels])
+    if np.any(g32 <= 0):
+        raise SimulationError("trim run: a gain at code 32 is not positive")
+    g32_db = 20 * np.log10(g32)
+
+    target = g32_target_db()
+    pick = pick_trim(trims, g32_db, target)
+    down, up = trim_range_pct(trims, g32)
+    figures = {"trim_code": pick, "g32_target_db": target,
+               "step_max_db": step_max_db(trims, g32_db), "down_pct": down, "up_pct": up,
+               "sensitivity_s": sensitivity(i_tail, g32)}
+
+    points = [("pick", FULL_CODE, pick), ("default", FULL_CODE, TRIM_DEFAULT)]
+    text = deck_text("code 63, picked and default trim, at the corner", header, netlist,
+                     vdd, points)
+    v = _run(runner, folder, "corner", text, ["pick", "default"], vdd, temp)
+    for key in ("g_pick", "g_default"):
+        if v[key] <= 0:
+            raise SimulationError("corner run: %s is not positive" % key)
+    figures["gain63_db"] = 20 * math.log10(v["g_pick"])
+    figures["gain63_untrimmed_db"] = 20 * math.log10(v["g_default"])
+    return figures
+
+
+def format_figures(figures):
+    """The lines `name = number` that signoff reads, in FIGURES order."""
+    lines = []
+    for name in FIGURES:
+        value = figures[name]
+        if name == "trim_code":
+            lines.append("%s = %d" % (name, value))
+        else:
+            if not math.isfinite(value):
+                raise ValueError("%s is not finite" % name)
+            lines.append("%s = %.6f" % (name, value))
+    return "\n".join(lines)
+
+
+def main(env=None, runner=run_ngspice, root=None):
+    """The command bench; returns the exit status (0 only when every figure was measured)."""
+    env = os.environ if env is None else env
+    try:
+        text = format_figures(trim_bench(env, runner, root))
+    except (SimulationError, ValueError, OSError) as e:
+        print("trim bench (%s): %s" % (env.get("SIGNOFF_CORNER", "?"), e), file=sys.stderr)
+        return 1
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,15 @@
+# Test inputs written by the project
+
+Saved ngspice output in the form that `tg.trim`'s decks produce (`print` of one-point vectors under
+numdgt=10), with values typed in so that each figure has a known answer. No simulator is needed.
+
+- `trim_tt.log`: the trim run (code 32, trim codes 0..15, 1.8 V, 27 C). G32(t) = 18.75 + 0.14*(t - 8) dB,
+  I_tail(t) = 80 uA * 10^(0.14*(t - 8)/(20*0.95)). Known answers: trim_code 7 (18.61 dB, nearest to
+  G32* = 18.6046 dB with c = 0), step_max_db 0.14, down_pct 100*(1 - 10^(-1.12/20)) = 12.098,
+  up_pct 100*(10^(0.98/20) - 1) = 11.943, sensitivity_s 0.95.
+- `corner_tt.log`: the corner run at tt (1.8 V, 27 C): g_pick 24.05 dB, g_default 23.91 dB.
+- `ngspice_error.log`: the error lines ngspice printed when a probe named a device that does not
+  exist (taken from a run of the trim deck with a wrong device name).
+
+The tests derive the garbled cases (a missing value, "nan", a line cut short, a repeated value, a run
+at the wrong temperature) from these files in code.
