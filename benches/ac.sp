@@ -27,6 +27,7 @@ Vsn sn 0 dc 0.9 ac -0.5
 + @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[gmbs]
 + @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[gds] @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[vds]
+.save @m.xdut.xs1.xms1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xs1.xms1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbuf.xmbp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbuf.xmbp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbuf.xmcp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbuf.xmcp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xd.xu0s.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xd.xu0s.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xd.xu0c.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xd.xu0c.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xd.xu66s.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xd.xu66s.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xd.xu66c.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xd.xu66c.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xb.xmp1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xb.xmp1.msky130_fd_pr__pfet_01v8[vdsat]
 .control
 set num_threads=1
 * ---- code 63 ----
@@ -51,6 +52,39 @@ echo "iref_margin_v = $&iref_margin"
 echo "vtail63_v = $&vtail63"
 echo "vo2cm63_v = $&vo2cm63"
 echo "vocm63_v = $&vocm63"
+* headroom at code 63, the lowest tail (DR-6, second review case 1): V_DS - V_dsat of every kind of sink and
+* cascode (one instance of each: the rest are copies at the same bias), in mV; the stage-2 pair runs in weak
+* inversion and is judged by its V_DS (vds_pair63_v)
+let hv = vector(9)
+let hm_s1_sink = 1e3*(abs(@m.xdut.xs1.xms1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xs1.xms1.msky130_fd_pr__nfet_01v8[vdsat]))
+let hv[0] = hm_s1_sink
+echo "hm_s1_sink_mv = $&hm_s1_sink"
+let hm_buf_sink = 1e3*(abs(@m.xdut.xbuf.xmbp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbuf.xmbp.msky130_fd_pr__nfet_01v8[vdsat]))
+let hv[1] = hm_buf_sink
+echo "hm_buf_sink_mv = $&hm_buf_sink"
+let hm_buf_cas = 1e3*(abs(@m.xdut.xbuf.xmcp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbuf.xmcp.msky130_fd_pr__nfet_01v8[vdsat]))
+let hv[2] = hm_buf_cas
+echo "hm_buf_cas_mv = $&hm_buf_cas"
+let hm_dac_src = 1e3*(abs(@m.xdut.xd.xu0s.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xd.xu0s.msky130_fd_pr__nfet_01v8[vdsat]))
+let hv[3] = hm_dac_src
+echo "hm_dac_src_mv = $&hm_dac_src"
+let hm_dac_cas = 1e3*(abs(@m.xdut.xd.xu0c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xd.xu0c.msky130_fd_pr__nfet_01v8[vdsat]))
+let hv[4] = hm_dac_cas
+echo "hm_dac_cas_mv = $&hm_dac_cas"
+let hm_dac_src66 = 1e3*(abs(@m.xdut.xd.xu66s.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xd.xu66s.msky130_fd_pr__nfet_01v8[vdsat]))
+let hv[5] = hm_dac_src66
+echo "hm_dac_src66_mv = $&hm_dac_src66"
+let hm_dac_cas66 = 1e3*(abs(@m.xdut.xd.xu66c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xd.xu66c.msky130_fd_pr__nfet_01v8[vdsat]))
+let hv[6] = hm_dac_cas66
+echo "hm_dac_cas66_mv = $&hm_dac_cas66"
+let hm_s2_cas = 1e3*(abs(@m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[vdsat]))
+let hv[7] = hm_s2_cas
+echo "hm_s2_cas_mv = $&hm_s2_cas"
+let hm_bias_idac = 1e3*(abs(@m.xdut.xb.xmp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xb.xmp1.msky130_fd_pr__pfet_01v8[vdsat]))
+let hv[8] = hm_bias_idac
+echo "hm_bias_idac_mv = $&hm_bias_idac"
+let headroom_min_mv = vecmin(hv)
+echo "headroom_min_mv = $&headroom_min_mv"
 ac dec 20 1k 1g
 let gout = db(v(outp) - v(outn))
 let gpin = db(v(inp) - v(inn))

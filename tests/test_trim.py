@@ -16,8 +16,16 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 @pytest.fixture(autouse=True)
 def c_zero(monkeypatch):
-    """The saved ngspice outputs in tests/cases were made for c = 0 dB: the known answers assume it."""
+    """The saved ngspice outputs in tests/cases were made for c = 0 dB and no centre offset: the known
+    answers assume both."""
     monkeypatch.setattr(trim, "C_DB", 0.0)
+    monkeypatch.setattr(trim, "TRIM_CENTRE_DB", 0.0)
+
+
+def test_centre_offset_raises_the_target_by_itself():
+    assert trim.g32_target_db(0.0, 0.19) - trim.g32_target_db(0.0, 0.0) == pytest.approx(0.19, abs=1e-12)
+    # and c lowers it: a compressing design (c < 0) needs a higher code-32 gain
+    assert trim.g32_target_db(-0.2, 0.0) - trim.g32_target_db(0.0, 0.0) == pytest.approx(0.2, abs=1e-12)
 
 
 def _case(name):
@@ -27,8 +35,8 @@ def _case(name):
 
 # ---- the arithmetic -------------------------------------------------------------------------------
 def test_target_with_no_compression():
-    assert trim.g32_target_db(0.0) == pytest.approx(24 + 20 * math.log10(36 / 67), abs=1e-12)
-    assert trim.g32_target_db(0.0) == pytest.approx(18.6046, abs=1e-4)
+    assert trim.g32_target_db(0.0, 0.0) == pytest.approx(24 + 20 * math.log10(36 / 67), abs=1e-12)
+    assert trim.g32_target_db(0.0, 0.0) == pytest.approx(18.6046, abs=1e-4)
 
 
 def test_target_puts_code_63_at_24_db_for_a_compressed_law():

@@ -30,10 +30,15 @@ from tg.spice import SimulationError, read_values, run_ngspice, write_spiceinit
 
 # ---- constants of the product -------------------------------------------------------------------
 GAIN63_TARGET_DB = 24.0     # specification: gain at code 63 after trim
+# The trim aims code 63 at 24 dB + TRIM_CENTRE_DB at the trim point (1.8 V, 27 C), so that the gain's
+# drift from there to the corners is centred in the +-0.4 dB window: from the ac bench on the schematic,
+# the drift is -0.43 dB from (ss, 1.8 V, 27 C) to ss_cold and +0.06 dB from (ff, 1.8 V, 27 C) to ff_hot;
+# (0.43 - 0.06)/2 = 0.19 dB (docs/design-notes.md, "gain drift from the trim point").
+TRIM_CENTRE_DB = 0.19
 # c in dB, as defined above: c = gain63 - g32 - 20*log10(67/36) at default trim, 1.8 V, 27 C, from the
-# ac bench at tt on the schematic (gain63_db = 24.012, gain32_db = 18.879; R_L2 segments of 7.9 um).
-# It is negative: the law compresses at the top codes (gm/ID falls by 7.5 % from code 0 to 63).
-C_DB = -0.263
+# ac bench at tt on the schematic (gain63_db = 24.169, gain32_db = 18.992; stage-2 pair W/L = 10000).
+# It is negative: the law compresses at the top codes (gm/ID falls by 5.9 % from code 0 to 63).
+C_DB = -0.219
 N_TRIM = 16                 # 4-bit trim, codes 0 .. 15
 TRIM_DEFAULT = 8            # trim code 1000 at reset
 TRIM_GAIN_CODE = 32         # gain code at which the trim is measured
@@ -53,11 +58,14 @@ FIGURES = ("gain63_db", "gain63_untrimmed_db", "step_max_db", "down_pct", "up_pc
 
 
 # ---- the trim arithmetic ------------------------------------------------------------------------
-def g32_target_db(c_db=None):
-    """G32* in dB: the code-32 gain that puts code 63 at 24 dB, given the design's c (default C_DB)."""
+def g32_target_db(c_db=None, centre_db=None):
+    """G32* in dB: the code-32 gain that puts code 63 at 24 dB + centre_db at the trim point, given the
+    design's c (defaults: C_DB and TRIM_CENTRE_DB)."""
     if c_db is None:
         c_db = C_DB
-    return GAIN63_TARGET_DB + 20 * math.log10(36 / 67) - c_db
+    if centre_db is None:
+        centre_db = TRIM_CENTRE_DB
+    return GAIN63_TARGET_DB + centre_db + 20 * math.log10(36 / 67) - c_db
 
 
 def c_from_run_db(gain63_db, gain32_db):
