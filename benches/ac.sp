@@ -1,12 +1,12 @@
 Texel-Gain ac bench: gain at codes 0, 32, 63 (default trim), bandwidth, weak inversion, headroom
 * Rows: gain_range (range_db), bandwidth (bw_mhz), weak_inversion (gmid_ratio); also prints gain63_db,
-* gain0_db, gain32_db, gds_rl2 (DR-1: the cascoded pair's output conductance times R_L2, <= 0.02),
+* gain0_db, gain32_db, gmid_ratio_t15 (trim 15, DR-4), gds_rl2 (DR-1: the cascoded pair's output conductance times R_L2, <= 0.02),
 * and the headroom margins of DR-6 (V_DS - V_dsat of sinks and cascodes, V_DS of weak-inversion devices)
 * and of DR-9 (vdd - V(iref) >= 0.3 V).
 * Gain = |v(outp) - v(outn)| / |v(inp) - v(inn)| at 10 kHz; bandwidth from the source (sp - sn), so the
 * 50 ohm source impedance counts.
 .include benches/harness.inc
-.param c5=1 c4=1 c3=1 c2=1 c1=1 c0=1
+.param c5=1 c4=1 c3=1 c2=1 c1=1 c0=1 k2=0 k1=0 k0=0
 Vlpd lpd 0 0
 Vlg5 lg5 0 {vdd*c5}
 Vlg4 lg4 0 {vdd*c4}
@@ -16,9 +16,9 @@ Vlg1 lg1 0 {vdd*c1}
 Vlg0 lg0 0 {vdd*c0}
 * default trim 8 = 1000
 Vlt3 lt3 0 {vdd}
-Vlt2 lt2 0 0
-Vlt1 lt1 0 0
-Vlt0 lt0 0 0
+Vlt2 lt2 0 {vdd*k2}
+Vlt1 lt1 0 {vdd*k1}
+Vlt0 lt0 0 {vdd*k0}
 Vsp sp 0 dc 0.9 ac 0.5
 Vsn sn 0 dc 0.9 ac -0.5
 .save v(outp) v(outn) v(inp) v(inn) v(sp) v(sn) v(vdd) v(iref) v(xdut.tail) v(xdut.o2p) v(xdut.o2n)
@@ -126,5 +126,23 @@ let gain0_db = db(v(outp) - v(outn)) - db(v(inp) - v(inn))
 let range_db = ac1.gain63_db - gain0_db
 echo "gain0_db = $&gain0_db"
 echo "range_db = $&range_db"
+* ---- trim 15, the highest tail current (DR-4): gm/ID ratio at code 63 over code 0 ----
+alterparam k2=1
+alterparam k1=1
+alterparam k0=1
+reset
+op
+let gmid0_t15 = @m.xdut.xs2.xm1.msky130_fd_pr__nfet_01v8[gm]/@m.xdut.xs2.xm1.msky130_fd_pr__nfet_01v8[id]
+alterparam c5=1
+alterparam c4=1
+alterparam c3=1
+alterparam c2=1
+alterparam c1=1
+alterparam c0=1
+reset
+op
+let gmid63_t15 = @m.xdut.xs2.xm1.msky130_fd_pr__nfet_01v8[gm]/@m.xdut.xs2.xm1.msky130_fd_pr__nfet_01v8[id]
+let gmid_ratio_t15 = gmid63_t15/op4.gmid0_t15
+echo "gmid_ratio_t15 = $&gmid_ratio_t15"
 .endc
 .end

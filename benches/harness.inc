@@ -23,7 +23,8 @@ Xbt1 lt1 0 0 vdig vdig t1 sky130_fd_sc_hd__buf_2
 Xbt0 lt0 0 0 vdig vdig t0 sky130_fd_sc_hd__buf_2
 Rsp sp inp 50
 Rsn sn inn 50
-* 2 pF per side: kit MIM, 31.3 um square (area 2 fF/um^2 plus perimeter, about 2.0 pF at tt)
-Xclp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.3 l=31.3
-Xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.3 l=31.3
+* 2 pF per side: kit MIM, 31.47 um square: 2.00 pF at tt, 2.24 pF with cap high (ss_cold), 1.77 pF with
+* cap low (ff_hot) (plain ngspice ac at 1 MHz; 31.3 um gave 1.98 pF at tt)
+Xclp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+Xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xdut vdd 0 inp inn outp outn iref pd g5 g4 g3 g2 g1 g0 t3 t2 t1 t0 texel_gain

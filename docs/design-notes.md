@@ -42,6 +42,30 @@ the fitted output amplitude (vout_mvpp) so that the level is seen in every run.
 
 ## Circuits
 
+**The trimmed gain fell to 23.26 dB at ss_cold (row gain63_trimmed: 23.6 to 24.4 dB).**
+Symptom: with the trim picked at 1.8 V and 27 C, the gain at code 63 dropped 0.68 dB from there to -40 C and
+1.62 V on the slow corner, and rose 0.25 dB to 85 C and 1.98 V on the fast one: 1.0 dB of spread against a
+0.8 dB window (trim bench and a breakdown of the ac bench by stage at the trim point and the corner, first
+macro run, schematic). Cause, from the breakdown at ss: the supply took 0.17 dB (the DAC's tail current fell
+1.0 % from 1.8 to 1.62 V, and the stage-2 pair's n rose 1.3 % as its source fell 0.16 V with vdd, body
+effect); temperature took 0.49 dB (gm/ID*T of the stage-2 pair at code 63 fell 3.1 % at -40 C, part n and
+part the compression at the top code; A1 fell 0.19 dB because 1/gm1 of the stage-1 pair at IC ~0.2 grew).
+Fix, in three steps, each measured by the ac bench at the trim point and at the corners (schematic):
+1. Stage-2 pair W/L from 5000 to 10000: drift to ss_cold -0.60 dB (gmid_ratio 0.906 to 0.927 there).
+   Tried and dropped: the pair in a deep n-well with its body on the tail (no body effect): -0.67 dB, and
+   1.9 dB less gain (n at V_SB = 0 is larger).
+2. Stage-1 pair W from 700 to 1400 um: -0.62 dB alone; with step 1, and the resistors built from 1 um
+   segments (next note), -0.43 dB to ss_cold and +0.06 dB to ff_hot.
+3. The trim aims code 63 at 24.19 dB at the trim point, the centre of that drift (tg/trim.py,
+   TRIM_CENTRE_DB): trimmed gain 23.76 dB at ss_cold, 24.22 dB at ff_hot, 24.17 dB at tt
+   (signoff run --only spec, second run of the day, schematic).
+
+**res_high_po's temperature coefficient depends on the segment's length.**
+Symptom: R(-40 C)/R(27 C) = 0.984 for a 1 um segment, 0.977 at 4 um, 0.975 at 8 um, 0.973 at 22.13 um (R_ptat)
+(plain ngspice op of lone segments at tt). Cause: the contact resistance, 55 % of a 1 um segment, has a smaller
+coefficient than the body. Use: the loads R_L2 (and R_L1, R_s) are series chains of 1 um segments, so that
+R_L2/R_ptat rises 1.1 % at -40 C and falls 1.3 % at 85 C, against the pair's gm/ID*T loss at cold.
+
 **Stage 2's common source sits at 0.66 V at ss_cold, not the plan's 0.85 V.**
 Symptom: V(tail) = 0.656 V at ss_cold, 0.82 V at tt, 0.97 V at ff_hot (stage 2 alone with o1 at
 vdd - 0.28 V x PTAT and an ideal 134 uA x PTAT tail; plain ngspice op). Cause: the pair's bulk is on vss
