@@ -31,7 +31,7 @@ XRL1n6 ln5 ln6 vss sky130_fd_pr__res_high_po_1p41 l=1
 XRL1n7 ln6 o1n vss sky130_fd_pr__res_high_po_1p41 l=1
 * pair: w/l = 2800 (70 fingers of 20 um, L = 0.5 um) keeps it below IC 0.2 at 75 uA. The first cut's
 * w/l = 1400 had gm/ID = 23.6 /V at tt 27 C, 0.85 of its deep weak-inversion value (0.81 at ss_cold), and
-* A1 fell 0.19 dB from 27 C to -40 C; doubling W took 0.06 dB off the macro's drift to ss_cold (ac bench).
+* A1 fell 0.19 dB from 27 C to -40 C; doubling W took 0.05 dB off the macro's drift to ss_cold (ac bench).
 * W*L = 700 um^2 per device for flicker (DR-7: at least 350).
 XM1 o1n inp sp vss sky130_fd_pr__nfet_01v8 w=1400 l=0.5 nf=70 ad=208.8 as=208.8 pd=1460.9 ps=1460.9
 XM2 o1p inn sn vss sky130_fd_pr__nfet_01v8 w=1400 l=0.5 nf=70 ad=208.8 as=208.8 pd=1460.9 ps=1460.9

@@ -2,9 +2,8 @@ Texel-Gain: second review of the plan
 ======================================
 
 Cases found by reading the plan and the specification after the first review (``docs/review.md`` keeps
-DR-1 to DR-10). Each was checked with the shortest simulation that shows it; figures are from the
-schematic, run R2 (``signoff run signoff/texel_gain.toml --only spec``, commit 18395ba, 2026-12-22) and
-the ac runs A3 of the same day (``signoff sim ... ac`` at each corner).
+DR-1 to DR-10). Each was checked with a simulation of the whole macro at the corners concerned; figures
+are from the schematic, run C1 (``make check`` in a fresh clone of commit 6163920, 2026-12-22).
 
 Case 1: headroom at 1.62 V when hot
 -----------------------------------

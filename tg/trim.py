@@ -3,12 +3,13 @@
 architecture.md "Trim", DR-2, DR-3. Production measures the gain at code 32 at 1.8 V and 27 C on the
 die's own process, for each of the 16 trim codes, and picks the code whose gain is nearest
 
-    G32* = 24 dB - 20*log10(G63/G32)_design
-         = 24 dB + 20*log10(36/67) - c,      c = 20*log10(G63/G32) - 20*log10(67/36)   (dB)
+    G32* = 24 dB + d - 20*log10(G63/G32)_design
+         = 24 dB + d + 20*log10(36/67) - c,      c = 20*log10(G63/G32) - 20*log10(67/36)   (dB)
 
 c is the design's departure from the ideal law (code + 4) between codes 32 and 63: negative when
-the top codes compress. It is a constant of the product (C_DB below), set from one simulation of the
-macro at tt.
+the top codes compress. d centres the gain's drift from the trim point to the corners in the window
+of the specification. Both are constants of the product (C_DB and TRIM_CENTRE_DB below), set from
+simulations of the macro.
 
 The bench, run by signoff once per corner (env SIGNOFF_*), makes two ngspice runs:
   1. trim.sp: the corner's header as given (process models, seed), then .temp 27 and .param vdd=1.8;

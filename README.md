@@ -33,8 +33,8 @@ t1 t0`. Input common mode 0.9 V; codes, trim (default 8 = 1000) and pd are stati
 ## Results
 
 Every figure is from the **schematic** (transistors with junction areas and estimated wire capacitance; no
-layout is drawn yet) and comes from one run: `signoff run signoff/texel_gain.toml --only spec` on commit
-18395ba, 2026-12-22 ("run R2" in the docs), whose benches are named per row. Corners: tt (1.8 V, 27 C);
+layout is drawn yet) and comes from one run: `make check` (`signoff run signoff/texel_gain.toml`) in a fresh
+clone of commit 6163920, 2026-12-22 ("run C1" in the docs), whose benches are named per row. Corners: tt (1.8 V, 27 C);
 ss_cold (ss, resistors and capacitors high, 1.62 V, -40 C); ff_hot (ff, low, 1.98 V, 85 C); and two the
 project adds, ss_hot_low and ff_hot_low (ss or ff, low, 1.62 V, 85 C). The trim is picked at 1.8 V and
 27 C on each corner's process, then the gain is measured at the corner.
@@ -56,7 +56,7 @@ project adds, ss_hot_low and ff_hot_low (ss or ff, low, 1.62 V, 85 C). The trim 
 | trim up, code 15 against 8 | >= 12 % | 12.58 | 12.58 | 12.57 | 12.53 | 12.57 | trim |
 | whole macro, gain at code 63 (transient) | 23 to 25 dB (tt) | 24.09 | | | | | function |
 | whole macro, worst law error, codes 0/21/42/63 | <= 1.0 dB | 0.59 | 0.72 | 0.58 | 0.61 | 0.60 | function |
-| wake from power-down | <= 10 us | 1.62 | 2.07 | 1.36 | 1.40 | 1.37 | function |
+| wake from power-down | <= 10 us | 1.63 | 2.07 | 1.36 | 1.40 | 1.37 | function |
 | power-down current (stretch) | <= 1 uA (ff_hot) | | | 0.024 | | | power |
 | headroom: least V_DS - V_dsat of sinks and cascodes (project's row) | >= 50 mV | 81 | 66 | 89 | 82 | 86 | ac |
 | V_DS of a stage-2 pair device, code 63 (project's row) | >= 0.12 V | 0.203 | 0.165 | 0.237 | 0.230 | 0.231 | ac |
