@@ -72,3 +72,30 @@ vdd - 0.28 V x PTAT and an ideal 134 uA x PTAT tail; plain ngspice op). Cause: t
 (the plan's tg_stage2 row), and with its source near 0.8 V the body effect lifts its V_GS to 0.79 V at ss_cold;
 the plan's hand figure took V_T without body effect. Fix: the DAC cells are sized for the tail that is there
 (the ac bench prints vtail63_v at each corner, and every unit's margin).
+
+**The DAC's tail-side switch stayed near cut-off.** Symptom: with the switch pair between the cascode and
+tail, a unit's switch had V_DS = 0.13 V at 2 uA (tt op, tail at 1.0 V, first cut of tg_dac). Cause: its
+source sits near V(tail), its gate reaches only vdd, and body effect raised its threshold to 0.91 V. Fix: the
+switch pair sits between the unit source and its cascode; there its V_DS is 5 mV at tt and 21 mV at
+ss_hot_low with 1.36x current (plain ngspice op, tg_dac alone).
+
+**Power-down current: minimum-length inverters leaked.** Symptom: with pd high at ff_hot, tg_dac's inverters
+drew 299 nA and tg_bias's pd inverter 97 nA (plain ngspice op, blocks alone), against the 1 uA stretch row for
+the whole macro. Cause: sub-threshold leakage of the off PMOS at L = 0.15 um, hot and fast. Fix: L = 0.5 um in
+tg_dac's inverters and 1 um in tg_bias's: 1.0 to 1.5 nA and 1.1 nA; the macro draws 0.024 uA (power bench,
+ff_hot, run C1).
+
+**Grouped devices with m= carried one unit's mismatch.** Symptom: I_u moved by up to 11 % between mismatch
+seeds (tg_dac alone, tt, 5 seeds). Cause: the fixed trim parts, the reference and the PMOS mirror were one
+instance with m = N, and the kit scaled the mismatch draw by one unit's area. Fix: `mult = N` beside `m = N`
+gives the draw the group's area; I_u then spread 2.021 to 2.049 uA over the seeds. Every unit cell and trim
+leg stays its own instance (tests/test_cells.py). One wide fixed trim device instead of unit-width ones moved
+the trim step by 6 % between corners, so the fixed parts use the legs' unit device.
+
+**Stage 1's sinks ran out of headroom at 1.62 V, 85 C.** Symptom: V_DS - V_dsat of a stage-1 sink 0.037 V at
+ss_hot_low with l = 8 um (plain ngspice op, bias and stage 1). Cause: w/l = 13 set too high a V_dsat for the
+0.25 to 0.34 V at the pair's sources. Fix: l = 6 um, w/l = 22.5 at the same W*L: 0.102 V there in the block
+run, 0.130 V in the macro (ac bench, run C1).
+
+**The 2 pF loads were 1.98 pF.** Cause: a 31.3 um kit MIM square gives 1.98 pF at tt (plain ngspice ac at
+1 MHz). Fix: 31.47 um: 2.00 pF at tt, 2.24 pF cap high, 1.77 pF cap low.
