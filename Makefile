@@ -3,12 +3,13 @@
 #   make check   the test command: Python tests, then `signoff run`, then the pending list
 #   make test    the Python tests alone
 #   make sim BENCH=ac CORNER=tt   one bench at one corner while designing
+#   make placement   the array's centroid errors and gradient DNL from its placement table
 PYTHON ?= python3
 CONFIG := signoff/texel_gain.toml
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: demo check test sim pending clean
+.PHONY: demo check test sim pending placement clean
 
 demo:
 	signoff sim $(CONFIG) dnl --corner tt
@@ -27,6 +28,9 @@ pending:
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+placement:
+	$(PYTHON) -m tg.placement layout/tg_dac_placement.txt
 
 clean:
 	rm -rf build
