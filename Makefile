@@ -4,12 +4,14 @@
 #   make test    the Python tests alone
 #   make sim BENCH=ac CORNER=tt   one bench at one corner while designing
 #   make placement   the array's centroid errors and gradient DNL from its placement table
+#   make crossings   the short benches once at each crossing of crossings/texel_gain.toml (outside CI)
 PYTHON ?= python3
 CONFIG := signoff/texel_gain.toml
 BENCH ?= ac
 CORNER ?= tt
+CROSSINGS := ss_cold_high_vdd,ss_cold_low_r,ff_hot_low_high_r,ff_cold,ff_cold_low_high_r
 
-.PHONY: demo check test sim pending placement clean
+.PHONY: demo check test sim pending placement crossings clean
 
 demo:
 	signoff sim $(CONFIG) dnl --corner tt
@@ -31,6 +33,11 @@ sim:
 
 placement:
 	$(PYTHON) -m tg.placement layout/tg_dac_placement.txt
+
+# two simulations at once; the long function bench runs at one crossing only
+crossings:
+	signoff sim -j 2 crossings/texel_gain.toml ac trim thd noise power --corner $(CROSSINGS) --samples 0 --out build/crossings/short
+	signoff sim -j 2 crossings/texel_gain.toml function --corner ss_cold_low_r --samples 0 --out build/crossings/function
 
 clean:
 	rm -rf build

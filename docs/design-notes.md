@@ -99,3 +99,15 @@ run, 0.130 V in the macro (ac bench, run C1).
 
 **The 2 pF loads were 1.98 pF.** Cause: a 31.3 um kit MIM square gives 1.98 pF at tt (plain ngspice ac at
 1 MHz). Fix: 31.47 um: 2.00 pF at tt, 2.24 pF cap high, 1.77 pF cap low.
+
+**THD missed -40 dBc in one of ten mismatch samples.** Symptom: thd_dbc from -49.4 to -39.7 dBc over 10
+samples at tt, the worst at trim 0 (`signoff sim signoff/texel_gain.toml thd --corner tt --samples 10`,
+schematic), against -49.0 dBc without mismatch. Cause: second harmonic. HD2 reads -214 dBc without mismatch
+and -40.3 dBc in the worst sample, and it follows that sample's input-referred offset (offset bench, same
+seeds): -69 to -64 dBc at |V_os| below 0.21 mV, -55 to -53 dBc near 0.45 mV, -42 to -40 dBc near 3 mV. An
+offset at the stage-2 pair's input moves the tanh off its symmetric point. The offset comes from stage 1:
+over 30 samples its output offset has sigma 3.78 mV, the stage-2 output 24.7 mV, of which 4.9 mV is stage 2's
+own (a fit of o2 against o1, scratch copy of the offset bench that also prints both nodes). Not fixed yet:
+the row stands in signoff/pending. Stage 1's offset must fall by about a half for every sample to hold
+-40 dBc with margin; its pair is 700 um² a side, so the load and source resistors (1.41 x 1 um segments) are
+the first suspects, still to be confirmed by a run.
