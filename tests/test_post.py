@@ -153,3 +153,22 @@ def test_main_fails_without_output(tmp_path, monkeypatch, capsys):
 
 def test_main_rejects_unknown_bench(capsys):
     assert post.main(["nobench"]) == 2
+
+
+def test_post_array_known_answer(tmp_path):
+    # 2 uA units, code 32 carries 1 uA too few: that step is half an LSB short
+    codes = np.arange(64)
+    current = 2e-6 * (codes + 4) - 1e-6 * (codes >= 32)
+    np.savetxt(tmp_path / "array_itail.txt", np.column_stack([codes, current]))
+    figures = dict(post.post_array(str(tmp_path)))
+    lsb = (current[-1] - current[0]) / 63
+    assert figures["lsb_ua"] == pytest.approx(1e6 * lsb)
+    assert figures["dnl_lsb"] == pytest.approx(abs(1e-6 / lsb - 1))
+    assert figures["dnl_worst_code"] == 32
+
+
+def test_post_array_needs_64_codes(tmp_path):
+    codes = np.arange(63)
+    np.savetxt(tmp_path / "array_itail.txt", np.column_stack([codes, 2e-6 * (codes + 4)]))
+    with pytest.raises(post.PostError):
+        post.post_array(str(tmp_path))

@@ -110,6 +110,16 @@ def post_dnl(folder):
             ("gain63_lin", float(gains[-1]))]
 
 
+def post_array(folder):
+    codes, current = read_columns(os.path.join(folder, "array_itail.txt"), 1)
+    if current.size != measure.N_CODES or not np.allclose(codes, np.arange(measure.N_CODES)):
+        raise PostError("array_itail.txt holds %d points, not codes 0 to 63" % current.size)
+    dnl = measure.dnl_lsb(current)
+    return [("dnl_lsb", float(np.max(np.abs(dnl)))),
+            ("dnl_worst_code", int(np.argmax(np.abs(dnl))) + 1),
+            ("lsb_ua", 1e6 * measure.lsb(current)), ("itail63_ua", 1e6 * float(current[-1]))]
+
+
 def thd_of(path):
     t, out, _inp = read_columns(path, 2)
     t_last = t[-1] - THD_PERIODS / THD_FREQ
@@ -140,7 +150,7 @@ def post_function(folder):
     return figures
 
 
-POSTS = {"dnl": post_dnl, "thd": post_thd, "function": post_function}
+POSTS = {"array": post_array, "dnl": post_dnl, "thd": post_thd, "function": post_function}
 
 
 def main(argv=None):
