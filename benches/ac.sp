@@ -1,10 +1,4 @@
 Texel-Gain ac bench: gain at codes 0, 32, 63 (default trim), bandwidth, weak inversion, headroom
-* Rows: gain_range (range_db), bandwidth (bw_mhz), weak_inversion (gmid_ratio); also prints gain63_db,
-* gain0_db, gain32_db, gmid_ratio_t15 (trim 15, DR-4), gds_rl2 (DR-1: the cascoded pair's output conductance times R_L2, <= 0.02),
-* and the headroom margins of DR-6 (V_DS - V_dsat of sinks and cascodes, V_DS of weak-inversion devices)
-* and of DR-9 (vdd - V(iref) >= 0.3 V).
-* Gain = |v(outp) - v(outn)| / |v(inp) - v(inn)| at 10 kHz; bandwidth from the source (sp - sn), so the
-* 50 ohm source impedance counts.
 .include benches/harness.inc
 .param c5=1 c4=1 c3=1 c2=1 c1=1 c0=1 k2=0 k1=0 k0=0
 Vlpd lpd 0 0
@@ -27,7 +21,7 @@ Vsn sn 0 dc 0.9 ac -0.5
 + @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[gmbs]
 + @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[gds] @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[vds]
-.save @m.xdut.xs1.xms1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xs1.xms1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbuf.xmbp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbuf.xmbp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbuf.xmcp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbuf.xmcp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xd.xu0s.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xd.xu0s.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xd.xu0c.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xd.xu0c.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xd.xu66s.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xd.xu66s.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xd.xu66c.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xd.xu66c.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xb.xmp1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xb.xmp1.msky130_fd_pr__pfet_01v8[vdsat]
+.save v(xdut.xt.rcs) @m.xdut.xs1.xms1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xs1.xms1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbuf.xmbp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbuf.xmbp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbuf.xmcp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbuf.xmcp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xt.xrs.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xt.xrs.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xt.xrc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xt.xrc.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xb.xmp1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xb.xmp1.msky130_fd_pr__pfet_01v8[vdsat]
 .control
 set num_threads=1
 * ---- code 63 ----
@@ -52,10 +46,9 @@ echo "iref_margin_v = $&iref_margin"
 echo "vtail63_v = $&vtail63"
 echo "vo2cm63_v = $&vo2cm63"
 echo "vocm63_v = $&vocm63"
-* headroom at code 63, the lowest tail (DR-6, second review case 1): V_DS - V_dsat of every kind of sink and
-* cascode (one instance of each: the rest are copies at the same bias), in mV; the stage-2 pair runs in weak
-* inversion and is judged by its V_DS (vds_pair63_v)
-let hv = vector(9)
+* headroom at code 63, the lowest tail: V_DS - V_dsat of each kind of sink and cascode, in mV
+* the array's units are read from their replica in tg_trim, which keeps its names when tg_dac is extracted
+let hv = vector(7)
 let hm_s1_sink = 1e3*(abs(@m.xdut.xs1.xms1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xs1.xms1.msky130_fd_pr__nfet_01v8[vdsat]))
 let hv[0] = hm_s1_sink
 echo "hm_s1_sink_mv = $&hm_s1_sink"
@@ -65,23 +58,17 @@ echo "hm_buf_sink_mv = $&hm_buf_sink"
 let hm_buf_cas = 1e3*(abs(@m.xdut.xbuf.xmcp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbuf.xmcp.msky130_fd_pr__nfet_01v8[vdsat]))
 let hv[2] = hm_buf_cas
 echo "hm_buf_cas_mv = $&hm_buf_cas"
-let hm_dac_src = 1e3*(abs(@m.xdut.xd.xu0s.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xd.xu0s.msky130_fd_pr__nfet_01v8[vdsat]))
+let hm_dac_src = 1e3*(abs(@m.xdut.xt.xrs.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xt.xrs.msky130_fd_pr__nfet_01v8[vdsat]))
 let hv[3] = hm_dac_src
 echo "hm_dac_src_mv = $&hm_dac_src"
-let hm_dac_cas = 1e3*(abs(@m.xdut.xd.xu0c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xd.xu0c.msky130_fd_pr__nfet_01v8[vdsat]))
+let hm_dac_cas = 1e3*(v(xdut.tail) - v(xdut.xt.rcs) - abs(@m.xdut.xt.xrc.msky130_fd_pr__nfet_01v8[vdsat]))
 let hv[4] = hm_dac_cas
 echo "hm_dac_cas_mv = $&hm_dac_cas"
-let hm_dac_src66 = 1e3*(abs(@m.xdut.xd.xu66s.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xd.xu66s.msky130_fd_pr__nfet_01v8[vdsat]))
-let hv[5] = hm_dac_src66
-echo "hm_dac_src66_mv = $&hm_dac_src66"
-let hm_dac_cas66 = 1e3*(abs(@m.xdut.xd.xu66c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xd.xu66c.msky130_fd_pr__nfet_01v8[vdsat]))
-let hv[6] = hm_dac_cas66
-echo "hm_dac_cas66_mv = $&hm_dac_cas66"
 let hm_s2_cas = 1e3*(abs(@m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[vdsat]))
-let hv[7] = hm_s2_cas
+let hv[5] = hm_s2_cas
 echo "hm_s2_cas_mv = $&hm_s2_cas"
 let hm_bias_idac = 1e3*(abs(@m.xdut.xb.xmp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xb.xmp1.msky130_fd_pr__pfet_01v8[vdsat]))
-let hv[8] = hm_bias_idac
+let hv[6] = hm_bias_idac
 echo "hm_bias_idac_mv = $&hm_bias_idac"
 let headroom_min_mv = vecmin(hv)
 echo "headroom_min_mv = $&headroom_min_mv"
@@ -126,7 +113,7 @@ let gain0_db = db(v(outp) - v(outn)) - db(v(inp) - v(inn))
 let range_db = ac1.gain63_db - gain0_db
 echo "gain0_db = $&gain0_db"
 echo "range_db = $&range_db"
-* ---- trim 15, the highest tail current (DR-4): gm/ID ratio at code 63 over code 0 ----
+* ---- trim 15, the highest tail current: gm/ID ratio at code 63 over code 0 ----
 alterparam k2=1
 alterparam k1=1
 alterparam k0=1

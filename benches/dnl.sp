@@ -1,7 +1,4 @@
 Texel-Gain dnl bench: gain at 10 kHz for all 64 codes, default trim
-* Rows dnl and dnl_mismatch (dnl_abs_lsb <= 0.5 LSB). One op + ac at 10 kHz per code (64 points); the
-* gains go to dnl_gain.txt, from which tg.post computes DNL and INL in LSB (LSB = mean step from code 0
-* to 63, linear magnitude) and prints dnl_abs_lsb, inl_lsb, and the worst step's code.
 .include benches/harness.inc
 .param c5=0 c4=0 c3=0 c2=0 c1=0 c0=0
 Vlpd lpd 0 0

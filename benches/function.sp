@@ -1,15 +1,7 @@
 Texel-Gain function bench: the whole macro in one transient, wake from power-down, then the gain law
-* Rows function_typical (gain63_db, tt), function (law_err_db), wake (wake_us). tg.post reads
-* function.txt (time, v(outp,outn), v(inp,inn)) and prints the figures.
-*   0 to 2 us    pd high, code 63, default trim, 2 mV DC differential input, no sine (DR-8)
-*   2 us         pd falls; wake_us = time until v(outp,outn) stays within 1 % of its value at 25 us
-*   25 us        code 0 and a 100 kHz sine of 5 mV peak differential (on the 2 mV DC)
-*   70 us        code 21;  115 us code 42;  160 us code 63;  each code's gain from a sine fit over the
-*                last 4 periods (40 us) of its 45 us, in/out at the macro's pins
-* Levels move with 2 ns edges at the level nodes and reach the pins through kit buffers.
+* pd falls at 2 us with 2 mV DC in; codes 0, 21, 42, 63 from 25, 70, 115, 160 us with a 100 kHz sine
 .include benches/harness.inc
-* bits 5, 3, 1: 1 (63) | 0 (0) | 0 (21) | 1 (42) | 1 (63)
-* bits 4, 2, 0: 1 (63) | 0 (0) | 1 (21) | 0 (42) | 1 (63)
+* codes 63, 0, 21, 42, 63: bits 5, 3, 1 then bits 4, 2, 0
 Vlpd lpd 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
 Vlg5 lg5 0 pwl(0 {vdd} 25u {vdd} 25.002u 0 115u 0 115.002u {vdd})
 Vlg4 lg4 0 pwl(0 {vdd} 25u {vdd} 25.002u 0 70u 0 70.002u {vdd} 115u {vdd} 115.002u 0 160u 0 160.002u {vdd})

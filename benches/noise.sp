@@ -1,8 +1,5 @@
 Texel-Gain noise bench: input-referred noise at code 63, 1 kHz to 1 MHz, from .noise
-* Row input_noise (vin_uvrms <= 20 uVrms). The input is differential: Vsp carries the ac stimulus, so
-* v(sp) - v(sn) = v(sp) and noise referred to Vsp is the differential input noise, the two 50 ohm source
-* resistors included. Also prints the input density at 1 kHz and 100 kHz (DR-7) in nV/sqrt(Hz).
-* ngspice's .noise gives the small-signal noise of this continuous-time circuit (nothing in it is clocked).
+* the ac stimulus is on sp alone, so noise referred to Vsp is the differential input noise
 .include benches/harness.inc
 Vlpd lpd 0 0
 Vlg5 lg5 0 {vdd}
@@ -23,8 +20,7 @@ op
 noise v(outp,outn) Vsp dec 40 1k 1meg
 * noise1: spectra; noise2: totals over the band
 setplot noise1
-* dec 40 from 1 kHz: point 0 is 1 kHz, point 80 is 100 kHz; a density is set only where the frequency
-* is that one, so a changed sweep leaves it undefined and the echo below fails the run
+* densities at 1 kHz and 100 kHz; a changed sweep leaves them unset and fails the run
 if abs(real(frequency[0])/1e3 - 1) < 1e-6
   let vn1k_nv = inoise_spectrum[0]*1e9
 end

@@ -1,9 +1,5 @@
 Texel-Gain power bench: supply power at code 63, then power-down current
-* Rows power (p63_mw, tt) and powerdown_current (ipd_ua, ff_hot, stretch). Only the macro's vdd pin (Vdd)
-* is measured: the PTAT model and the pin drivers have their own supplies (DR-9). Taken from a transient,
-* never from an operating point (a failed op would pass silently into a transient one).
-*   0 to 20 us: code 63, default trim, inputs at 0.9 V; power averaged over 10 to 20 us
-*   20 us: pd rises (kit buffer edge); current averaged over 35 to 40 us
+* code 63 until pd rises at 20 us; only the macro's vdd pin is measured
 .include benches/harness.inc
 Vlpd lpd 0 pwl(0 0 20u 0 20.002u {vdd})
 Vlg5 lg5 0 {vdd}

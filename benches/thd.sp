@@ -1,9 +1,5 @@
 Texel-Gain thd bench: THD at code 63, 100 kHz, 200 mVpp differential output, from a transient
-* Row thd (thd_dbc <= -40 dBc). For each trim code, an ac run at 100 kHz sets the input so that the
-* output is 200 mVpp differential, then a transient of 12 periods (the first 2 dropped, 10 analysed;
-* max step 10 ns: 12,000 steps) is written for tg.post, which fits the sine and harmonics 2 to 5.
-* Two trim codes: the default 8 and code 0, the lowest tail current, where the pair's HD3 is worst
-* (second review of the plan, case 2): thd_dbc is the worse of the two.
+* per trim code: ac sets the input for 200 mVpp out, then 12 periods, the last 10 kept
 .include benches/harness.inc
 .param amp=0.01 k3=1
 Vlpd lpd 0 0

@@ -3,7 +3,7 @@
 Product code: the trim bench and the benches' post-processing use it. Every function refuses an
 empty input, a wrong length, and any NaN or non-finite value with ValueError.
 
-Definitions (specification.md, architecture.md):
+Definitions:
   gain law   gain_lin(code) ~ a * (code + 4), linear in magnitude, fitted by least squares
   LSB        (G(63) - G(0)) / 63, the mean step from code 0 to 63, linear magnitude
   DNL(k)     (G(k) - G(k-1)) / LSB - 1, for k = 1 .. 63

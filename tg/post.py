@@ -24,7 +24,7 @@ THD_PERIODS = 10          # the last 10 periods of the transient are analysed
 # function bench timeline (benches/function.sp): seconds
 WAKE_PD_FALL = 2e-6       # pd falls
 WAKE_END = 25e-6          # end of the wake window: the settled value is taken here
-WAKE_TOL = 0.01           # within 1 % of the settled value (DR-8)
+WAKE_TOL = 0.01           # within 1 % of the settled value
 FUNC_FREQ = 100e3
 FUNC_WINDOWS = ((0, 30e-6, 70e-6), (21, 75e-6, 115e-6), (42, 120e-6, 160e-6), (63, 165e-6, 205e-6))
 
