@@ -9,7 +9,7 @@ XMinvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.
 XMtgn vbc pdb iref vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 8 mV drop at 10 uA
 XMtgp vbc pd iref vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
-* self-biased cascoded diode: vbc = vbn + iref*Rb
+* cascoded diode on iref alone: vbc = vbn + iref*Rb
 XRb vbc vbn vss sky130_fd_pr__res_high_po_1p41 l=86  $ 0.2 V: sinks keep 65 mV over vdsat
 XMc0 vbn vbc nx0 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ W/L 40 per 10 uA
 XMn0 nx0 vbn vss vss sky130_fd_pr__nfet_01v8 w=18 l=6 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16  $ 2 units of 9/6 per 5 uA; L 6 for output resistance

@@ -1,15 +1,18 @@
-# Texel-Gain: design notes
+========================
+Texel-Gain: design notes
+========================
 
 Each design failure met while building the macro: symptom, cause, fix. Figures name the run that gave them.
 
-## Kit and simulator
+Kit and simulator
+-----------------
 
 **The follower lost 9 uA of its 50 uA through the deep n-well diode.**
 Symptom: with the p-well/deep-n-well junction drawn as the kit subcircuit
-`sky130_fd_pr__model__parasitic__diode_pw2dn` (area 240 um², perimeter 62 um) from each follower's source to
+``sky130_fd_pr__model__parasitic__diode_pw2dn`` (area 240 um², perimeter 62 um) from each follower's source to
 vdd, the follower carried 40.9 uA while its sink carried 50.0 uA, and the buffer's gain read +0.03 dB, above
 unity (ac bench at tt, first macro run). A lone such diode at 0.9 V reverse showed 0 A at its anode and
-0.9 pA at its cathode (plain ngspice op at tt); the N+/p-well diode `pw2nd_05v5` lost 3.5 uA the same way.
+0.9 pA at its cathode (plain ngspice op at tt); the N+/p-well diode ``pw2nd_05v5`` lost 3.5 uA the same way.
 Cause: both diode models carry a series resistance of 9e-10 Ohm (rs = 900e-12, scaled by area); the node
 behind it has a conductance of order 1e9 S, and ngspice's convergence test then lets microamperes vanish.
 Fix: the junction is not a device in tg_buffer; its capacitance (85 fF each at 0.9 V reverse, the kit diode's
@@ -22,25 +25,27 @@ Cause: weak inversion at code 63 needs the 0.18 um length bin (gm/ID ratio 0.934
 against 0.894 at L = 0.42 um and 0.893 at 0.5 um; one-device dc sweeps with V_SB = 0.8 V), and no kit width
 is that small. A crash would not count as a caught fault.
 Fix: the planted fault exchanges W and L per finger and takes the width at the kit's minimum, 0.42 um
-(`tests/faults/stage2_w_l_exchanged.patch` says so in its first lines).
+(``tests/faults/stage2_w_l_exchanged.patch`` says so in its first lines).
 
-## Benches
+Benches
+-------
 
 **Code 32 measured the same gain as code 63.** Symptom: gain32_db equal to gain63_db (ac bench, first run).
-Cause: `alterparam` takes one parameter a line; the rest of the line was ignored. Fix: one alterparam a line.
+Cause: ``alterparam`` takes one parameter a line; the rest of the line was ignored. Fix: one alterparam a line.
 
-**`meas ac ... find vdb(outp,outn)` failed: "no such vector".** Cause: meas does not evaluate that form.
-Fix: the difference is made a vector with `let` and meas reads that vector.
+**``meas ac ... find vdb(outp,outn)`` failed: "no such vector".** Cause: meas does not evaluate that form.
+Fix: the difference is made a vector with ``let`` and meas reads that vector.
 
 **The dnl bench wrote one gain instead of 64.** Cause: a vector indexed inside the loop lived in the plot of
-the first analysis, and each `op` opened a new plot. Fix: each code's gain is appended to the file with
-`wrdata` under `set appendwrite`; the code counter is a control variable, which is global.
+the first analysis, and each ``op`` opened a new plot. Fix: each code's gain is appended to the file with
+``wrdata`` under ``set appendwrite``; the code counter is a control variable, which is global.
 
 **The thd bench set 400 mVpp, not 200.** Cause: the input amplitude was 0.2 V over the gain, but each side's
 sine carries half of it, so the differential peak was 0.2 V. Fix: 0.1 V peak over the gain; tg.post prints
 the fitted output amplitude (vout_mvpp) so that the level is seen in every run.
 
-## Circuits
+Circuits
+--------
 
 **The trimmed gain fell to 23.26 dB at ss_cold (row gain63_trimmed: 23.6 to 24.4 dB).**
 Symptom: with the trim picked at 1.8 V and 27 C, the gain at code 63 dropped 0.68 dB from there to -40 C and
@@ -87,7 +92,7 @@ ff_hot, run C1).
 
 **Grouped devices with m= carried one unit's mismatch.** Symptom: I_u moved by up to 11 % between mismatch
 seeds (tg_dac alone, tt, 5 seeds). Cause: the fixed trim parts, the reference and the PMOS mirror were one
-instance with m = N, and the kit scaled the mismatch draw by one unit's area. Fix: `mult = N` beside `m = N`
+instance with m = N, and the kit scaled the mismatch draw by one unit's area. Fix: ``mult = N`` beside ``m = N``
 gives the draw the group's area; I_u then spread 2.021 to 2.049 uA over the seeds. Every unit cell and trim
 leg stays its own instance (tests/test_cells.py). One wide fixed trim device instead of unit-width ones moved
 the trim step by 6 % between corners, so the fixed parts use the legs' unit device.
