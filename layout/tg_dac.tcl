@@ -62,10 +62,13 @@ proc read_placement {file} {
     close $f
     if {[llength $pitch] != 2} { error "$file: no pitch line" }
     set columns [llength [lindex $rows 0]]
-    foreach row $rows {
+    if {[llength $rows] % 2 == 0 || $columns % 2 == 0} { error "$file: the grid must have odd dimensions" }
+    foreach row $rows r [lsearch -all $rows *] {
         if {[llength $row] != $columns} { error "$file: rows of unequal length" }
-        foreach site $row {
+        foreach site $row c [lsearch -all $row *] {
             if {$site ni {g5 g4 g3 g2 g1 g0 on d}} { error "$file: unknown site '$site'" }
+            set edge [expr {$r == 0 || $r == [llength $rows] - 1 || $c == 0 || $c == $columns - 1}]
+            if {$edge && $site ne "d"} { error "$file: the outer ring must be dummies" }
         }
     }
     return [list $pitch $rows]
