@@ -1,7 +1,5 @@
-# tg_dac: unit array stepped from layout/tg_dac_placement.txt, code inverters below, spines on the right.
-# run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/tg_dac.tcl
-
-set placement [expr {[info exists env(TG_PLACEMENT)] ? $env(TG_PLACEMENT) : "layout/tg_dac_placement.txt"}]
+# run from the project root (make layout)
+set placement layout/tg_dac_placement.txt
 set out build/layout/tg_dac
 
 # row tracks on metal3, bottom to top; spines on metal2 in the same order
@@ -75,33 +73,44 @@ proc read_placement {file} {
 }
 
 snap internal
-device tg_dac_src nfet 2 6
-device tg_dac_sw nfet 0.42 0.15
-device tg_dac_cas nfet 2 1
-device tg_dac_invn nfet 0.42 0.5
+device tg_dac_src nfet 2 6        ;# W*L 12 um^2 for DNL
+device tg_dac_sw nfet 0.42 0.15    ;# under the cascode: full gate drive
+device tg_dac_cas nfet 2 1         ;# vdsat 0.1 V, shields the source
+device tg_dac_invn nfet 0.42 0.5   ;# L 0.5 for low leakage
 device tg_dac_invp pfet 0.42 0.5
 
 # unit cell: source, switch t, dump d, cascode; internal nets us and uc on metal1
 load tg_dac_unit
-place tg_dac_src 4.8 3.0   ;# W*L 12 um^2 for DNL
+place tg_dac_src 4.8 3.0   ;# us | vss
 place tg_dac_sw 1.2 9.0    ;# dump d: vdd | us
 place tg_dac_sw 3.2 9.0    ;# switch t: us | uc
 place tg_dac_cas 6.0 9.0   ;# uc | tail
+
+# net us, around the source's top gate contact
 rect metal1 1.305 8.79 3.095 9.21
 rect metal1 1.9 6.7 2.3 9.21
 rect metal1 1.2 6.7 2.3 7.0
 rect metal1 1.2 3.6 1.5 7.0
 rect metal1 1.2 3.6 1.77 4.0
+
+# net uc
 rect metal1 3.305 8.79 5.70 9.21
+
+# dump gate out to its pad
 rect metal1 0.29 9.37 1.345 9.6
+
 # unused bottom gate contacts of the switches, grown to metal1's least area
 rect metal1 1.055 8.28 1.345 8.63
 rect metal1 3.055 8.28 3.345 8.63
+
+# substrate tap on the source's vss end
 tap psd psc 8.4 2.2 8.9 3.8
 rect metal1 7.83 2.6 8.8 3.4
+
 # terminal pads: name, column x, pad y
 set pads {gNb 0.45 9.53 vdd 0.98 9.0 gN 3.2 9.53 vgn 3.8 1.725 vgc 6.0 10.36 tail 6.55 8.3 vss 7.95 3.0}
 foreach {name x y} $pads { via1 $x $y }
+
 set unit_w 9.2
 set unit_h [expr {[llength $nets] * $track_pitch}]
 
