@@ -3,6 +3,7 @@ missing or garbled tables."""
 
 import math
 import os
+import re
 
 import numpy as np
 import pytest
@@ -89,22 +90,44 @@ def _committed_text():
         return fh.read()
 
 
-def _replace_line(text, old, new):
-    assert old in text
-    return text.replace(old, new, 1)
+def _edit_rows(text, edit):
+    """text with its grid rows (lists of tokens) passed through edit; comments dropped."""
+    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("#")]
+    pitch = [line for line in lines if line.startswith("pitch")]
+    rows = [line.split() for line in lines if not line.startswith("pitch")]
+    rows = edit(rows)
+    return "\n".join(pitch + [" ".join(row) for row in rows]) + "\n"
+
+
+def _set_site(r, c, token):
+    def edit(rows):
+        rows[r][c] = token
+        return rows
+    return edit
+
+
+def _set_pitch(text, line):
+    return re.sub(r"^pitch .*$", line, text, count=1, flags=re.M)
+
+
+def _centre_site(token):
+    return lambda t: _edit_rows(t, lambda rows: _set_site(len(rows) // 2, len(rows[0]) // 2, token)(rows))
 
 
 GARBLED = {
-    "no_pitch": lambda t: _replace_line(t, "pitch 10 16\n", ""),
-    "pitch_one_number": lambda t: _replace_line(t, "pitch 10 16", "pitch 10"),
-    "pitch_not_a_number": lambda t: _replace_line(t, "pitch 10 16", "pitch ten 16"),
-    "pitch_zero": lambda t: _replace_line(t, "pitch 10 16", "pitch 10 0"),
+    "no_pitch": lambda t: "\n".join(l for l in t.splitlines() if not l.startswith("pitch")),
+    "pitch_one_number": lambda t: _set_pitch(t, "pitch 10"),
+    "pitch_not_a_number": lambda t: _set_pitch(t, "pitch ten 16"),
+    "pitch_zero": lambda t: _set_pitch(t, "pitch 10 0"),
+    "pitch_negative": lambda t: _set_pitch(t, "pitch -10 16"),
     "pitch_twice": lambda t: t + "pitch 10 16\n",
-    "short_row": lambda t: _replace_line(t, "d  g3 g5 g3 g5 on", "d  g3 g5 g3 on"),
-    "even_rows": lambda t: _replace_line(t, "d  d  g1 on g2 g0 g2 on g1 d  d\n", ""),
-    "unknown_token": lambda t: _replace_line(t, "g2 g0 g2", "g2 g6 g2"),
-    "ring_not_dummy": lambda t: _replace_line(t, "d  g5 g4 g5 g4 d ", "g5 g5 g4 g5 g4 d "),
-    "group_missing": lambda t: _replace_line(t, "g2 g0 g2", "g2 d  g2"),
+    "pitch_after_rows": lambda t: _edit_rows(t, lambda rows: rows).split("\n", 1)[1] + "pitch 10 16\n",
+    "short_row": lambda t: _edit_rows(t, lambda rows: rows[:3] + [rows[3][:-1]] + rows[4:]),
+    "even_rows": lambda t: _edit_rows(t, lambda rows: rows[:1] + rows[2:]),
+    "even_columns": lambda t: _edit_rows(t, lambda rows: [row[1:] for row in rows]),
+    "unknown_token": _centre_site("g6"),
+    "ring_not_dummy": lambda t: _edit_rows(t, _set_site(0, 3, "g5")),
+    "group_missing": _centre_site("d"),
     "no_rows": lambda t: "pitch 10 16\n",
     "empty": lambda t: "",
 }

@@ -24,7 +24,7 @@ THD_PERIODS = 10          # the last 10 periods of the transient are analysed
 # function bench timeline (benches/function.sp): seconds
 WAKE_PD_FALL = 2e-6       # pd falls
 WAKE_END = 25e-6          # end of the wake window: the settled value is taken here
-WAKE_TOL = 0.01           # within 1 % of the settled value (DR-8)
+WAKE_TOL = 0.01           # within 1 % of the settled value
 FUNC_FREQ = 100e3
 FUNC_WINDOWS = ((0, 30e-6, 70e-6), (21, 75e-6, 115e-6), (42, 120e-6, 160e-6), (63, 165e-6, 205e-6))
 
@@ -110,6 +110,16 @@ def post_dnl(folder):
             ("gain63_lin", float(gains[-1]))]
 
 
+def post_array(folder):
+    codes, current = read_columns(os.path.join(folder, "array_itail.txt"), 1)
+    if current.size != measure.N_CODES or not np.allclose(codes, np.arange(measure.N_CODES)):
+        raise PostError("array_itail.txt holds %d points, not codes 0 to 63" % current.size)
+    dnl = measure.dnl_lsb(current)
+    return [("dnl_lsb", float(np.max(np.abs(dnl)))),
+            ("dnl_worst_code", int(np.argmax(np.abs(dnl))) + 1),
+            ("lsb_ua", 1e6 * measure.lsb(current)), ("itail63_ua", 1e6 * float(current[-1]))]
+
+
 def thd_of(path):
     t, out, _inp = read_columns(path, 2)
     t_last = t[-1] - THD_PERIODS / THD_FREQ
@@ -140,7 +150,7 @@ def post_function(folder):
     return figures
 
 
-POSTS = {"dnl": post_dnl, "thd": post_thd, "function": post_function}
+POSTS = {"array": post_array, "dnl": post_dnl, "thd": post_thd, "function": post_function}
 
 
 def main(argv=None):
