@@ -66,13 +66,28 @@ project adds, ss_hot_low and ff_hot_low (ss or ff, low, 1.62 V, 85 C). The trim 
 
 Not built yet, and listed in `signoff/pending`: the Python model of errors and noise and its bench, the
 common-centroid layout of tg_dac with its DRC, LVS and extracted runs, the layout fault, and the datasheet.
-`docs/review.md` maps each finding of the plan's review to its bench; `docs/design-notes.md` keeps each
+`docs/review.md` maps each finding of the plan's review to its bench; `doc/design_notes.rst` keeps each
 design failure met, with its cause and fix.
+
+Further runs at commit 7133c9c (schematic, tt unless stated) give the figures below. The THD row under
+mismatch is missed and stands in `signoff/pending` (`doc/design_notes.rst` gives the cause).
+
+| row | limit | figure | run |
+|---|---|---|---|
+| THD, 10 mismatch samples (thd_mismatch) | <= -40 dBc | worst -39.68 (sample 1) | `signoff sim signoff/texel_gain.toml thd --corner tt --samples 10` |
+| input-referred offset at code 63, 30 samples (offset_mismatch, reported) | - | mean ± 3 sigma -4.60 to +4.65 mV (sigma 1.54 mV) | `signoff sim signoff/texel_gain.toml offset --corner tt --samples 30` |
+| placement: largest group centroid error | < 0.25 pitch | 0 | `make placement` |
+| placement: DNL from a 1 mV/100 um threshold gradient, worst direction | - | 0 (7e-15 LSB before rounding); g5 all on one side (tests/cases): 0.120 LSB | `make placement` |
+
+The crossings of the specification's ranges (slow and cold, fast and hot at 1.62 V, passives against
+transistors) are recorded in `doc/crossings.rst`: every locked row that was run is met there.
 
 ## Commands
 
     make demo     # the whole macro at tt (1.8 V, 27 C): gain for every code as a table (dnl bench)
     make check    # the test command: Python tests, then signoff run signoff/texel_gain.toml, then the pending list
+    make placement  # centroid errors and gradient DNL of the array's placement table
+    make crossings  # the short benches once at each crossing (outside CI), into build/crossings
 
 `make sim BENCH=ac CORNER=ss_cold` runs one bench at one corner while designing. `.ci/run` installs what the
 checks use and calls `make check`.
