@@ -12,7 +12,7 @@ Cw_o1p o1p vss 15f  $ 150 um to stage 2
 Cw_o1n o1n vss 15f
 Cw_o2p o2p vss 15f  $ 150 um to the buffer
 Cw_o2n o2n vss 15f
-Cw_tail tail vss 30f  $ 300 um across the array
+Cw_tail tail vss 10f  $ 100 um from the drawn array to stage 2
 Cw_vbn vbn vss 40f  $ 400 um bias lines
 Cw_vbc vbc vss 40f
 Cw_vcas vcas vss 20f
