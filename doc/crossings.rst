@@ -23,8 +23,8 @@ ff_cold_low_high_r ff      1.62    -40    high           fast and cold with high
 Results
 -------
 
-Every figure is from the schematic (transistors with junction areas and estimated wire capacitance; the
-array's layout key is not set in the macro yet). The run: ``make crossings`` at commit 7133c9c on
+Every figure is from the schematic (transistors with junction areas and estimated wire capacitance). The
+crossings configuration gives tg_dac no layout key, so the array is simulated from its schematic too. The run: ``make crossings`` at commit 7133c9c on
 2026-12-22, which is ``signoff sim -j 2 crossings/texel_gain.toml ac trim thd noise power --corner
 <the five crossings> --samples 0`` and ``signoff sim -j 2 crossings/texel_gain.toml function --corner
 ss_cold_low_r --samples 0``. The function bench ran at ss_cold_low_r only. The dnl bench and the
