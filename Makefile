@@ -53,7 +53,7 @@ placement:
 	$(PYTHON) -m tg.placement layout/tg_dac_placement.txt
 
 # two simulations at once; the long function bench runs at one crossing only
-crossings:
+crossings: layout
 	signoff sim -j 2 crossings/texel_gain.toml ac trim thd noise power --corner $(CROSSINGS) --samples 0 --out build/crossings/short
 	signoff sim -j 2 crossings/texel_gain.toml function --corner ss_cold_low_r --samples 0 --out build/crossings/function
 
