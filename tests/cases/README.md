@@ -13,3 +13,12 @@ numdgt=10), with values typed in so that each figure has a known answer. No simu
 
 The tests derive the garbled cases (a missing value, "nan", a line cut short, a repeated value, a run
 at the wrong temperature) from these files in code.
+
+Placement tables for `tg.placement`, in the format of `layout/tg_dac_placement.txt`:
+
+- `placement_small.txt`: a 3 x 5 core whose centroids are given in its comment (g5 at (-4/3, 1/3) pitches,
+  g3 at (-2, 0), the largest error 2 pitches). At gm/ID 1 /V and 0.01 V/um along x, the group currents are
+  g5 3.4, g4 1.9, g3 1.2, g2 1.1, g1 0.9, g0 1.0, on 2.0 units.
+- `placement_g5_one_side.txt`: every g5 unit in the left half of the core (g5 centroid at -2.5 pitches).
+- `placement_g5_31_units.txt`: the committed table with one g5 site drawn as a dummy, as the 31-unit
+  fault leaves it: DNL -1 LSB at code 32 with no gradient.
