@@ -23,13 +23,15 @@ ff_cold_low_high_r ff      1.62    -40    high           fast and cold with high
 Results
 -------
 
-Every figure is from the schematic (transistors with junction areas and estimated wire capacitance). The
-crossings configuration gives tg_dac no layout key, so the array is simulated from its schematic too. The run: ``make crossings`` at commit 7133c9c on
-2026-12-22, which is ``signoff sim -j 2 crossings/texel_gain.toml ac trim thd noise power --corner
-<the five crossings> --samples 0`` and ``signoff sim -j 2 crossings/texel_gain.toml function --corner
-ss_cold_low_r --samples 0``. The function bench ran at ss_cold_low_r only. The dnl bench and the
-mismatch rows were not run. Power and function_typical are held to their limits at the typical corner
-only, so their figures here are for reference.
+The array (tg_dac) is simulated from its C-only extraction, as in the macro's configuration, and every
+other block from its schematic (transistors with junction areas and estimated wire capacitance). The run is
+``make crossings`` at commit 0ada223 on 2026-12-22, which draws the array and then runs ``signoff sim -j 2
+crossings/texel_gain.toml ac trim thd noise power --corner <the five crossings> --samples 0`` and
+``signoff sim -j 2 crossings/texel_gain.toml function --corner ss_cold_low_r --samples 0``. The function
+bench ran at ss_cold_low_r only. The dnl bench and the mismatch rows were not run. Power and
+function_typical are held to their limits at the typical corner only, so their figures here are for
+reference. An earlier run with every block from its schematic (commit 7133c9c) gave the same figures to the
+digits shown, except the wake time (1.66 us) and the power-down current at ss_cold_high_vdd (0.018 uA).
 
 .. list-table::
    :header-rows: 1
@@ -141,14 +143,14 @@ only, so their figures here are for reference.
    * - wake (us)
      - ≤ 10
      - \-
-     - 1.66
+     - 1.91
      - \-
      - \-
      - \-
      - met
    * - powerdown_current (uA)
      - ≤ 1 (stretch)
-     - 0.018
+     - 0.019
      - 0.017
      - 0.027
      - 0.015
