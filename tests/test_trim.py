@@ -187,6 +187,7 @@ def test_main_prints_every_figure(tmp_path, capsys):
     assert f["sensitivity_s"] == pytest.approx(0.95, abs=1e-6)
     assert f["gain63_db"] == pytest.approx(24.05, abs=1e-6)
     assert f["gain63_untrimmed_db"] == pytest.approx(23.91, abs=1e-6)
+    assert f["leg_vth_v"] == pytest.approx(0.528739, abs=1e-6)
     assert (tmp_path / ".spiceinit").read_text().count("set numdgt=10") == 1
 
 
@@ -246,3 +247,53 @@ def test_main_fails_without_its_environment(tmp_path, capsys):
     assert trim.main(env, _runner({}, {}), root=str(tmp_path)) != 0
     captured = capsys.readouterr()
     assert captured.out == "" and "SIGNOFF_HEADER" in captured.err
+
+
+# ---- both runs of a sample see the same draws ----------------------------------------------------
+def test_same_draws_accepts_equal_thresholds():
+    trim.same_draws(0.5287, 0.5287)
+    trim.same_draws(0.5287, 0.5287 + 0.5e-6)
+
+
+@pytest.mark.parametrize("pair", [(0.5287, 0.5287 + 2e-6), (0.5287 + 2e-6, 0.5287),
+                                  (0.5287, 0.5302), (0.5302, 0.5287)])
+def test_same_draws_refuses_different_thresholds(pair):
+    with pytest.raises(SimulationError):
+        trim.same_draws(*pair)
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), 0.0, -0.53, 5.3])
+def test_same_draws_refuses_what_is_not_a_threshold(value):
+    with pytest.raises(SimulationError):
+        trim.same_draws(value, value)
+
+
+def _with_vth(text, value):
+    return text.replace("vth_leg = 5.2873936802e-01", "vth_leg = " + value)
+
+
+def test_main_fails_when_the_runs_drew_different_mismatch(tmp_path, capsys):
+    err = _expect_failure(tmp_path, capsys,
+                          corner_text=_with_vth(_case("corner_tt.log"), "5.3021000000e-01"))
+    assert "different mismatch" in err
+
+
+def test_main_fails_without_the_corner_runs_threshold(tmp_path, capsys):
+    text = _case("corner_tt.log").replace("vth_leg = ", "x_leg = ")
+    assert "vth_leg" in _expect_failure(tmp_path, capsys, corner_text=text)
+
+
+def test_main_fails_on_a_garbled_threshold(tmp_path, capsys):
+    assert "vth_leg" in _expect_failure(tmp_path, capsys,
+                                        trim_text=_with_vth(_case("trim_tt.log"), "5.28739e"))
+
+
+def test_both_decks_read_the_leg_threshold_at_27_c_with_pd_high(tmp_path, capsys):
+    _, decks = _main(tmp_path)
+    for name in ("trim", "corner"):
+        lines = decks[name].splitlines()
+        at = lines.index("option temp=27")
+        assert at > max(i for i, line in enumerate(lines) if line.startswith("ac "))
+        tail = lines[at:]
+        assert "alter vlpd dc = 1.8" in tail and "alter vlt3 dc = 0" in tail
+        assert "let vth_leg = " + trim.VTH_PROBE in tail

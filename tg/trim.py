@@ -17,8 +17,11 @@ The bench, run by signoff once per corner (env SIGNOFF_*), makes two ngspice run
   2. corner.sp: the header as given (the corner's own supply and temperature): code 63 with the
      picked trim and with the default trim 8.
 Each run prints its own supply and temperature, and the bench stops unless they are the ones asked
-for. It prints gain63_db, gain63_untrimmed_db, step_max_db, down_pct, up_pct, trim_code,
-sensitivity_s and g32_target_db, or exits non-zero with a message on stderr and prints nothing.
+for. Each run ends by printing the threshold of one trim-leg device at zero bias (pd high, trim 0,
+27 C); in a mismatch sample both runs must see the same device draws, so the bench stops when the two
+thresholds differ. It prints gain63_db, gain63_untrimmed_db, step_max_db, down_pct, up_pct,
+trim_code, sensitivity_s, g32_target_db and leg_vth_v, or exits non-zero with a message on stderr and
+prints nothing.
 """
 
 import math
@@ -32,14 +35,15 @@ from tg.spice import SimulationError, read_values, run_ngspice, write_spiceinit
 # ---- constants of the product -------------------------------------------------------------------
 GAIN63_TARGET_DB = 24.0     # specification: gain at code 63 after trim
 # The trim aims code 63 at 24 dB + TRIM_CENTRE_DB at the trim point (1.8 V, 27 C), so that the gain's
-# drift from there to the corners is centred in the +-0.4 dB window: from the ac bench on the schematic,
-# the drift is -0.43 dB from (ss, 1.8 V, 27 C) to ss_cold and +0.06 dB from (ff, 1.8 V, 27 C) to ff_hot;
-# (0.43 - 0.06)/2 = 0.19 dB (docs/design-notes.md, "gain drift from the trim point").
+# drift from there to the corners is centred in the +-0.4 dB window. From this bench at each corner on
+# the schematic (unary trim legs, A = 109), code 63 at default trim against G32(8) + 20*log10(67/36) + c
+# at the trim point: -0.39 dB to ss_hot_low, -0.34 dB to ss_cold, -0.32 dB to ff_hot_low, +0.01 dB to
+# ff_hot; (0.39 - 0.01)/2 = 0.19 dB.
 TRIM_CENTRE_DB = 0.19
-# c in dB, as defined above: c = gain63 - g32 - 20*log10(67/36) at default trim, 1.8 V, 27 C, from the
-# ac bench at tt on the schematic (gain63_db = 24.169, gain32_db = 18.992; stage-2 pair W/L = 10000).
+# c in dB, as defined above: c = gain63 - g32 - 20*log10(67/36) at default trim, 1.8 V, 27 C, from this
+# bench at tt on the schematic (gain63_db = 24.155, G32(8) = 18.977 dB; stage-2 pair W/L = 10000).
 # It is negative: the law compresses at the top codes (gm/ID falls by 5.9 % from code 0 to 63).
-C_DB = -0.219
+C_DB = -0.218
 N_TRIM = 16                 # 4-bit trim, codes 0 .. 15
 TRIM_DEFAULT = 8            # trim code 1000 at reset
 TRIM_GAIN_CODE = 32         # gain code at which the trim is measured
@@ -52,10 +56,16 @@ GAIN_FREQ_HZ = 10e3         # gain is taken at 10 kHz (locked limits file, heade
 I_TAIL_PROBE = ("@m.xdut.xs2.xm1.msky130_fd_pr__nfet_01v8[id]"
                 " + @m.xdut.xs2.xm2.msky130_fd_pr__nfet_01v8[id]")
 
+# One device of trim leg 1 (the one at vss). With pd high and trim 0 every node of the leg sits at vss,
+# so its threshold depends only on the temperature and its own mismatch draw.
+VTH_PROBE = "@m.xdut.xt.xl1s0.msky130_fd_pr__nfet_01v8[vth]"
+VTH_TEMP = 27.0
+VTH_TOL_V = 1e-6            # one draw's sigma is about 1.5 mV
+
 GAIN_BITS = ("g5", "g4", "g3", "g2", "g1", "g0")
 TRIM_BITS = ("t3", "t2", "t1", "t0")
 FIGURES = ("gain63_db", "gain63_untrimmed_db", "step_max_db", "down_pct", "up_pct",
-           "trim_code", "sensitivity_s", "g32_target_db")
+           "trim_code", "sensitivity_s", "g32_target_db", "leg_vth_v")
 
 
 # ---- the trim arithmetic ------------------------------------------------------------------------
@@ -144,7 +154,8 @@ def deck_text(title, header, netlist, v_high, points, override=None):
     points: (label, gain code, trim code) in run order; each gets one ac point at 10 kHz and prints
     g_LABEL (linear gain) and it_LABEL (stage-2 tail current, A). override: (temp, vdd) written
     after the header. v_high: the level of a 1 on the code pins (the supply the run is at).
-    Before the points the run prints vdd_chk and temp_chk from an operating point.
+    Before the points the run prints vdd_chk and temp_chk from an operating point; after them,
+    vth_leg (VTH_PROBE at VTH_TEMP, pd high, every code and trim bit 0).
     """
     lines = ["* Texel-Gain trim bench: " + title, ".include %s" % header]
     if override is not None:
@@ -167,6 +178,11 @@ def deck_text(title, header, netlist, v_high, points, override=None):
                   "let it_%s = %s" % (label, I_TAIL_PROBE),
                   "print g_%s" % label, "print it_%s" % label,
                   "destroy all"]
+    lines.append("* leg threshold at zero bias, the same in both runs")
+    lines.append("option temp=%g" % VTH_TEMP)
+    lines.append("alter vlpd dc = %.6g" % v_high)
+    lines += ["alter vl%s dc = 0" % b for b in GAIN_BITS + TRIM_BITS]
+    lines += ["op", "let vth_leg = %s" % VTH_PROBE, "print vth_leg", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -179,10 +195,21 @@ def _check_conditions(values, vdd, temp, run):
 
 def _run(runner, folder, name, text, labels, vdd, temp):
     out = runner(text, folder, name)
-    names = ["vdd_chk", "temp_chk"] + ["g_" + s for s in labels] + ["it_" + s for s in labels]
+    names = (["vdd_chk", "temp_chk", "vth_leg"] + ["g_" + s for s in labels]
+             + ["it_" + s for s in labels])
     values = read_values(out, names)
     _check_conditions(values, vdd, temp, name)
     return values
+
+
+def same_draws(vth_trim, vth_corner, tol=VTH_TOL_V):
+    """Raises SimulationError unless the two runs' leg thresholds (V) agree within tol."""
+    for value in (vth_trim, vth_corner):
+        if not math.isfinite(value) or not 0.1 < value < 1.5:
+            raise SimulationError("leg threshold %r V is not a threshold" % value)
+    if abs(vth_trim - vth_corner) > tol:
+        raise SimulationError("the two runs drew different mismatch: leg threshold %.7f V in the "
+                              "trim run, %.7f V in the corner run" % (vth_trim, vth_corner))
 
 
 def trim_bench(env, runner=run_ngspice, root=None):
@@ -202,6 +229,7 @@ def trim_bench(env, runner=run_ngspice, root=None):
     text = deck_text("code 32, trim codes 0..15, at 1.8 V and 27 C", header, netlist,
                      TRIM_VDD, points, override=(TRIM_TEMP, TRIM_VDD))
     v = _run(runner, folder, "trim", text, labels, TRIM_VDD, TRIM_TEMP)
+    vth_trim = v["vth_leg"]
     g32 = np.array([v["g_" + s] for s in labels])
     i_tail = np.array([v["it_" + s] for s in labels])
     if np.any(g32 <= 0):
@@ -219,6 +247,8 @@ def trim_bench(env, runner=run_ngspice, root=None):
     text = deck_text("code 63, picked and default trim, at the corner", header, netlist,
                      vdd, points)
     v = _run(runner, folder, "corner", text, ["pick", "default"], vdd, temp)
+    same_draws(vth_trim, v["vth_leg"])
+    figures["leg_vth_v"] = vth_trim
     for key in ("g_pick", "g_default"):
         if v[key] <= 0:
             raise SimulationError("corner run: %s is not positive" % key)
