@@ -129,7 +129,7 @@ def fixed(name, drain):
     nodes = [drain] + [f"{name}_{j}" for j in range(LEG_STACK - 1, 0, -1)] + ["vss"]
     lines = []
     for j in range(LEG_STACK):
-        note = f"A = {A}: 0.145 dB a step" if name == "f" and j == 0 else ""
+        note = f"A = {A}: 0.144 dB a step" if name == "f" and j == 0 else ""
         lines.append(device(f"x{name}s{j}", nodes[LEG_STACK - 1 - j], "idac", nodes[LEG_STACK - j],
                             "vss", "nfet", LEG, note, mult=A))
     return lines

@@ -10,8 +10,8 @@ geometric trim takes out n's process spread.
 
 Specification: the project's issues and the locked limits in `signoff/texel_gain.limits.toml`. The cells are
 hand-written SPICE in `cells/` (one subcircuit a file, the reason for each size beside the device; `tg_dac`
-is written by `cells/gen_tg_dac.py`), the benches are plain ngspice decks in `benches/`, and the production
-trim and the benches' measurements are Python in `tg/`.
+and `tg_trim` are written by `cells/gen_tg_dac.py` and `cells/gen_tg_trim.py`), the benches are plain
+ngspice decks in `benches/`, and the production trim and the benches' measurements are Python in `tg/`.
 
 ## Block diagram
 
