@@ -25,13 +25,12 @@ Results
 
 The array (tg_dac) is simulated from its C-only extraction, as in the macro's configuration, and every
 other block from its schematic (transistors with junction areas and estimated wire capacitance). The run is
-``make crossings`` at commit 0ada223 on 2026-12-22, which draws the array and then runs ``signoff sim -j 2
+``make crossings`` at commit 302c91a on 2026-12-22, which draws the array and then runs ``signoff sim -j 2
 crossings/texel_gain.toml ac trim thd noise power --corner <the five crossings> --samples 0`` and
 ``signoff sim -j 2 crossings/texel_gain.toml function --corner ss_cold_low_r --samples 0``. The function
 bench ran at ss_cold_low_r only. The dnl bench and the mismatch rows were not run. Power and
 function_typical are held to their limits at the typical corner only, so their figures here are for
-reference. An earlier run with every block from its schematic (commit 7133c9c) gave the same figures to the
-digits shown, except the wake time (1.66 us) and the power-down current at ss_cold_high_vdd (0.018 uA).
+reference.
 
 .. list-table::
    :header-rows: 1
@@ -46,11 +45,11 @@ digits shown, except the wake time (1.66 us) and the power-down current at ss_co
      - status
    * - gain63_trimmed (dB)
      - 23.6 to 24.4
+     - 24.11
+     - 23.78
+     - 23.96
      - 24.12
-     - 23.75
-     - 23.85
-     - 24.15
-     - 23.80
+     - 23.97
      - met
    * - gain_range (dB)
      - ≥ 22
@@ -70,26 +69,26 @@ digits shown, except the wake time (1.66 us) and the power-down current at ss_co
      - met
    * - thd (dBc)
      - ≤ -40
-     - -44.97
-     - -44.81
-     - -51.61
-     - -45.23
-     - -44.58
+     - -44.99
+     - -44.98
+     - -51.62
+     - -45.22
+     - -44.70
      - met
    * - bandwidth (MHz)
      - ≥ 5
      - 11.35
-     - 14.65
-     - 10.80
+     - 14.64
+     - 10.81
      - 14.98
-     - 11.25
+     - 11.24
      - met
    * - power (mW)
      - ≤ 1.6 (tt)
-     - 0.611
+     - 0.610
      - 0.660
-     - 0.706
-     - 0.800
+     - 0.705
+     - 0.799
      - 0.488
      - met
    * - weak_inversion
@@ -102,32 +101,32 @@ digits shown, except the wake time (1.66 us) and the power-down current at ss_co
      - met
    * - trim_step (dB)
      - ≤ 0.15
-     - 0.1479
-     - 0.1474
-     - 0.1483
-     - 0.1478
-     - 0.1483
+     - 0.1444
+     - 0.1439
+     - 0.1447
+     - 0.1442
+     - 0.1447
      - met
    * - trim_down (%)
      - ≥ 12
-     - 12.69
-     - 12.65
-     - 12.72
-     - 12.69
-     - 12.72
+     - 12.42
+     - 12.36
+     - 12.44
+     - 12.40
+     - 12.44
      - met
    * - trim_up (%)
      - ≥ 12
-     - 12.58
-     - 12.53
-     - 12.61
-     - 12.57
-     - 12.61
+     - 12.27
+     - 12.20
+     - 12.29
+     - 12.24
+     - 12.29
      - met
    * - function_typical (dB)
      - 23 to 25 (tt)
      - \-
-     - 23.64
+     - 23.67
      - \-
      - \-
      - \-
@@ -143,31 +142,41 @@ digits shown, except the wake time (1.66 us) and the power-down current at ss_co
    * - wake (us)
      - ≤ 10
      - \-
-     - 1.91
+     - 5.54
      - \-
      - \-
      - \-
      - met
    * - powerdown_current (uA)
      - ≤ 1 (stretch)
-     - 0.019
-     - 0.017
+     - 0.032
+     - 0.031
+     - 0.035
      - 0.027
-     - 0.015
-     - 0.017
+     - 0.029
      - met
    * - gain63_untrimmed (dB)
      - reported
+     - 24.11
+     - 23.78
+     - 23.82
      - 24.12
-     - 23.75
-     - 23.85
-     - 24.15
-     - 23.80
+     - 23.83
+     - \-
+   * - trim code picked
+     - \-
+     - 8
+     - 8
+     - 9
+     - 8
+     - 9
      - \-
 
-Every locked row that was run is met at every crossing. The trim picks the default code 8 at both
-processes, so the trimmed and untrimmed gains are equal. The closest margins are the trimmed gain at
-ss_cold_low_r (0.15 dB above 23.6 dB), the trim step (0.148 dB against 0.15 dB, as at the diagonal
-corners) and weak inversion at ss_cold_low_r (0.919 against 0.9). The least headroom that the ac bench
-prints (headroom_min_mv, the buffer's sink) is 58.9 mV at ss_cold_low_r, against the project's 50 mV row,
-which this configuration does not judge.
+
+Every locked row that was run is met at every crossing. The trim picks code 8 on the slow process and code
+9 on the fast one. The closest margins are the trimmed gain at ss_cold_low_r (0.18 dB above 23.6 dB), weak
+inversion at ss_cold_low_r (0.919 against 0.9) and the trim's reach upward at ss_cold_low_r (12.20 %
+against 12 %). The wake time at ss_cold_low_r is 5.54 us with the unary trim, against 1.91 us with the
+binary trim it replaced (the same run at commit 0ada223). The least headroom that the ac bench prints
+(headroom_min_mv, the buffer's sink) is 58.9 mV at ss_cold_low_r, against the project's 50 mV row, which
+this configuration does not judge.
