@@ -173,10 +173,10 @@ reference.
      - \-
 
 
-Every locked row that was run is met at every crossing. The trim picks code 8 on the slow process and code
-9 on the fast one. The closest margins are the trimmed gain at ss_cold_low_r (0.18 dB above 23.6 dB), weak
+Every locked row that was run is met at every crossing. The trim picks code 9 where fast transistors meet
+high resistors and code 8 at the other crossings. The closest margins are the trimmed gain at ss_cold_low_r (0.18 dB above 23.6 dB), weak
 inversion at ss_cold_low_r (0.919 against 0.9) and the trim's reach upward at ss_cold_low_r (12.20 %
 against 12 %). The wake time at ss_cold_low_r is 5.54 us with the unary trim, against 1.91 us with the
-binary trim it replaced (the same run at commit 0ada223). The least headroom that the ac bench prints
+binary trim it replaced (the same command at commit 0ada223). The least headroom that the ac bench prints
 (headroom_min_mv, the buffer's sink) is 58.9 mV at ss_cold_low_r, against the project's 50 mV row, which
 this configuration does not judge.
