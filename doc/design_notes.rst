@@ -109,13 +109,14 @@ run, 0.130 V in the macro (ac bench, run C1).
 samples at tt, the worst at trim 0, against -49.0 dBc without mismatch (``signoff sim signoff/texel_gain.toml
 thd --corner tt --samples 10``, schematic, commits 6b4f77e and 7133c9c alike). Cause: second harmonic. HD2
 reads -214 dBc without mismatch and -40.3 dBc in the worst sample, and it follows the input-referred offset of
-the same seed (offset bench, commit 6b4f77e): -69 to -64 dBc at \|V_os\| below 0.21 mV, -55 to -53 dBc near 0.45
-mV, -42 to -40 dBc near 3 mV. An offset at the stage-2 pair's input moves the tanh off its symmetric point.
-The offset comes from stage 1: over 30 samples its output offset has sigma 3.78 mV and the stage-2 output 24.7
-mV, of which 4.9 mV is stage 2's own (a fit of o2 against o1, scratch copy of the offset bench that also
-prints both nodes). With the extracted array in the macro (commit 2803a60) the samples draw differently and
-all ten hold: worst -42.5 dBc, offset sigma 1.30 mV over 30 samples, and HD2 again follows the offset (-43.8
-dBc at 2.13 mV). THD stays within -40 dBc while \|V_os\| is below about 2.95 mV, which a normal offset of sigma
-1.30 to 1.54 mV exceeds in 2 to 6 % of dies. Not fixed yet. Stage 1's offset must fall by about a half for the
-row to hold with margin; its pair is 700 um² a side, so the load and source resistors (1.41 x 1 um segments)
-are the first suspects, still to be confirmed by a run.
+the same seed (offset bench, commit 6b4f77e): -69 to -64 dBc at \|V_os\| below 0.21 mV, -55 to -53 dBc near
+0.45 mV, -42 to -40 dBc near 3 mV. An offset at the stage-2 pair's input moves the tanh off its symmetric
+point. The offset comes from stage 1: over 30 samples its output offset has sigma 3.78 mV and the stage-2
+output 24.7 mV, of which 4.9 mV is stage 2's own (a fit of o2 against o1, scratch copy of the offset bench
+that also prints both nodes). With the extracted array in the macro (commit 2803a60) the samples draw
+differently and all ten hold: worst -42.5 dBc, offset sigma 1.30 mV over 30 samples, and HD2 again follows the
+offset (-43.8 dBc at 2.13 mV). With the unary trim (commit 302c91a) the worst of ten is -41.1 dBc and the
+offset sigma 1.38 mV. THD stays within -40 dBc while \|V_os\| is below about 2.95 mV, which a normal offset of
+sigma 1.30 to 1.54 mV exceeds in 2 to 6 % of dies. Not fixed yet. Stage 1's offset must fall by about a half
+for the row to hold with margin; its pair is 700 um² a side, so the load and source resistors (1.41 x 1 um
+segments) are the first suspects, still to be confirmed by a run.

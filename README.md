@@ -69,15 +69,15 @@ common-centroid layout of tg_dac with its DRC, LVS and extracted runs, the layou
 `docs/review.md` maps each finding of the plan's review to its bench; `doc/design_notes.rst` keeps each
 design failure met, with its cause and fix.
 
-Further runs give the figures below. The mismatch rows come from commit 2803a60, where the macro simulates
+Further runs give the figures below. The mismatch rows come from commit 302c91a, where the macro simulates
 the extracted array and every other block from its schematic. The THD row under mismatch holds in this
 draw, but an earlier draw on the schematic missed it in one sample of ten (-39.68 dBc), and
 `doc/design_notes.rst` gives the cause, the input-referred offset.
 
 | row | limit | figure | run |
 |---|---|---|---|
-| THD, 10 mismatch samples (thd_mismatch) | <= -40 dBc | worst -42.48 (sample 8) | `signoff sim signoff/texel_gain.toml thd --corner tt --samples 10` |
-| input-referred offset at code 63, 30 samples (offset_mismatch, reported) | - | mean ± 3 sigma -3.76 to +4.02 mV (sigma 1.30 mV) | `signoff sim signoff/texel_gain.toml offset --corner tt --samples 30` |
+| THD, 10 mismatch samples (thd_mismatch) | <= -40 dBc | worst -41.12 (sample 6) | `signoff sim signoff/texel_gain.toml thd --corner tt --samples 10` |
+| input-referred offset at code 63, 30 samples (offset_mismatch, reported) | - | mean ± 3 sigma -4.18 to +4.11 mV (sigma 1.38 mV) | `signoff sim signoff/texel_gain.toml offset --corner tt --samples 30` |
 | placement: largest group centroid error | < 0.25 pitch | 0 | `make placement` |
 | placement: DNL from a 1 mV/100 um threshold gradient, worst direction | - | 0 (7e-15 LSB before rounding); g5 all on one side (tests/cases): 0.120 LSB | `make placement` |
 
