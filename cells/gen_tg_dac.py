@@ -3,8 +3,8 @@
 
     python3 cells/gen_tg_dac.py > cells/tg_dac.spice
 
-Every unit device is its own instance, so that each draws its own mismatch. The unit order follows
-GROUPS: units 0-31 g5, 32-47 g4, 48-55 g3, 56-59 g2, 60-61 g1, 62 g0, 63-66 always on.
+Every unit device is its own instance, so that each draws its own mismatch. Units are numbered in
+the order of GROUPS; layout/tg_dac_placement.txt places them.
 """
 import sys
 
