@@ -54,8 +54,7 @@ placement:
 
 # two simulations at once; the long function bench runs at one crossing only
 crossings: layout
-	signoff sim -j 2 crossings/texel_gain.toml ac trim thd noise power --corner $(CROSSINGS) --samples 0 --out build/crossings/short
-	signoff sim -j 2 crossings/texel_gain.toml function --corner ss_cold_low_r --samples 0 --out build/crossings/function
+	signoff sim -j 4 crossings/texel_gain.toml ac trim thd noise power dnl function --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 clean:
 	rm -rf build
