@@ -25,12 +25,12 @@ Results
 
 The array (tg_dac) is simulated from its C-only extraction, as in the macro's configuration, and every
 other block from its schematic (transistors with junction areas and estimated wire capacitance). The run is
-``make crossings`` at commit 302c91a on 2026-12-22, which draws the array and then runs ``signoff sim -j 2
-crossings/texel_gain.toml ac trim thd noise power --corner <the five crossings> --samples 0`` and
-``signoff sim -j 2 crossings/texel_gain.toml function --corner ss_cold_low_r --samples 0``. The function
-bench ran at ss_cold_low_r only. The dnl bench and the mismatch rows were not run. Power and
-function_typical are held to their limits at the typical corner only, so their figures here are for
-reference.
+``make crossings`` at commit 1d0a742 on 2026-12-22, which draws the array and then runs ``signoff sim -j 4
+crossings/texel_gain.toml ac trim thd noise power dnl function --corner <the five crossings> --samples 0``.
+The mismatch rows were not run at the crossings. Power, function_typical and powerdown_current are held to
+their limits at one corner only, so their figures here are for reference. The last three rows are the
+project's own rows of ``signoff/texel_gain.toml``, read from the ac bench's log, since this configuration
+does not judge them.
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +42,6 @@ reference.
      - ff_hot_low_high_r
      - ff_cold
      - ff_cold_low_high_r
-     - status
    * - gain63_trimmed (dB)
      - 23.6 to 24.4
      - 24.11
@@ -50,7 +49,6 @@ reference.
      - 23.96
      - 24.12
      - 23.97
-     - met
    * - gain_range (dB)
      - ≥ 22
      - 23.71
@@ -58,7 +56,13 @@ reference.
      - 23.92
      - 23.73
      - 23.82
-     - met
+   * - dnl (LSB)
+     - ≤ 0.5
+     - 0.081
+     - 0.085
+     - 0.059
+     - 0.079
+     - 0.069
    * - input_noise (uVrms)
      - ≤ 20
      - 12.72
@@ -66,7 +70,6 @@ reference.
      - 16.16
      - 11.48
      - 12.87
-     - met
    * - thd (dBc)
      - ≤ -40
      - -44.99
@@ -74,23 +77,20 @@ reference.
      - -51.62
      - -45.22
      - -44.70
-     - met
    * - bandwidth (MHz)
      - ≥ 5
-     - 11.35
-     - 14.64
-     - 10.81
-     - 14.98
-     - 11.24
-     - met
+     - 11.34
+     - 14.63
+     - 10.80
+     - 14.97
+     - 11.23
    * - power (mW)
-     - ≤ 1.6 (tt)
+     - ≤ 1.6 (tt only)
      - 0.610
      - 0.660
      - 0.705
      - 0.799
      - 0.488
-     - met
    * - weak_inversion
      - ≥ 0.9
      - 0.924
@@ -98,7 +98,6 @@ reference.
      - 0.949
      - 0.926
      - 0.936
-     - met
    * - trim_step (dB)
      - ≤ 0.15
      - 0.1444
@@ -106,7 +105,6 @@ reference.
      - 0.1447
      - 0.1442
      - 0.1447
-     - met
    * - trim_down (%)
      - ≥ 12
      - 12.42
@@ -114,7 +112,6 @@ reference.
      - 12.44
      - 12.40
      - 12.44
-     - met
    * - trim_up (%)
      - ≥ 12
      - 12.27
@@ -122,39 +119,34 @@ reference.
      - 12.29
      - 12.24
      - 12.29
-     - met
    * - function_typical (dB)
-     - 23 to 25 (tt)
-     - \-
+     - 23 to 25 (tt only)
+     - 23.99
      - 23.67
-     - \-
-     - \-
-     - \-
-     - met
+     - 23.77
+     - 24.00
+     - 23.71
    * - function (dB)
      - ≤ 1.0
-     - \-
+     - 0.74
      - 0.79
-     - \-
-     - \-
-     - \-
-     - met
+     - 0.55
+     - 0.72
+     - 0.64
    * - wake (us)
      - ≤ 10
-     - \-
+     - 6.57
      - 5.54
-     - \-
-     - \-
-     - \-
-     - met
+     - 5.43
+     - 4.97
+     - 6.15
    * - powerdown_current (uA)
-     - ≤ 1 (stretch)
-     - 0.032
-     - 0.031
-     - 0.035
-     - 0.027
-     - 0.029
-     - met
+     - ≤ 1 (ff_hot only)
+     - 0.0324
+     - 0.0310
+     - 0.0349
+     - 0.0275
+     - 0.0291
    * - gain63_untrimmed (dB)
      - reported
      - 24.11
@@ -162,21 +154,38 @@ reference.
      - 23.82
      - 24.12
      - 23.83
-     - \-
+   * - headroom_min_mv (mV)
+     - ≥ 50 (project row)
+     - 68.8
+     - 58.9
+     - 86.8
+     - 65.1
+     - 61.4
+   * - vds_pair63_v (V)
+     - ≥ 0.12 (project row)
+     - 0.169
+     - 0.167
+     - 0.227
+     - 0.171
+     - 0.164
+   * - gmid_ratio_t15
+     - ≥ 0.9 (project row)
+     - 0.921
+     - 0.915
+     - 0.947
+     - 0.923
+     - 0.933
    * - trim code picked
-     - \-
+     - 
      - 8
      - 8
      - 9
      - 8
      - 9
-     - \-
 
-
-Every locked row that was run is met at every crossing. The trim picks code 9 where fast transistors meet
-high resistors and code 8 at the other crossings. The closest margins are the trimmed gain at ss_cold_low_r (0.18 dB above 23.6 dB), weak
-inversion at ss_cold_low_r (0.919 against 0.9) and the trim's reach upward at ss_cold_low_r (12.20 %
-against 12 %). The wake time at ss_cold_low_r is 5.54 us with the unary trim, against 1.91 us with the
-binary trim it replaced (the same command at commit 0ada223). The least headroom that the ac bench prints
-(headroom_min_mv, the buffer's sink) is 58.9 mV at ss_cold_low_r, against the project's 50 mV row, which
-this configuration does not judge.
+Every row is met at every crossing. The trim picks code 9 where fast transistors meet high resistors and
+code 8 at the other crossings. The closest margins are at ss_cold_low_r: the trimmed gain 0.18 dB above
+23.6 dB, weak inversion 0.919 against 0.9 (0.915 at trim 15), the trim's reach upward 12.20 % against 12 %,
+and the least headroom of the sinks and cascodes, 58.9 mV against 50 mV (the buffer's sink). The wake time is
+4.97 to 6.57 us; it was 1.91 us at ss_cold_low_r with the binary trim that the unary legs replaced
+(``make crossings`` at commit 0ada223).

@@ -4,6 +4,35 @@ Texel-Gain: design notes
 
 Each design failure met while building the macro: symptom, cause, fix. Figures name the run that gave them.
 
+Runs named here: C1 is ``make check`` in a fresh clone of commit 6163920 on 2026-12-22, on the schematic
+with estimated wire capacitance.
+
+Block figures of the first cut
+------------------------------
+
+Operating points that used to stand beside the devices, from plain ngspice runs of the blocks with
+``benches/ptat.inc`` during the first cut (schematic). They were not rerun after the trim and the array
+changed.
+
+============================================== ==================================================
+figure                                         value
+============================================== ==================================================
+V(iref), tt and ss_cold                        0.90 V and 1.05 V (limit vdd - 0.3 V = 1.32 V at ss_cold)
+iref switch drop at 10 uA, tt                  8 mV
+bias sinks' V_DS - V_dsat with Rb = 86 um      65 to 90 mV (ss_cold, tt, ff_hot, ss_hot_low)
+idac into 0.8 V against iref                   9.98, 7.03, 13.45 uA against 10.0, 7.08, 13.45 uA (tt, ss_cold, ff_hot)
+stage-1 sink current                           75.7, 54.0, 101.3 uA (tt, ss_cold, ff_hot)
+I1 R_L1                                        0.263, 0.206, 0.312 V (tt, ss_cold, ff_hot)
+vdd - vcas                                     55, 44, 65 mV (tt, ss_cold, ff_hot): k = 0.21
+follower gm/ID                                 20.9 /V tt, 25.1 /V ss_cold; gain -0.07 dB
+follower -3 dB with 2 pF                       90, 67, 117 MHz (tt, ss_cold, ff_hot)
+buffer sink V_DS - V_dsat, bottom / cascode    0.081 / 0.59 V tt, 0.065 / 0.45 V ss_cold, 0.090 / 0.74 V ff_hot
+DAC unit source, vdsat at 2.01 uA, tt          0.21 V (Vov 0.23 V)
+DAC tail-side switch V_DS                      5 mV tt, 21 mV ss_hot_low
+DAC current 1 % low at tail voltage            0.40 V (ss_hot_low), 0.38 V (ff_hot_low)
+DAC current against vdd, code 32, tt           -0.69 % at 1.62 V, +0.58 % at 1.98 V
+============================================== ==================================================
+
 Kit and simulator
 -----------------
 
@@ -56,6 +85,7 @@ macro run, schematic). Cause, from the breakdown at ss: the supply took 0.17 dB 
 effect); temperature took 0.49 dB (gm/ID*T of the stage-2 pair at code 63 fell 3.1 % at -40 C, part n and
 part the compression at the top code; A1 fell 0.19 dB because 1/gm1 of the stage-1 pair at IC ~0.2 grew).
 Fix, in three steps, each measured by the ac bench at the trim point and at the corners (schematic):
+
 1. Stage-2 pair W/L from 5000 to 10000: drift to ss_cold -0.60 dB (gmid_ratio 0.906 to 0.927 there).
    Tried and dropped: the pair in a deep n-well with its body on the tail (no body effect): -0.67 dB, and
    1.9 dB less gain (n at V_SB = 0 is larger).
@@ -117,6 +147,61 @@ that also prints both nodes). With the extracted array in the macro (commit 2803
 differently and all ten hold: worst -42.5 dBc, offset sigma 1.30 mV over 30 samples, and HD2 again follows the
 offset (-43.8 dBc at 2.13 mV). With the unary trim (commit 302c91a) the worst of ten is -41.1 dBc and the
 offset sigma 1.38 mV. THD stays within -40 dBc while \|V_os\| is below about 2.95 mV, which a normal offset of
-sigma 1.30 to 1.54 mV exceeds in 2 to 6 % of dies. Not fixed yet. Stage 1's offset must fall by about a half
-for the row to hold with margin; its pair is 700 um² a side, so the load and source resistors (1.41 x 1 um
-segments) are the first suspects, still to be confirmed by a run.
+sigma 1.30 to 1.54 mV exceeds in 2 to 6 % of dies. Fix: the resistors dominate stage 1's offset. With R_L1
+and R_s each built as two parallel chains of twice as many 1 um segments (four times the area, the same
+resistance and contact share), the offset sigma fell from 1.38 to 0.77 mV over 30 samples, and the worst of
+ten THD samples is -43.3 dBc (offset and thd benches with ``--samples``, tt, before and after commit 2df8c5b).
+Gain, range and bandwidth moved by less than 0.01 dB and 0.1 MHz at tt and ss_cold (ac bench).
+
+**The trim's largest step exceeded 0.15 dB on most dies.** Symptom: in 16 mismatch samples at tt the
+largest step was 0.149 to 0.178 dB, 14 of 16 over the limit (trim bench, binary ratio mirror). Cause: the
+7 to 8 carry moves 15 unit devices at once, and with sigma 3 % a unit that step has sigma 0.017 dB in a
+window only 6 % wide. Fix: 15 unary legs with a 4-to-15 thermometer decoder, one leg moving per step, so a
+step's error is one leg's current error times the step. Leg current sigma at 83 nA, tt, from 40 to 150
+separate instances per size (scratch decks): 0.5/8 gave 3.05 %, 0.42/20 2.2 %, 1/20 1.4 %, two 0.5/20 in
+series 0.93 %, three 0.5/20 in series 0.62 %. The kit varies the threshold only, so both area and overdrive
+count. Three 0.5/20 in series, A = 109: over 30 samples the largest step is 0.14405 to 0.14693 dB (mean
+0.14545, sigma 0.00086, mean + 3 sigma 0.14804 dB) and the trimmed gain 24.127 to 24.251 dB (trim bench,
+``--samples 30``, tt, schematic with the extracted array, commit 36bbc04).
+
+**No operating point at ss with four 0.42/20 devices a leg.** Symptom: gmin and source stepping failed with
+NaN node voltages in the trim runs at ss_cold and ss_hot_low, and the fallback ran for more than ten CPU
+minutes. The 0.42/20 size alone converged, and 0.42/15, 0.42/8 and 0.5/20 converged in the circuit. The
+cause was not found. Fix: three 0.5/20 devices a leg, which converge at every corner.
+
+**Wake from power-down slowed with the unary trim.** Symptom: wake 4.5 to 6.7 us (ss_cold worst) against
+1.4 to 2.1 us with the binary trim, limit 10 us (function bench, five corners). Cause: the trim mirror's
+gate area, about 7000 um², loads idac, which the 10 uA bias current charges after pd falls. Not changed:
+the row holds with 3.3 us to spare.
+
+**The array's unit probes disappear in the extraction.** Symptom: once tg_dac had its layout key, the ac
+bench's probes of a unit source and cascode (``@m.xdut.xd.xu0s...``) named devices that the extracted
+netlist renumbers. Fix: the ac bench reads the units' margins from the reference in tg_trim, a cascoded
+diode of the same unit devices at the same bias and current: 103.5 mV and 436.6 mV at tt against 104.3 mV
+and 435.9 mV read from unit 0 on the schematic (ac bench, tt).
+
+**The dnl bench took 85 s a run with the extracted array.** Cause: each of the 64 codes was set with
+``alterparam`` and ``reset``, which parses the netlist again, and an ``op`` ran before each ``ac``, which
+takes its own. Fix: the codes are set with ``alter`` on the level sources and the ``op`` went: 25 s, with
+the same figures to the last digit printed at tt, ss_cold and ff_hot.
+
+Layout
+------
+
+**Metal 1 under minimum area.** Symptom: 726 Magic met1.6 errors and 242 KLayout m1.6 errors. Cause: the
+kit's generator draws a gate contact at both ends of the gate, and the unused one on each 0.42/0.15 switch
+has only 0.067 um² of metal 1. Fix: those pads are grown to 0.29 x 0.35 um in the unit cell.
+
+**A generator device with one gate contact turned off came out misshapen.** Symptom: a 0.42/0.5 pfet drawn
+with ``botc 0`` had a gate region 0.6 um tall, and a source device with ``topc 0`` was lopsided. The cause was
+not investigated. Fix: every device keeps both gate contacts and the wiring goes round them.
+
+**Magic exits 0 after a Tcl error in a batch script.** Symptom: a bad placement table left ``make layout``
+passing, with an older GDS in place. Fix: the target deletes the GDS first, gives Magic no input, and fails
+unless a new GDS and the script's summary line both appear.
+
+**The 31-unit fault stopped applying once the array was split and drawn.** Symptom: its patch failed on the
+split netlist, and a patch of the netlist alone would leave the drawn array, which every bench simulates,
+unchanged. Fix: the patch changes the generator and the placement table (one g5 site drawn as a dummy), and
+its build entry writes the netlist and redraws the array. The patched copy still matches in LVS
+(``signoff run signoff/tg_dac.toml --only lvs`` on a patched copy).
