@@ -95,6 +95,12 @@ Fix, in three steps, each measured by the ac bench at the trim point and at the 
    TRIM_CENTRE_DB): trimmed gain 23.76 dB at ss_cold, 24.22 dB at ff_hot, 24.17 dB at tt
    (signoff run --only spec, second run of the day, schematic).
 
+With the unary trim (A = 109) the drift from the trim point, code 63 at default trim against
+G32(8) + 20 log10(67/36) + c at 1.8 V and 27 C, is -0.39 dB to ss_hot_low, -0.34 dB to ss_cold, -0.32 dB to
+ff_hot_low and +0.01 dB to ff_hot, so TRIM_CENTRE_DB stays (0.39 - 0.01)/2 = 0.19 dB. C_DB = -0.218 dB comes
+from gain63_db = 24.155 dB and G32(8) = 18.977 dB at tt, the gm/ID of the stage-2 pair falling 5.9 % from
+code 0 to 63 (trim bench at each corner, schematic with the extracted array, commit 36bbc04).
+
 **res_high_po's temperature coefficient depends on the segment's length.**
 Symptom: R(-40 C)/R(27 C) = 0.984 for a 1 um segment, 0.977 at 4 um, 0.975 at 8 um, 0.973 at 22.13 um (R_ptat)
 (plain ngspice op of lone segments at tt). Cause: the contact resistance, 55 % of a 1 um segment, has a smaller

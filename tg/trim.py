@@ -1,7 +1,7 @@
 """The production gain trim and its command bench (`python3 -m tg.trim`).
 
-architecture.md "Trim", DR-2, DR-3. Production measures the gain at code 32 at 1.8 V and 27 C on the
-die's own process, for each of the 16 trim codes, and picks the code whose gain is nearest
+Production measures the gain at code 32 at 1.8 V and 27 C on the die's own process, for each of the 16
+trim codes, and picks the code whose gain is nearest
 
     G32* = 24 dB + d - 20*log10(G63/G32)_design
          = 24 dB + d + 20*log10(36/67) - c,      c = 20*log10(G63/G32) - 20*log10(67/36)   (dB)
@@ -11,17 +11,10 @@ the top codes compress. d centres the gain's drift from the trim point to the co
 of the specification. Both are constants of the product (C_DB and TRIM_CENTRE_DB below), set from
 simulations of the macro.
 
-The bench, run by signoff once per corner (env SIGNOFF_*), makes two ngspice runs:
-  1. trim.sp: the corner's header as given (process models, seed), then .temp 27 and .param vdd=1.8;
-     code 32, the 16 trim codes: G32(t) and the stage-2 tail current I_tail(t) at each.
-  2. corner.sp: the header as given (the corner's own supply and temperature): code 63 with the
-     picked trim and with the default trim 8.
-Each run prints its own supply and temperature, and the bench stops unless they are the ones asked
-for. Each run ends by printing the threshold of one trim-leg device at zero bias (pd high, trim 0,
-27 C); in a mismatch sample both runs must see the same device draws, so the bench stops when the two
-thresholds differ. It prints gain63_db, gain63_untrimmed_db, step_max_db, down_pct, up_pct,
-trim_code, sensitivity_s, g32_target_db and leg_vth_v, or exits non-zero with a message on stderr and
-prints nothing.
+The bench makes two ngspice runs at the corner's process and seed: trim.sp at 1.8 V and 27 C (code 32,
+the 16 trim codes) and corner.sp at the corner's own supply and temperature (code 63 at the picked and
+at the default trim). It stops unless each run reports the supply and temperature asked for, and unless
+both read the same threshold of one trim-leg device, so that a mismatch sample sees one set of draws.
 """
 
 import math
@@ -34,15 +27,9 @@ from tg.spice import SimulationError, read_values, run_ngspice, write_spiceinit
 
 # ---- constants of the product -------------------------------------------------------------------
 GAIN63_TARGET_DB = 24.0     # specification: gain at code 63 after trim
-# The trim aims code 63 at 24 dB + TRIM_CENTRE_DB at the trim point (1.8 V, 27 C), so that the gain's
-# drift from there to the corners is centred in the +-0.4 dB window. From this bench at each corner on
-# the schematic (unary trim legs, A = 109), code 63 at default trim against G32(8) + 20*log10(67/36) + c
-# at the trim point: -0.39 dB to ss_hot_low, -0.34 dB to ss_cold, -0.32 dB to ff_hot_low, +0.01 dB to
-# ff_hot; (0.39 - 0.01)/2 = 0.19 dB.
+# centre of the drift from the trim point to the corners, -0.39 to +0.01 dB (doc/design_notes.rst)
 TRIM_CENTRE_DB = 0.19
-# c in dB, as defined above: c = gain63 - g32 - 20*log10(67/36) at default trim, 1.8 V, 27 C, from this
-# bench at tt on the schematic (gain63_db = 24.155, G32(8) = 18.977 dB; stage-2 pair W/L = 10000).
-# It is negative: the law compresses at the top codes (gm/ID falls by 5.9 % from code 0 to 63).
+# negative: the law compresses at the top codes (doc/design_notes.rst)
 C_DB = -0.218
 N_TRIM = 16                 # 4-bit trim, codes 0 .. 15
 TRIM_DEFAULT = 8            # trim code 1000 at reset
