@@ -106,7 +106,8 @@ Fixed-seed mismatch runs at tt, same run:
 With tg_dac simulated from its schematic instead (`signoff sim signoff/texel_gain.toml ac dnl --corner
 tt,ss_cold,ff_hot,ss_hot_low,ff_hot_low --schematic` at the same commit), the bandwidth and the DNL at the
 five corners equal the figures above within 0.001 MHz and 1e-6 LSB. The C-only extraction adds capacitance
-only to tail, which carries no differential signal, and the DNL comes from a DC operating point at each
+inside the array, whose only node on the signal path is tail, which carries no differential signal, and
+the DNL comes from a DC operating point at each
 code. The mismatch runs draw differently on the two netlists: the worst DNL of 30 samples at tt is
 0.174 LSB with the schematic array and 0.142 LSB with the extracted one.
 
