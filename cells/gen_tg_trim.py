@@ -119,7 +119,8 @@ def leg(k):
         note = "3 x 0.5/20 in series: sigma(I) 0.6 %" if k == 1 and j == 0 else ""
         lines.append(device(f"xl{k}s{j}", nodes[LEG_STACK - 1 - j], "idac", nodes[LEG_STACK - j],
                             "vss", "nfet", LEG, note))
-    lines.append(device(f"xl{k}o", "vgp", f"th{k}", f"l{k}", "vss", "nfet", SWITCH))
+    lines.append(device(f"xl{k}o", "vgp", f"th{k}", f"l{k}", "vss", "nfet", SWITCH,
+                        "minimum switch: 83 nA, V_DS of mV" if k == 1 else ""))
     lines.append(device(f"xl{k}d", "idac", f"th{k}b", f"l{k}", "vss", "nfet", SWITCH))
     return lines
 
@@ -140,7 +141,7 @@ def netlist():
            ".subckt tg_trim vdd vss idac pd t3 t2 t1 t0 vgn vgc", "", "* power-down"]
     out += inverter("xipd", "pdb", "pd")
     out += [
-        device("xpdt", "idac", "pd", "vss", "vss", "nfet", (0.42, 0.15)),
+        device("xpdt", "idac", "pd", "vss", "vss", "nfet", (0.42, 0.15), "minimum: holds nodes only"),
         device("xpdn", "vgn", "pd", "vss", "vss", "nfet", (0.42, 0.15)),
         device("xpdc", "vgc", "pd", "vss", "vss", "nfet", (0.42, 0.15)),
         device("xpdp", "vgp", "pdb", "vdd", "vdd", "pfet", (0.42, 0.15)),

@@ -31,6 +31,8 @@ DAC unit source, vdsat at 2.01 uA, tt          0.21 V (Vov 0.23 V)
 DAC tail-side switch V_DS                      5 mV tt, 21 mV ss_hot_low
 DAC current 1 % low at tail voltage            0.40 V (ss_hot_low), 0.38 V (ff_hot_low)
 DAC current against vdd, code 32, tt           -0.69 % at 1.62 V, +0.58 % at 1.98 V
+DAC unit source gm/ID, tt, code 63, trim 8     8.356 /V at 2.010 uA (op of the whole macro, commits 67ca439
+                                               and b8a9ab5): the gm/ID of tg/placement.py
 ============================================== ==================================================
 
 Kit and simulator
@@ -184,17 +186,20 @@ the row holds with 3.3 us to spare.
 bench's probes of a unit source and cascode (``@m.xdut.xd.xu0s...``) named devices that the extracted
 netlist renumbers. Fix: the ac bench reads the units' margins from the reference in tg_trim, a cascoded
 diode of the same unit devices at the same bias and current: 103.5 mV and 436.6 mV at tt against 104.3 mV
-and 435.9 mV read from unit 0 on the schematic (ac bench, tt).
+and 435.9 mV read from unit 0 (``signoff sim signoff/texel_gain.toml ac --corner tt``, both on the
+schematic array, before the layout key was set).
 
 **The dnl bench took 85 s a run with the extracted array.** Cause: each of the 64 codes was set with
 ``alterparam`` and ``reset``, which parses the netlist again, and an ``op`` ran before each ``ac``, which
 takes its own. Fix: the codes are set with ``alter`` on the level sources and the ``op`` went: 25 s, with
-the same figures to the last digit printed at tt, ss_cold and ff_hot.
+the same figures to the last digit printed at tt, ss_cold and ff_hot (``signoff sim
+signoff/texel_gain.toml dnl --corner X --samples 0``, extracted array, before and after commit 51be4e2).
 
 Layout
 ------
 
-**Metal 1 under minimum area.** Symptom: 726 Magic met1.6 errors and 242 KLayout m1.6 errors. Cause: the
+**Metal 1 under minimum area.** Symptom: 726 Magic met1.6 errors and 242 KLayout m1.6 errors in the first
+drawing (``signoff run signoff/tg_dac.toml --only drc,lvs``). Cause: the
 kit's generator draws a gate contact at both ends of the gate, and the unused one on each 0.42/0.15 switch
 has only 0.067 um² of metal 1. Fix: those pads are grown to 0.29 x 0.35 um in the unit cell.
 

@@ -34,8 +34,7 @@ NOMINAL_UNITS = {"g5": 32, "g4": 16, "g3": 8, "g2": 4, "g1": 2, "g0": 1, "on": 4
 GRADIENT_V_PER_UM = 1e-3 / 100.0     # 1 mV of threshold per 100 um
 ANGLE_STEPS = 1440                   # gradient direction scanned in 0.25 degree steps
 
-# unit source gm/ID at tt, 1.8 V, 27 C, code 63, trim 8: device xd.xu0s, 8.356 /V at 2.010 uA, from an op
-# of the whole macro in benches/harness.inc (signoff sim at tt, schematic, commits 67ca439 and b8a9ab5)
+# unit source gm/ID at 2.01 uA, tt (doc/design_notes.rst)
 GM_ID = 8.356
 
 
