@@ -7,6 +7,7 @@
 #   make sim BENCH=ac CORNER=tt   one bench at one corner while designing
 #   make placement   the array's centroid errors and gradient DNL from its placement table
 #   make crossings   the short benches once at each crossing of crossings/texel_gain.toml (outside CI)
+#   make model-yield the model's yield with 100000 dies on 10 mismatch samples at three corners (outside CI)
 PYTHON ?= python3
 CONFIG := signoff/texel_gain.toml
 BENCH ?= ac
@@ -15,7 +16,7 @@ PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CROSSINGS := ss_cold_high_vdd,ss_cold_low_r,ff_hot_low_high_r,ff_cold,ff_cold_low_high_r
 
-.PHONY: demo check test sim pending placement crossings clean layout layout-png
+.PHONY: demo check test sim pending placement crossings clean layout layout-png model-yield
 
 demo:
 	signoff sim $(CONFIG) dnl --corner tt
@@ -55,6 +56,10 @@ placement:
 # two simulations at once; the long function bench runs at one crossing only
 crossings: layout
 	signoff sim -j 4 crossings/texel_gain.toml ac trim thd noise power dnl function --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+model-yield: layout
+	signoff sim -j 2 $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 10 --out build/model_yield
+	$(PYTHON) -m tg.model_bench yield --dies 100000 build/model_yield/spec/model/*_sample_*
 
 clean:
 	rm -rf build

@@ -130,7 +130,7 @@ def sensitivity(i_tail, gains_lin):
 
 
 # ---- the decks ----------------------------------------------------------------------------------
-def _bits(value, names):
+def bits(value, names):
     n = len(names)
     return {name: (value >> (n - 1 - k)) & 1 for k, name in enumerate(names)}
 
@@ -157,7 +157,7 @@ def deck_text(title, header, netlist, v_high, points, override=None):
               ".control", "op", "let vdd_chk = v(vdd)", "let temp_chk = v(tchk)",
               "print vdd_chk", "print temp_chk", "destroy all"]
     for label, code, trim in points:
-        levels = dict(_bits(code, GAIN_BITS), **_bits(trim, TRIM_BITS))
+        levels = dict(bits(code, GAIN_BITS), **bits(trim, TRIM_BITS))
         lines.append("* %s: code %d, trim %d" % (label, code, trim))
         lines += ["alter vl%s dc = %.6g" % (b, v_high * levels[b]) for b in GAIN_BITS + TRIM_BITS]
         lines += ["ac lin 1 %g %g" % (GAIN_FREQ_HZ, GAIN_FREQ_HZ),
@@ -174,7 +174,7 @@ def deck_text(title, header, netlist, v_high, points, override=None):
     return "\n".join(lines)
 
 
-def _check_conditions(values, vdd, temp, run):
+def check_conditions(values, vdd, temp, run):
     if abs(values["vdd_chk"] - vdd) > 1e-6 or abs(values["temp_chk"] - temp) > 1e-6:
         raise SimulationError("%s ran at %.4g V, %.4g C instead of %.4g V, %.4g C"
                               % (run, values["vdd_chk"], values["temp_chk"], vdd, temp))
@@ -185,7 +185,7 @@ def _run(runner, folder, name, text, labels, vdd, temp):
     names = (["vdd_chk", "temp_chk", "vth_leg"] + ["g_" + s for s in labels]
              + ["it_" + s for s in labels])
     values = read_values(out, names)
-    _check_conditions(values, vdd, temp, name)
+    check_conditions(values, vdd, temp, name)
     return values
 
 
