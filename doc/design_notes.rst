@@ -195,6 +195,19 @@ takes its own. Fix: the codes are set with ``alter`` on the level sources and th
 the same figures to the last digit printed at tt, ss_cold and ff_hot (``signoff sim
 signoff/texel_gain.toml dnl --corner X --samples 0``, extracted array, before and after commit 51be4e2).
 
+Model
+-----
+
+**In mismatch runs the model's A2 missed the pair's own A2 by up to 0.19 dB.**
+Symptom: a2_eq_err_db, the largest gap over the swept currents between A2 from the equation and A2 from
+the same sweep's ac point, was 0.001 dB at the five corners but 0.020 to 0.189 dB in the mismatch samples
+(``signoff sim signoff/texel_gain.toml model --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_low -j 4``,
+two samples a corner, before commit 3eefa01).
+Cause: the equation took gm1, gds1, gm3, gmb3, gds3 and R_L2 of one half (xm1 under xm3) as the whole
+pair's, but with mismatch the two halves differ, and a differential output carries the mean of the two.
+Fix: the bench reads both halves and the model's A2 is the mean of the halves' A2. The gap fell to 0.001
+to 0.004 dB in the mismatch samples (same command at tt).
+
 Layout
 ------
 

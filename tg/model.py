@@ -22,7 +22,7 @@ scale of every unit. LSB, DNL and INL are tg.measure's. Input noise is
 with S_k each block's own output noise density, integrated from 1 kHz to 1 MHz.
 
 The yield draws dies with unit currents I_u*(1 + d), d ~ N(0, sigma_u) for every unit of every group,
-picks each die's trim at the trim point as production does (nearest to tg.trim's G32 target, at code 32)
+where the groups' unit counts and sigma_u come from the simulated array's seven group currents, then picks each die's trim at the trim point as production does (nearest to tg.trim's G32 target, at code 32)
 and passes a die whose largest |DNL| at the corner is within 0.5 LSB and whose trimmed gain at code 63 is
 24 dB within 0.4 dB. Only the units' mismatch is drawn: A1, A2 and A_buf are the corner's own.
 """
