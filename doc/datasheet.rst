@@ -1,0 +1,277 @@
+=====================
+Texel-Gain: datasheet
+=====================
+
+Texel-Gain is a 6-bit programmable-gain amplifier macro for the ADC input of a mixed-signal
+microcontroller, on SKY130 (sky130A, 1.8 V devices).
+
+The differential gain is linear in magnitude with the gain code, in proportion to code + 4, and a 4-bit
+production trim sets the gain at code 63 to the specification's 24 dB. A current-steering DAC of 67 unit
+sinks (``tg_dac``) sets the tail current of a differential pair in weak inversion, where the
+transconductance is proportional to the current. The unit current comes from the chip's PTAT reference
+and the loads are the same resistor as the reference's, so the thermal voltage and the sheet resistance
+cancel in the gain. A degenerated input stage sits ahead of the variable pair and source followers drive
+the ADC's sampling capacitors. The macro has no feedback amplifier and no self-biased block.
+
+Pins
+----
+
+The ports are those of ``cells/texel_gain.spice``, in the order of its ``.subckt`` line.
+
+============== ======== ========== ===================================================================
+pin            type     direction  allowed range
+============== ======== ========== ===================================================================
+vdd            supply   input      1.62 to 1.98 V
+vss            ground   input      0 V
+inp, inn       analog   input      common mode 0.9 V nominal, range in `Input common-mode range`_;
+                                   driven through 50 ohm a side
+outp, outn     analog   output     2 pF a side (the ADC's sampling capacitor); common mode set by
+                                   code and supply, see `Output common mode`_
+iref           analog   input      PTAT current into the pin from the chip's bias generator, 10 uA
+                                   at 27 C; the source must hold its current with the pin at
+                                   least 0.3 V under vdd
+pd             digital  input      static CMOS level from vdd; 1 powers the macro down
+g5 .. g0       digital  input      static CMOS levels from vdd, gain code 0 to 63, g5 the MSB
+t3 .. t0       digital  input      static CMOS levels from vdd, trim code 0 to 15, t3 the MSB;
+                                   default 8 (1000)
+============== ======== ========== ===================================================================
+
+With pd high, tg_bias and tg_trim pull every gate line of the sinks to vss, so the whole macro draws
+only leakage. The code and trim pins feed transistor-level inverters inside the macro and draw no
+static current.
+
+Default conditions
+------------------
+
+Unless a figure or a table says otherwise, the macro is simulated under these conditions. They are those
+of ``benches/harness.inc``, which every bench includes.
+
+===================== ================================================================================
+condition             value
+===================== ================================================================================
+supply                1.8 V
+temperature           27 C
+process               tt, typical resistors and capacitors
+source                50 ohm a side (``Rsp``, ``Rsn``), input common mode 0.9 V
+load                  2 pF a side, the kit's MIM capacitor, 31.47 um square
+trim code             8 (1000)
+gain code             63 where a figure states no code
+bias                  ``benches/ptat.inc``: ΔVBE = (kT/q)·ln 8 across a res_high_po resistor like the
+                      loads', pushed into iref from its own supply and switched off by pd
+digital pins          driven from vdd through ``sky130_fd_sc_hd__buf_2`` cells, for real edges
+gain                  (outp - outn)/(inp - inn) at 10 kHz
+===================== ================================================================================
+
+The corners of the sign-off configuration ``signoff/texel_gain.toml`` and its limits file:
+
+.. include:: datasheet_tables.rst
+   :start-after: .. part: corners
+   :end-before: .. end: corners
+
+Block diagram
+-------------
+
+.. figure:: ds_block_diagram.png
+   :width: 100%
+
+   The blocks and nets of ``cells/texel_gain.spice``. The bias chain runs from the PTAT current through
+   tg_bias and tg_trim to the array, whose output is the tail of the weak-inversion pair in tg_stage2.
+
+Runs and netlists
+-----------------
+
+Every figure and table below names the run that made it:
+
+.. include:: datasheet_tables.rst
+   :start-after: .. part: runs
+   :end-before: .. end: runs
+
+"Extracted" means that tg_dac is simulated from its extracted layout (capacitance only) and every other
+block from its schematic, with junction areas and the top's estimated wire capacitance. This is how
+``signoff/texel_gain.toml`` simulates the macro, and the netlist column is read from the cells that each
+bench ran. "Model" means the Python model of errors and noise. The placement figure is arithmetic on the
+placement table and involves no simulation.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. part: pending
+   :end-before: .. end: pending
+
+Characteristics
+---------------
+
+Each row of the run's ``spec/values.csv`` at the corners: the least and greatest value over the corners
+at which the row is judged, and the value at tt. The limits are those of the specification and the
+project's own rows; a stretch or reported row gates nothing. From |run|.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. part: characteristics
+   :end-before: .. end: characteristics
+
+The rows judged on the fixed-seed mismatch runs at tt, from the same run. The offset row is a statistic
+of the run (mean minus and plus three sigma).
+
+.. include:: datasheet_tables.rst
+   :start-after: .. part: mismatch
+   :end-before: .. end: mismatch
+
+Gain against code
+-----------------
+
+.. figure:: ds_gain.png
+   :width: 100%
+
+   Gain at 10 kHz against code at default trim at tt, ss_cold and ff_hot, from the dnl bench of |run|
+   (extracted), with the model bench's gain of the same run beside it. The right panel is the model's
+   departure from the transistors at each code.
+
+The model's agreement with the transistors at code 63 is the row ``model_agreement`` of the
+characteristics table.
+
+DNL and INL
+-----------
+
+.. figure:: ds_linearity.png
+   :width: 100%
+
+   DNL and INL against code, from the gains of the dnl bench of |run| (extracted) at three corners and in
+   every sample of its mismatch run at tt. The LSB is the mean step from code 0 to 63, and the INL is taken
+   against the least-squares straight line of the linear gain.
+
+The INL is bowed: the pair's gm/ID falls a little as its tail current rises, so the top codes compress.
+The model's INL row (``inl``) states the figure that the specification's stretch row judges.
+
+Trim steps
+----------
+
+.. figure:: ds_trim_steps.png
+   :width: 100%
+
+   Gain at code 32 for every trim code at 1.8 V and 27 C, relative to trim code 8, and the step between
+   adjacent trim codes, from the trim bench of |run| (extracted) on the five corners' processes and in every
+   sample of its mismatch run at tt.
+
+Production measures these gains on each die and picks the trim code whose gain at code 32 is nearest the
+target of ``tg/trim.py``.
+
+Gain before and after trim
+--------------------------
+
+.. figure:: ds_trim_mismatch.png
+   :width: 100%
+
+   Gain at code 63 at default trim and at the picked trim in every sample of the trim bench's mismatch run
+   at tt, and the trim codes picked, from |run| (extracted).
+
+Input noise
+-----------
+
+.. figure:: ds_noise.png
+   :width: 100%
+
+   Input-referred noise density at code 63 from the noise_density bench of |char_run| at three corners,
+   with the noise bench's densities at 1 kHz and 100 kHz from |run|, and the input noise from 1 kHz to
+   1 MHz against code from the noise_codes bench of |long_run|. All from ``.noise``, extracted.
+
+THD
+---
+
+.. figure:: ds_thd.png
+   :width: 100%
+
+   THD at code 63, 100 kHz and default trim against the differential output amplitude, from the
+   thd_amplitude bench of |char_run| at three corners, with the thd bench's point at 200 mVpp from |run|,
+   and THD at 200 mVpp against code from the thd_codes benches of |long_run|. All from transients,
+   extracted.
+
+The thd row of the characteristics table is the worse of trim codes 8 and 0 at each corner.
+
+Frequency response
+------------------
+
+.. figure:: ds_response.png
+   :width: 100%
+
+   Differential gain against frequency at codes 0, 32 and 63, from the response bench of |char_run| at
+   three corners, with the -3 dB point at code 63 from the ac bench of |run|. Extracted.
+
+Power
+-----
+
+.. figure:: ds_power.png
+   :width: 100%
+
+   Supply power at code 63 and the current drawn with pd high, from the power bench of |run| (extracted)
+   at the corners at which the specification sets them.
+
+Offset
+------
+
+.. figure:: ds_offset.png
+   :width: 100%
+
+   Input-referred offset at code 63 and default trim in every sample of the offset bench's mismatch run at
+   tt, from |run| (extracted): the output's DC difference divided by the gain. The lines mark the mean and
+   the mean plus and minus three sigma.
+
+The offset moves the stage-2 pair off its symmetric point and so sets the second harmonic (see
+``doc/design_notes.rst``).
+
+Output common mode
+------------------
+
+.. figure:: ds_common_mode.png
+   :width: 100%
+
+   DC output common mode against code at supplies of 1.62, 1.8 and 1.98 V, from the common_mode bench of
+   |char_run| at three corners, with the ac bench's common mode at codes 0 and 63 at each corner's own
+   supply from |run|. Extracted.
+
+The output common mode falls as the code raises the stage-2 current through its loads, and follows the
+supply through the resistor loads and the followers. The ADC's input must accept the whole span.
+
+Input common-mode range
+-----------------------
+
+.. figure:: ds_input_cm.png
+   :width: 100%
+
+   Gain at code 63 and 10 kHz against the input common mode, from the input_cm bench of |char_run| at three
+   corners. Extracted.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. part: input_cm
+   :end-before: .. end: input_cm
+
+Placement and layout of the array
+---------------------------------
+
+.. figure:: ds_placement.png
+   :width: 100%
+
+   The array's placement table ``layout/tg_dac_placement.txt`` with each group's units on the grid and its
+   centroid, and the figures of ``make placement`` (``python3 -m tg.placement``): the largest centroid
+   error and the worst DNL that a linear threshold gradient causes through the placement. Arithmetic on the
+   committed table, no simulation.
+
+The kit's mismatch model has no position, so this figure is the evidence of the common centroid. The
+gradient's magnitude and the unit's gm/ID are those of ``tg/placement.py``.
+
+.. figure:: tg_dac_layout.png
+   :width: 70%
+
+   The drawn array, rendered by ``make layout-png`` from the GDS that ``make layout`` builds. The six code
+   inverters sit below the unit cells. DRC, LVS and extraction of this layout are checks of
+   ``signoff/tg_dac.toml``.
+
+Only tg_dac is drawn. The other blocks are schematics, and the top keeps estimated wire capacitance for
+their connections.
+
+Long records
+------------
+
+The sweeps too long for CI, run at tt. Each record gives its bench, its result and its run, and says where
+a figure lies above the limit that the specification sets at code 63.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. part: long
+   :end-before: .. end: long
