@@ -11,6 +11,7 @@ and tables that need it say so in their own text.
 """
 
 import argparse
+import csv
 import io
 import math
 import os
@@ -133,7 +134,6 @@ def read_values_csv(path):
         lines = f.read().splitlines()
     if not lines or lines[0].strip() != "row,where,value,unit,netlist":
         raise DatasheetError("%s: first line is not the header row,where,value,unit,netlist" % path)
-    import csv
     rows = []
     for number, fields in enumerate(csv.reader(lines[1:]), 2):
         if not fields:
@@ -165,8 +165,10 @@ def read_values_csv(path):
 
 
 def load_config(path=CONFIG):
-    """(corners, specs) of the configuration and the files it includes, in their order."""
+    """(corners, specs) of the configuration and the files it includes, in their order. Included paths
+    are relative to the project that holds the configuration (the folder above signoff/)."""
     corners, specs = [], []
+    project = os.path.dirname(os.path.dirname(os.path.abspath(path)))
 
     def load(p):
         _need_file(p)
@@ -176,7 +178,7 @@ def load_config(path=CONFIG):
             except tomllib.TOMLDecodeError as e:
                 raise DatasheetError("%s: %s" % (p, e))
         for inc in ([data["include"]] if isinstance(data.get("include"), str) else data.get("include", [])):
-            load(os.path.join(ROOT, inc))
+            load(os.path.join(project, inc))
         corners.extend(data.get("corner", []))
         specs.extend(data.get("spec", []))
 
@@ -188,7 +190,7 @@ def load_config(path=CONFIG):
 class Inputs:
     """Paths, run names and what is pending; readers that name the file they refuse."""
 
-    def __init__(self, run, run_name, char, char_name, long, long_name, pending=()):
+    def __init__(self, run, run_name, char, char_name, long, long_name, pending=(), config=CONFIG):
         self.run, self.char, self.long = run, char, long
         self.names = {"run": run_name, "char": char_name, "long": long_name}
         for key, name in self.names.items():
@@ -203,7 +205,8 @@ class Inputs:
                 continue
             if not os.path.isdir(folder):
                 raise DatasheetError("missing %s folder %s" % (label, folder))
-        self.corner_specs, self.specs = load_config()
+        self.config = config
+        self.corner_specs, self.specs = load_config(config)
         self.corners = [c["name"] for c in self.corner_specs]
         self.values = read_values_csv(os.path.join(run, "spec", "values.csv"))
 
@@ -212,9 +215,9 @@ class Inputs:
         for spec in self.specs:
             if spec["name"] == row:
                 if key not in spec:
-                    raise DatasheetError("row %s of %s has no %s" % (row, CONFIG, key))
+                    raise DatasheetError("row %s of %s has no %s" % (row, self.config, key))
                 return float(spec[key])
-        raise DatasheetError("no row %s in %s" % (row, CONFIG))
+        raise DatasheetError("no row %s in %s" % (row, self.config))
 
     def short(self, key):
         """The run's name up to its first parenthesis: 'run D1' of 'run D1 (make check ...)'."""
@@ -425,14 +428,21 @@ def figure_linearity(inp, out):
         g = inp.dnl_gain(corner)
         ax.plot(codes[1:], measure.dnl_lsb(g), "-", lw=1.1, color=CORNER_COLOURS[corner], label=corner)
         axi.plot(codes, measure.inl_lsb(g), "-", lw=1.1, color=CORNER_COLOURS[corner], label=corner)
+    if "model" not in inp.pending:
+        for corner in THREE_CORNERS:
+            g = inp.model_gain(corner)
+            label = "model" if corner == THREE_CORNERS[0] else None
+            ax.plot(codes[1:], measure.dnl_lsb(g), "--", lw=0.9, color=CORNER_COLOURS[corner], label=label)
+            axi.plot(codes, measure.inl_lsb(g), "--", lw=0.9, color=CORNER_COLOURS[corner], label=label)
     dnl_max = inp.limit("dnl", "max")
     ax.axhline(dnl_max, color="k", ls="--", lw=0.7)
     ax.axhline(-dnl_max, color="k", ls="--", lw=0.7)
     style(ax, "gain code", "DNL (LSB)", "DNL, limit %g LSB" % dnl_max)
     style(axi, "gain code", "INL against the best line (LSB)", "INL")
     ax.legend(fontsize=7)
-    return finish(fig, out, "%s: dnl bench, three corners and the mismatch run at tt (%s)."
-                  % (inp.names["run"], EXTRACTED))
+    source = "%s: dnl bench, three corners and the mismatch run at tt (%s)" % (inp.names["run"], EXTRACTED)
+    source += "; dashed: model bench (model)." if "model" not in inp.pending else "; model bench not run yet."
+    return finish(fig, out, source)
 
 
 def figure_trim_steps(inp, out):
@@ -838,7 +848,7 @@ def characteristics(inp):
     known = {s["name"] for s in inp.specs}
     stray = sorted(set(by_row) - known)
     if stray:
-        raise DatasheetError("values.csv: rows %s are not in %s" % (", ".join(stray), CONFIG))
+        raise DatasheetError("values.csv: rows %s are not in %s" % (", ".join(stray), inp.config))
     corner_rows, sample_rows, stat_rows, absent = [], [], [], []
     for spec in inp.specs:
         rows = by_row.get(spec["name"])
@@ -913,7 +923,13 @@ def tables_text(inp, command):
     rows = []
     for e in sample_rows:
         s, v = e["spec"], e["values"]
-        rows.append(["``%s``" % s["name"], rst_escape(s.get("about", "")), str(len(v)), fmt(float(np.min(v))),
+        corners = []
+        for r in e["rows"]:
+            if r["corner"] not in corners:
+                corners.append(r["corner"])
+        count = (str(len(v)) if len(corners) == 1
+                 else "%d, %d at each of %s" % (len(v), len(v) // len(corners), ", ".join(corners)))
+        rows.append(["``%s``" % s["name"], rst_escape(s.get("about", "")), count, fmt(float(np.min(v))),
                      fmt(float(np.mean(v))), fmt(float(np.max(v))),
                      fmt(float(np.std(v, ddof=1))) if len(v) > 1 else "-", e["unit"], limit_text(s),
                      e["source"], short])
@@ -1005,12 +1021,14 @@ def parse_args(argv):
     p.add_argument("--pending", action="append", default=[], choices=PENDING_CHOICES,
                    help="an input not run yet; may be given more than once")
     p.add_argument("--out", default=os.path.join(ROOT, "doc"), help="folder for the PNGs and the table file")
+    p.add_argument("--config", default=CONFIG, help="the configuration that the run ran (default: the project's)")
     return p.parse_args(argv)
 
 
 def build(args, command):
     """Every PNG and the table file, written to a scratch name first and moved in at the end."""
-    inp = Inputs(args.run, args.run_name, args.char, args.char_name, args.long, args.long_name, args.pending)
+    inp = Inputs(args.run, args.run_name, args.char, args.char_name, args.long, args.long_name, args.pending,
+                 args.config)
     os.makedirs(args.out, exist_ok=True)
     made = []
     try:

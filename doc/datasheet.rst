@@ -107,7 +107,7 @@ project's own rows; a stretch or reported row gates nothing. From |run|.
    :start-after: .. part: characteristics
    :end-before: .. end: characteristics
 
-The rows judged on the fixed-seed mismatch runs at tt, from the same run. The offset row is a statistic
+The rows judged on the fixed-seed mismatch runs, from the same run. The offset row is a statistic
 of the run (mean minus and plus three sigma).
 
 .. include:: datasheet_tables.rst

@@ -54,9 +54,10 @@ def make_run(base):
             lines += ['%s,"%s",%g,%s,schematic' % (spec["name"], where, v, unit) for v in (-3.0, 3.0)]
             folders |= {(bench, "tt_sample_%d" % k) for k in range(1, SAMPLES + 1)}
         elif spec.get("samples"):
-            for k in range(1, SAMPLES + 1):
-                lines.append("%s,tt sample %d,%g,%s,schematic" % (spec["name"], k, float(k), unit))
-                folders.add((bench, "tt_sample_%d" % k))
+            for corner in spec.get("corners", ["tt"]):
+                for k in range(1, SAMPLES + 1):
+                    lines.append("%s,%s sample %d,%g,%s,schematic" % (spec["name"], corner, k, float(k), unit))
+                    folders.add((bench, "%s_sample_%d" % (corner, k)))
         else:
             for corner in spec.get("corners", corners):
                 lines.append("%s,%s,%g,%s,schematic" % (spec["name"], corner, corner_value(corners, corner), unit))
@@ -152,6 +153,7 @@ def test_every_figure_and_the_tables_are_written(tree):
     assert "make datasheet" in first and "doc/datasheet.py" in first and "--run-name" in first
     assert ".. |run| replace:: run T1 (test tree)" in text
     assert "Every input of this edition was supplied." in text
+    assert "     - 9, 3 at each of tt, ss_cold, ff_hot\n" in text          # model_yield
     # the made-up long record: code 5 at -38.5 dBc is the worst and the only one over -40 dBc
     assert "worst -38.5 dBc at code 5; above -40 dBc (the limit at code 63) at codes 5" in text
     # the made-up noise record: 13.8*(67/(code + 4))**0.25 uVrms, above 20 uVrms up to code 9
@@ -357,3 +359,18 @@ def test_model_reader_needs_codes_in_order(tree):
     write(path, "".join(lines))
     with pytest.raises(datasheet.DatasheetError, match="0 .. 63 in order"):
         inp.model_gain("tt")
+
+
+def test_config_includes_resolve_beside_the_configuration(tmp_path):
+    project = tmp_path / "project"
+    (project / "signoff").mkdir(parents=True)
+    (project / "signoff" / "limits.toml").write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\n'
+                                                     'temp = 27\n[[spec]]\nname = "a"\nfigure = "ac.a"\n')
+    (project / "signoff" / "x.toml").write_text('include = "signoff/limits.toml"\n[[spec]]\nname = "b"\n'
+                                                'figure = "ac.b"\nmax = 1\n')
+    corners, specs = datasheet.load_config(str(project / "signoff" / "x.toml"))
+    assert [c["name"] for c in corners] == ["tt"]
+    assert [s["name"] for s in specs] == ["a", "b"]
+    (project / "signoff" / "x.toml").write_text('include = "signoff/none.toml"\n')
+    with pytest.raises(datasheet.DatasheetError, match="missing input file"):
+        datasheet.load_config(str(project / "signoff" / "x.toml"))
