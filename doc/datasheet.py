@@ -3,7 +3,7 @@
 last two laid out as `signoff sim` lays out (DIR/spec/BENCH/CORNER/FILE).
 
     python3 doc/datasheet.py --run RUN --run-name NAME --char CHAR --char-name NAME \\
-        --long LONG --long-name NAME [--pending model|char|long ...] [--out doc]
+        --long LONG --long-name NAME [--pending model|char|long ...] [--out doc] [--config TOML]
 
 A missing or garbled input ends the script with a message on stderr and exit status 1, before any file
 is written. --pending names an input that has not been run yet: its files are not read, and the figures
@@ -63,7 +63,7 @@ class DatasheetError(Exception):
     """An input that is missing or can't be read."""
 
 
-# ---- readers ------------------------------------------------------------------------------------
+# readers
 def _need_file(path):
     if not os.path.isfile(path):
         raise DatasheetError("missing input file %s" % path)
@@ -186,7 +186,7 @@ def load_config(path=CONFIG):
     return corners, specs
 
 
-# ---- the inputs ---------------------------------------------------------------------------------
+# the inputs
 class Inputs:
     """Paths, run names and what is pending; readers that name the file they refuse."""
 
@@ -247,24 +247,26 @@ class Inputs:
             raise DatasheetError("%s: no %s_sample_N folders" % (base, corner))
         if numbers != list(range(1, len(numbers) + 1)):
             raise DatasheetError("%s: samples %s are not 1 .. %d" % (base, numbers, len(numbers)))
-        expected = self.sample_count(bench)
+        expected = self.sample_count(bench, corner)
         if expected is not None and expected != len(numbers):
             raise DatasheetError("%s: %d sample folders, values.csv has %d samples for this bench"
                                  % (base, len(numbers), expected))
         return [os.path.join(base, "%s_sample_%d" % (corner, n)) for n in numbers]
 
-    def sample_count(self, bench):
-        """The most samples any row of this bench has in values.csv, or None."""
+    def sample_count(self, bench, corner):
+        """The most samples at corner that any row of this bench has in values.csv, or None."""
         rows = {s["name"] for s in self.specs if s["figure"].split(".")[0] == bench}
         counts = {}
         for v in self.values:
-            if v["row"] in rows and v["kind"] == "sample":
+            if v["row"] in rows and v["kind"] == "sample" and v["corner"] == corner:
                 counts[v["row"]] = counts.get(v["row"], 0) + 1
         return max(counts.values()) if counts else None
 
-    def dnl_gain(self, folder_or_corner):
-        folder = (folder_or_corner if os.path.isabs(folder_or_corner) or os.sep in folder_or_corner
-                  else os.path.join(self.run, "spec", "dnl", folder_or_corner))
+    def run_folder(self, bench, corner):
+        return os.path.join(self.run, "spec", bench, corner)
+
+    def dnl_gain(self, folder):
+        """Gain (linear) of codes 0 .. 63 from the dnl bench's dnl_gain.txt in folder."""
         path = os.path.join(folder, "dnl_gain.txt")
         data = read_columns(path, 2)
         if len(data) != measure.N_CODES:
@@ -296,7 +298,7 @@ class Inputs:
         return read_columns(self.char_file(bench, corner, bench + ".txt"), ncols, min_rows)
 
 
-# ---- figures ------------------------------------------------------------------------------------
+# figures
 def new_figure(ncols=1, nrows=1, **kw):
     fig, axes = plt.subplots(nrows, ncols, figsize=FIG_SIZE, dpi=FIG_DPI, **kw)
     return fig, axes
@@ -396,7 +398,7 @@ def figure_gain(inp, out):
     codes = np.arange(measure.N_CODES)
     with_model = "model" not in inp.pending
     for corner in THREE_CORNERS:
-        g = inp.dnl_gain(corner)
+        g = inp.dnl_gain(inp.run_folder("dnl", corner))
         c = CORNER_COLOURS[corner]
         ax.plot(codes, g, "o", ms=2.5, color=c, label="%s, transistors" % corner)
         if with_model:
@@ -425,7 +427,7 @@ def figure_linearity(inp, out):
         ax.plot(codes[1:], measure.dnl_lsb(g), color="0.8", lw=0.6, label=label)
         axi.plot(codes, measure.inl_lsb(g), color="0.8", lw=0.6, label=label)
     for corner in THREE_CORNERS:
-        g = inp.dnl_gain(corner)
+        g = inp.dnl_gain(inp.run_folder("dnl", corner))
         ax.plot(codes[1:], measure.dnl_lsb(g), "-", lw=1.1, color=CORNER_COLOURS[corner], label=corner)
         axi.plot(codes, measure.inl_lsb(g), "-", lw=1.1, color=CORNER_COLOURS[corner], label=corner)
     if "model" not in inp.pending:
@@ -455,7 +457,7 @@ def figure_trim_steps(inp, out):
         axg.plot(trims, g - g[TRIM_DEFAULT], color="0.8", lw=0.6, label=label)
         ax.plot(trims[1:], np.diff(g), color="0.8", lw=0.6, label=label)
     for corner in inp.corners:
-        g = 20 * np.log10(inp.trim_gains(os.path.join(inp.run, "spec", "trim", corner)))
+        g = 20 * np.log10(inp.trim_gains(inp.run_folder("trim", corner)))
         c = CORNER_COLOURS.get(corner, "k")
         axg.plot(trims, g - g[TRIM_DEFAULT], "o-", ms=2.5, lw=0.9, color=c, label=corner)
         ax.plot(trims[1:], np.diff(g), "o-", ms=2.5, lw=0.9, color=c, label=corner)
@@ -771,7 +773,7 @@ FIGURES = (
 )
 
 
-# ---- the generated tables -----------------------------------------------------------------------
+# the generated tables
 def netlist_word(inp, bench, rows):
     """model, extracted or schematic: what the row's bench simulated. The cells.spice that signoff wrote
     in the bench's run folder tells whether tg_dac came from its extracted layout."""
@@ -1009,7 +1011,7 @@ def long_records(inp):
     return list_table(["record", "bench, corner", "result", "run"], rows, (25, 15, 45, 10))
 
 
-# ---- main ---------------------------------------------------------------------------------------
+# main
 def parse_args(argv):
     p = argparse.ArgumentParser(prog="doc/datasheet.py", description="datasheet plots and tables")
     p.add_argument("--run", required=True, help="folder of a whole signoff run of signoff/texel_gain.toml")

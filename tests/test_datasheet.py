@@ -136,7 +136,7 @@ def written(out):
     return sorted(os.listdir(out)) if os.path.isdir(out) else []
 
 
-# ---- the whole script ---------------------------------------------------------------------------
+# the whole script
 def test_every_figure_and_the_tables_are_written(tree):
     proc = run_script(argv(tree))
     assert proc.returncode == 0, proc.stderr
@@ -224,7 +224,7 @@ def test_a_run_without_a_name_fails(tree):
     assert "the char run has no name" in proc.stderr
 
 
-# ---- the tables ---------------------------------------------------------------------------------
+# the tables
 def test_characteristics_min_typ_max_over_corners_and_samples(tree):
     inp = datasheet.Inputs(tree["run"], "run T1", tree["char"], "run T2", tree["long"], "run T3")
     corner_rows, sample_rows, stat_rows, absent = datasheet.characteristics(inp)
@@ -263,7 +263,7 @@ def test_rst_escape_keeps_bars_out_of_substitutions():
     assert datasheet.rst_escape("largest |DNL| of g_t") == "largest \\|DNL\\| of g\\_t"
 
 
-# ---- readers ------------------------------------------------------------------------------------
+# readers
 def test_read_columns_refuses_garbled_lines(tmp_path):
     path = tmp_path / "x.txt"
     for text, message in (("1 2\n3\n", "line 2: 1 columns"), ("1 2\n3 x\n", "not a number"),
@@ -302,7 +302,7 @@ def test_values_csv_header_and_where(tmp_path):
         datasheet.read_values_csv(str(path))
 
 
-# ---- measures -----------------------------------------------------------------------------------
+# measures
 def test_input_cm_range_known_answer():
     d = datasheet.read_columns(case("ds_input_cm.txt"), 2)
     low, high, low_end, high_end = datasheet.vicm_range(d)
@@ -338,15 +338,16 @@ def test_thd_halves_make_one_record_and_a_gap_fails(tree):
 def test_gain_reader_needs_64_positive_codes(tree):
     inp = datasheet.Inputs(tree["run"], "run T1", tree["char"], "run T2", tree["long"], "run T3")
     path = os.path.join(tree["run"], "spec", "dnl", "tt", "dnl_gain.txt")
-    assert len(inp.dnl_gain("tt")) == 64
+    folder = inp.run_folder("dnl", "tt")
+    assert len(inp.dnl_gain(folder)) == 64
     with open(path) as f:
         lines = f.readlines()
     write(path, "".join(lines[:-1]))
     with pytest.raises(datasheet.DatasheetError, match="63 codes"):
-        inp.dnl_gain("tt")
+        inp.dnl_gain(folder)
     write(path, "".join(lines[:-1]) + " 1.0e+04 -1.0e+00\n")
     with pytest.raises(datasheet.DatasheetError, match="not positive"):
-        inp.dnl_gain("tt")
+        inp.dnl_gain(folder)
 
 
 def test_model_reader_needs_codes_in_order(tree):
