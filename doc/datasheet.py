@@ -702,25 +702,33 @@ def vicm_range(d, tolerance_db=VICM_TOLERANCE_DB, nominal=VICM_NOMINAL_V):
 
 
 def figure_input_cm(inp, out):
-    fig, ax = new_figure()
     if "char" in inp.pending:
+        fig, ax = new_figure()
         pending_note(ax, "input common-mode range: the input_cm bench of the\ncharacterisation run is "
                      "not supplied, so this figure waits for it")
         ax.set_xticks([])
         ax.set_yticks([])
         return finish(fig, out, "input_cm bench: not run yet.")
+    fig, (ax, axd) = new_figure(2)
     for corner in THREE_CORNERS:
         d = inp.char_table("input_cm", corner, 2, 3)
         d = d[np.argsort(d[:, 0])]
         lo, hi, _, _ = vicm_range(d)
+        centre = d[np.argmin(np.abs(d[:, 0] - VICM_NOMINAL_V)), 1]
         c = CORNER_COLOURS[corner]
-        ax.plot(d[:, 0], d[:, 1], "o-", ms=2.5, lw=0.9, color=c, label="%s, %.3f to %.3f V" % (corner, lo, hi))
-    ax.axvline(VICM_NOMINAL_V, color="k", ls=":", lw=0.7)
-    style(ax, "input common mode (V)", "gain at code 63 (dB)",
-          "gain against input common mode; range: within %.1f dB of the gain at %.1f V"
-          % (VICM_TOLERANCE_DB, VICM_NOMINAL_V))
+        ax.plot(d[:, 0], d[:, 1], "o-", ms=2.5, lw=0.9, color=c, label=corner)
+        axd.plot(d[:, 0], d[:, 1] - centre, "o-", ms=2.5, lw=0.9, color=c,
+                 label="%s, %.3f to %.3f V" % (corner, lo, hi))
+    axd.axhspan(-VICM_TOLERANCE_DB, VICM_TOLERANCE_DB, color="tab:green", alpha=0.1)
+    axd.set_ylim(-5 * VICM_TOLERANCE_DB, 5 * VICM_TOLERANCE_DB)
+    for a in (ax, axd):
+        a.axvline(VICM_NOMINAL_V, color="k", ls=":", lw=0.7)
+    style(ax, "input common mode (V)", "gain at code 63 (dB)", "gain against input common mode")
+    style(axd, "input common mode (V)", "gain - gain at %.1f V (dB)" % VICM_NOMINAL_V,
+          "range: within %.1f dB (shaded)" % VICM_TOLERANCE_DB)
     ax.legend(fontsize=7)
-    return finish(fig, out, "%s: input_cm bench (%s)." % (inp.names["char"], EXTRACTED))
+    axd.legend(fontsize=7, loc="lower right")
+    return finish(fig, out, "%s: input_cm bench at 10 kHz (%s)." % (inp.names["char"], EXTRACTED))
 
 
 def figure_placement(inp, out):
