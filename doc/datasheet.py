@@ -903,13 +903,14 @@ def tables_text(inp, command):
     out += [".. |run| replace:: %s" % rst_escape(inp.names["run"]),
             ".. |char_run| replace:: %s" % rst_escape(inp.names["char"]),
             ".. |long_run| replace:: %s" % rst_escape(inp.names["long"]), ""]
-    rows = [[rst_escape(inp.short("run")), rst_escape(inp.names["run"]), "``signoff run signoff/texel_gain.toml``: every bench at "
-             "every corner and the mismatch runs", "model" in inp.pending and "not in this run: model bench"
-             or "-"],
-            [rst_escape(inp.short("char")), rst_escape(inp.names["char"]), "characterisation benches at tt, ss_cold, ff_hot",
-             "not supplied" if "char" in inp.pending else "-"],
-            [rst_escape(inp.short("long")), rst_escape(inp.names["long"]), "long sweeps at tt",
-             "not supplied" if "long" in inp.pending else "-"]]
+    contents = {"run": "``signoff run signoff/texel_gain.toml``: every bench at every corner and the mismatch runs",
+                "char": "characterisation benches at tt, ss_cold, ff_hot",
+                "long": "long sweeps at tt"}
+    missing = {"run": "not in this run: model bench" if "model" in inp.pending else "-",
+               "char": "not supplied" if "char" in inp.pending else "-",
+               "long": "not supplied" if "long" in inp.pending else "-"}
+    rows = [[rst_escape(inp.short(key)), rst_escape(inp.names[key]), contents[key], missing[key]]
+            for key in ("run", "char", "long")]
     out += list_table(["run", "name", "content", "missing"], rows, (8, 40, 40, 12))
     out += [".. end: runs", ""]
 

@@ -2,7 +2,6 @@
 cases of tests/cases/ (ds_*.txt), and on missing or garbled inputs, which must fail."""
 
 import importlib.util
-import math
 import os
 import shutil
 import subprocess
