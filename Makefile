@@ -61,7 +61,7 @@ crossings: layout
 model-yield: layout
 	signoff sim -j 2 $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 10 --out build/model_yield
 	$(PYTHON) -m tg.model_bench yield --dies 100000 build/model_yield/spec/model/*_sample_* \
-	  | tee build/model_yield/yield.txt
+	  > build/model_yield/yield.txt; status=$$?; cat build/model_yield/yield.txt; exit $$status
 
 # RUN_NAME, CHAR_NAME and LONG_NAME give each run's command, commit and date; PENDING lists inputs
 # (model, char, long) not run yet

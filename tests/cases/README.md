@@ -24,3 +24,9 @@ Placement tables for `tg.placement`, in the format of `layout/tg_dac_placement.t
 - `placement_g5_one_side.txt`: every g5 unit in the left half of the core (g5 centroid at -2.5 pitches).
 - `placement_g5_31_units.txt`: the committed table with one g5 site drawn as a dummy, as the 31-unit
   fault leaves it: DNL -1 LSB at code 32 with no gradient.
+
+Small made-up inputs of `doc/datasheet.py` in the formats that the benches write (`ds_*.txt`; the first
+line of each says what it stands for): the characterisation files (`response.txt`, `thd_amplitude.txt`,
+`common_mode.txt`, `input_cm.txt`, `noise_density.txt`), the long records (`thd_codes` in two halves,
+`noise_codes.txt`) and the model bench's `model_gain.txt`. tests/test_datasheet.py builds run folders
+from them and derives the missing and garbled cases in code.
