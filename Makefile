@@ -63,15 +63,17 @@ model-yield: layout
 	$(PYTHON) -m tg.model_bench yield --dies 100000 build/model_yield/spec/model/*_sample_* \
 	  > build/model_yield/yield.txt; status=$$?; cat build/model_yield/yield.txt; exit $$status
 
-# RUN_NAME, CHAR_NAME and LONG_NAME give each run's command, commit and date; PENDING lists inputs
-# (model, char, long) not run yet
+# RUN_NAME, CHAR_NAME, LONG_NAME and YIELD_NAME give each run's command, commit and date; PENDING lists
+# inputs (model, char, long, yield) not run yet
 RUN ?= build/signoff/texel_gain
 CHAR ?= build/characterise
 LONG ?= build/long
+YIELD ?= build/model_yield/yield.txt
 PENDING ?=
 datasheet:
 	$(PYTHON) doc/datasheet.py --run $(RUN) --run-name "$(RUN_NAME)" --char $(CHAR) --char-name "$(CHAR_NAME)" \
-	  --long $(LONG) --long-name "$(LONG_NAME)" $(foreach p,$(PENDING),--pending $(p))
+	  --long $(LONG) --long-name "$(LONG_NAME)" --yield $(YIELD) --yield-name "$(YIELD_NAME)" \
+	  $(foreach p,$(PENDING),--pending $(p))
 
 clean:
 	rm -rf build

@@ -1,9 +1,11 @@
 """Every PNG of doc/datasheet.rst and its generated tables (doc/datasheet_tables.rst), from a whole
-`signoff run signoff/texel_gain.toml` (RUN), a characterisation run (CHAR) and a long run (LONG), the
-last two laid out as `signoff sim` lays out (DIR/spec/BENCH/CORNER/FILE).
+`signoff run signoff/texel_gain.toml` (RUN), a characterisation run (CHAR), a long run (LONG), the
+last two laid out as `signoff sim` lays out (DIR/spec/BENCH/CORNER/FILE), and the record of the model's
+yield that `make model-yield` writes (YIELD).
 
     python3 doc/datasheet.py --run RUN --run-name NAME --char CHAR --char-name NAME \\
-        --long LONG --long-name NAME [--pending model|char|long ...] [--out doc] [--config TOML]
+        --long LONG --long-name NAME --yield YIELD --yield-name NAME
+        [--pending model|char|long|yield ...] [--out doc] [--config TOML]
 
 A missing or garbled input ends the script with a message on stderr and exit status 1, before any file
 is written. --pending names an input that has not been run yet: its files are not read, and the figures
@@ -42,7 +44,10 @@ CORNER_COLOURS = {"tt": "tab:blue", "ss_cold": "tab:purple", "ff_hot": "tab:red"
 MISMATCH_CORNER = "tt"
 N_TRIM = 16
 TRIM_DEFAULT = 8
-PENDING_CHOICES = ("model", "char", "long")
+PENDING_CHOICES = ("model", "char", "long", "yield")
+# one line of `python3 -m tg.model_bench yield`
+YIELD_LINE = re.compile(r"^(\S+): yield ([0-9.]+) % of ([0-9]+) dies, sigma_u ([0-9.]+) %, dnl ([0-9.]+) LSB, "
+                        r"trimmed gain ([0-9.]+) dB$")
 
 # the input common-mode range is where the gain stays within this of its value at 0.9 V
 VICM_NOMINAL_V = 0.9
@@ -190,9 +195,10 @@ def load_config(path=CONFIG):
 class Inputs:
     """Paths, run names and what is pending; readers that name the file they refuse."""
 
-    def __init__(self, run, run_name, char, char_name, long, long_name, pending=(), config=CONFIG):
-        self.run, self.char, self.long = run, char, long
-        self.names = {"run": run_name, "char": char_name, "long": long_name}
+    def __init__(self, run, run_name, char, char_name, long, long_name, yield_file, yield_name, pending=(),
+                 config=CONFIG):
+        self.run, self.char, self.long, self.yield_file = run, char, long, yield_file
+        self.names = {"run": run_name, "char": char_name, "long": long_name, "yield": yield_name}
         for key, name in self.names.items():
             if not name or not name.strip():
                 raise DatasheetError("the %s run has no name: give its command, commit and date" % key)
@@ -205,6 +211,8 @@ class Inputs:
                 continue
             if not os.path.isdir(folder):
                 raise DatasheetError("missing %s folder %s" % (label, folder))
+        if "yield" not in self.pending:
+            _need_file(yield_file)
         self.config = config
         self.corner_specs, self.specs = load_config(config)
         self.corners = [c["name"] for c in self.corner_specs]
@@ -902,15 +910,18 @@ def tables_text(inp, command):
     out += [".. part: runs", ""]
     out += [".. |run| replace:: %s" % rst_escape(inp.names["run"]),
             ".. |char_run| replace:: %s" % rst_escape(inp.names["char"]),
-            ".. |long_run| replace:: %s" % rst_escape(inp.names["long"]), ""]
+            ".. |long_run| replace:: %s" % rst_escape(inp.names["long"]),
+            ".. |yield_run| replace:: %s" % rst_escape(inp.names["yield"]), ""]
     contents = {"run": "``signoff run signoff/texel_gain.toml``: every bench at every corner and the mismatch runs",
                 "char": "characterisation benches at tt, ss_cold, ff_hot",
-                "long": "long sweeps at tt"}
+                "long": "long sweeps at tt",
+                "yield": "the model's yield on many dies of mismatch samples"}
     missing = {"run": "not in this run: model bench" if "model" in inp.pending else "-",
                "char": "not supplied" if "char" in inp.pending else "-",
-               "long": "not supplied" if "long" in inp.pending else "-"}
+               "long": "not supplied" if "long" in inp.pending else "-",
+               "yield": "not supplied" if "yield" in inp.pending else "-"}
     rows = [[rst_escape(inp.short(key)), rst_escape(inp.names[key]), contents[key], missing[key]]
-            for key in ("run", "char", "long")]
+            for key in ("run", "char", "long", "yield")]
     out += list_table(["run", "name", "content", "missing"], rows, (8, 40, 40, 12))
     out += [".. end: runs", ""]
 
@@ -981,6 +992,8 @@ def tables_text(inp, command):
                        "frequency response and common-mode figures, and the input common-mode figure)")
     if "long" in inp.pending:
         waiting.append("the long run (noise and THD at every code)")
+    if "yield" in inp.pending:
+        waiting.append("the record of the model's yield")
     if waiting:
         out += ["This edition was generated without:", ""] + ["- %s" % w for w in waiting] + [""]
     else:
@@ -1017,7 +1030,46 @@ def long_records(inp):
                      "%.3g to %.3g uVrms, the most at code %d; %s" % (np.min(n[:, 1]), n[i, 1], int(n[i, 0]),
                                                                        above(n, noise_max, "uVrms")),
                      rst_escape(inp.short("long"))])
+    if "yield" in inp.pending:
+        rows.append(["model yield", "model", "not run yet", "-"])
+    else:
+        for corner, r in model_yield(inp.yield_file).items():
+            rows.append(["model yield on DNL and trimmed gain, %d dies on each of %d mismatch samples"
+                         % (r["dies"], r["samples"]), "model, %s" % corner,
+                         "least %.3f %%, mean %.4f %%; sigma_u of the samples' arrays %.2f to %.2f %%"
+                         % (r["least"], r["mean"], r["sigma_low"], r["sigma_high"]),
+                         rst_escape(inp.short("yield"))])
     return list_table(["record", "bench, corner", "result", "run"], rows, (25, 15, 45, 10))
+
+
+def model_yield(path):
+    """Per corner: samples, dies, least and mean yield (%) and the range of sigma_u (%), from the record
+    of `python3 -m tg.model_bench yield`; every line must parse and every sample draw the same dies."""
+    _need_file(path)
+    with open(path) as f:
+        lines = [line.rstrip("\n") for line in f if line.strip()]
+    if not lines:
+        raise DatasheetError("%s: no yield lines" % path)
+    records = {}
+    for line in lines:
+        m = YIELD_LINE.match(line)
+        if not m:
+            raise DatasheetError("%s: garbled line %r" % (path, line))
+        sample = os.path.basename(m.group(1))
+        if "_sample_" not in sample:
+            raise DatasheetError("%s: %s is not a mismatch sample" % (path, sample))
+        corner = sample.split("_sample_")[0]
+        records.setdefault(corner, []).append((float(m.group(2)), int(m.group(3)), float(m.group(4))))
+    out = {}
+    for corner, r in records.items():
+        dies = {d for _, d, _ in r}
+        if len(dies) != 1:
+            raise DatasheetError("%s: the samples of %s drew different numbers of dies" % (path, corner))
+        y = [v for v, _, _ in r]
+        sig = [v for _, _, v in r]
+        out[corner] = {"samples": len(r), "dies": dies.pop(), "least": min(y), "mean": sum(y) / len(y),
+                       "sigma_low": min(sig), "sigma_high": max(sig)}
+    return out
 
 
 # main
@@ -1029,6 +1081,8 @@ def parse_args(argv):
     p.add_argument("--char-name", required=True)
     p.add_argument("--long", required=True, help="folder of the long run")
     p.add_argument("--long-name", required=True)
+    p.add_argument("--yield", dest="yield_file", required=True, help="record of make model-yield")
+    p.add_argument("--yield-name", required=True)
     p.add_argument("--pending", action="append", default=[], choices=PENDING_CHOICES,
                    help="an input not run yet; may be given more than once")
     p.add_argument("--out", default=os.path.join(ROOT, "doc"), help="folder for the PNGs and the table file")
@@ -1038,7 +1092,8 @@ def parse_args(argv):
 
 def build(args, command):
     """Every PNG and the table file, written to a scratch name first and moved in at the end."""
-    inp = Inputs(args.run, args.run_name, args.char, args.char_name, args.long, args.long_name, args.pending,
+    inp = Inputs(args.run, args.run_name, args.char, args.char_name, args.long, args.long_name,
+                 args.yield_file, args.yield_name, args.pending,
                  args.config)
     os.makedirs(args.out, exist_ok=True)
     made = []

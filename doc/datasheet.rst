@@ -127,6 +127,21 @@ Gain against code
 The model's agreement with the transistors at code 63 is the row ``model_agreement`` of the
 characteristics table.
 
+The model
+---------
+
+The model of errors and noise (``tg/model.py``) computes the gain of every code as A1·A2(I)·A_buf(I),
+where I is the tail current that the drawn array gives for that code and trim. A1 comes from stage 1
+alone, A_buf from the buffer alone, and A2(I) = gm1·R_L2·α/(1 + g_out·R_L2) from a sweep of the
+cascoded stage-2 pair over the tail current, with α the cascode's current division and g_out its output
+conductance. Its bench ``model`` runs these block simulations at each corner and again at the trim
+point, compares the model with the whole macro at code 63 (row ``model_agreement``), and gives the
+model's DNL (row ``model_dnl_lsb``), its INL (row ``inl``) and a Monte Carlo yield on DNL and trimmed
+gain (row ``model_yield``). The yield draws only the array's unit mismatch, with the sigma estimated from
+the seven group currents of each sample's simulated array; the other blocks keep the corner's own
+gains. In a mismatch sample each block bench draws its own devices, so the model describes a different
+die from the macro of the same sample, and the agreement row is judged at the corners only.
+
 DNL and INL
 -----------
 
@@ -269,8 +284,10 @@ their connections.
 Long records
 ------------
 
-The sweeps too long for CI, run at tt. Each record gives its bench, its result and its run, and says where
-a figure lies above the limit that the specification sets at code 63.
+The sweeps too long for CI. THD and noise at every code are run at tt; the model's yield is drawn with
+many dies on every sample of a mismatch run at tt, ss_cold and ff_hot (``make model-yield``, |yield_run|).
+Each record gives its bench, its result and its run, and says where a figure lies above the limit that
+the specification sets at code 63.
 
 .. include:: datasheet_tables.rst
    :start-after: .. part: long

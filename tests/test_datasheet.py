@@ -114,14 +114,16 @@ def make_long(base):
 
 @pytest.fixture
 def tree(tmp_path):
+    yield_file = str(tmp_path / "yield.txt")
+    shutil.copy(case("ds_model_yield.txt"), yield_file)
     return dict(run=make_run(str(tmp_path / "run")), char=make_char(str(tmp_path / "char")),
-                long=make_long(str(tmp_path / "long")), out=str(tmp_path / "out"))
+                long=make_long(str(tmp_path / "long")), out=str(tmp_path / "out"), **{"yield": yield_file})
 
 
 def argv(tree, *pending):
     args = ["--run", tree["run"], "--run-name", "run T1 (test tree)", "--char", tree["char"],
             "--char-name", "run T2 (test tree)", "--long", tree["long"], "--long-name", "run T3 (test tree)",
-            "--out", tree["out"]]
+            "--yield", tree["yield"], "--yield-name", "run T4 (test tree)", "--out", tree["out"]]
     for p in pending:
         args += ["--pending", p]
     return args
@@ -157,6 +159,27 @@ def test_every_figure_and_the_tables_are_written(tree):
     assert "worst -38.5 dBc at code 5; above -40 dBc (the limit at code 63) at codes 5" in text
     # the made-up noise record: 13.8*(67/(code + 4))**0.25 uVrms, above 20 uVrms up to code 9
     assert "the most at code 0; above 20 uVrms (the limit at code 63) at codes 0, 3, 6, 9" in text
+    # the made-up yield record: two samples at tt, one at ss_cold
+    assert "1000 dies on each of 2 mismatch samples" in text
+    assert "least 99.800 %, mean 99.9000 %; sigma_u of the samples' arrays 0.90 to 1.30 %" in text
+    assert "least 99.500 %, mean 99.5000 %; sigma_u of the samples' arrays 1.80 to 1.80 %" in text
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda lines: lines[:1] + [lines[1].replace("dies,", "dies")] + lines[2:], "garbled line"),
+    (lambda lines: lines[:1] + [lines[1].replace("of 1000", "of 999")] + lines[2:], "different numbers"),
+    (lambda lines: [lines[0].replace("tt_sample_1", "tt")] + lines[1:], "not a mismatch sample"),
+    (lambda lines: [], "no yield lines"),
+])
+def test_a_garbled_yield_record_fails(tree, edit, message):
+    with open(tree["yield"]) as f:
+        lines = f.read().splitlines()
+    with open(tree["yield"], "w") as f:
+        f.write("\n".join(edit(lines)) + "\n")
+    proc = run_script(argv(tree))
+    assert proc.returncode == 1
+    assert message in proc.stderr
+    assert written(tree["out"]) == []
 
 
 def test_pending_inputs_are_named_and_not_read(tree):
@@ -168,14 +191,16 @@ def test_pending_inputs_are_named_and_not_read(tree):
         kept = [line for line in f if not line.startswith(("model_agreement", "inl,", "model_yield"))]
     with open(values, "w") as f:
         f.writelines(kept)
-    proc = run_script(argv(tree, "model", "char", "long"))
+    os.remove(tree["yield"])
+    proc = run_script(argv(tree, "model", "char", "long", "yield"))
     assert proc.returncode == 0, proc.stderr
     with open(os.path.join(tree["out"], "datasheet_tables.rst")) as f:
         text = f.read()
     assert "This edition was generated without:" in text
     assert "the model bench (rows ``model_agreement``, ``inl``, ``model_yield``" in text
     assert "the characterisation run" in text and "the long run" in text
-    assert text.count("not run yet") >= 5      # three model rows, two long records
+    assert "the record of the model's yield" in text
+    assert text.count("not run yet") >= 6      # three model rows, three long records
 
 
 @pytest.mark.parametrize("remove, message", [
@@ -184,6 +209,7 @@ def test_pending_inputs_are_named_and_not_read(tree):
     (("long", "spec", "thd_codes_high", "tt", "thd_codes.txt"), "codes"),
     (("run", "spec", "dnl", "tt_sample_2"), "samples [1, 3] are not 1 .. 2"),
     (("run", "spec", "power", "ff_hot"), "for row powerdown_current"),
+    (("yield",), "yield.txt"),
 ])
 def test_a_missing_input_fails_and_writes_nothing(tree, remove, message):
     path = os.path.join(tree[remove[0]], *remove[1:])
@@ -225,7 +251,8 @@ def test_a_run_without_a_name_fails(tree):
 
 # the tables
 def test_characteristics_min_typ_max_over_corners_and_samples(tree):
-    inp = datasheet.Inputs(tree["run"], "run T1", tree["char"], "run T2", tree["long"], "run T3")
+    inp = datasheet.Inputs(tree["run"], "run T1", tree["char"], "run T2", tree["long"], "run T3",
+                           tree["yield"], "run T4")
     corner_rows, sample_rows, stat_rows, absent = datasheet.characteristics(inp)
     by_name = {e["spec"]["name"]: e for e in corner_rows + sample_rows + stat_rows}
     assert absent == []
@@ -244,7 +271,8 @@ def test_schematic_array_is_labelled_schematic(tree):
     for folder in ("tt", "ss_cold", "ff_hot", "ss_hot_low", "ff_hot_low"):
         write(os.path.join(tree["run"], "spec", "ac", folder, "cells.spice"),
               ".subckt tg_dac vdd vss vgn vgc tail g5 g4 g3 g2 g1 g0\n.ends\n")
-    inp = datasheet.Inputs(tree["run"], "run T1", tree["char"], "run T2", tree["long"], "run T3")
+    inp = datasheet.Inputs(tree["run"], "run T1", tree["char"], "run T2", tree["long"], "run T3",
+                           tree["yield"], "run T4")
     by_name = {e["spec"]["name"]: e for e in datasheet.characteristics(inp)[0]}
     assert by_name["bandwidth"]["source"] == "schematic"
     assert by_name["dnl"]["source"] == "extracted"
@@ -323,7 +351,8 @@ def test_input_cm_range_to_the_end_of_the_sweep_and_without_the_centre():
 
 
 def test_thd_halves_make_one_record_and_a_gap_fails(tree):
-    inp = datasheet.Inputs(tree["run"], "run T1", tree["char"], "run T2", tree["long"], "run T3")
+    inp = datasheet.Inputs(tree["run"], "run T1", tree["char"], "run T2", tree["long"], "run T3",
+                           tree["yield"], "run T4")
     d = datasheet.long_thd_codes(inp)
     assert d[:, 0].tolist() == list(range(64))
     assert d[5, 1] == -38.5
@@ -335,7 +364,8 @@ def test_thd_halves_make_one_record_and_a_gap_fails(tree):
 
 
 def test_gain_reader_needs_64_positive_codes(tree):
-    inp = datasheet.Inputs(tree["run"], "run T1", tree["char"], "run T2", tree["long"], "run T3")
+    inp = datasheet.Inputs(tree["run"], "run T1", tree["char"], "run T2", tree["long"], "run T3",
+                           tree["yield"], "run T4")
     path = os.path.join(tree["run"], "spec", "dnl", "tt", "dnl_gain.txt")
     folder = inp.run_folder("dnl", "tt")
     assert len(inp.dnl_gain(folder)) == 64
@@ -350,7 +380,8 @@ def test_gain_reader_needs_64_positive_codes(tree):
 
 
 def test_model_reader_needs_codes_in_order(tree):
-    inp = datasheet.Inputs(tree["run"], "run T1", tree["char"], "run T2", tree["long"], "run T3")
+    inp = datasheet.Inputs(tree["run"], "run T1", tree["char"], "run T2", tree["long"], "run T3",
+                           tree["yield"], "run T4")
     assert inp.model_gain("tt")[63] == pytest.approx(16.0 * 0.99)
     path = os.path.join(tree["run"], "spec", "model", "tt", "model_gain.txt")
     with open(path) as f:
