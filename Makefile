@@ -7,6 +7,8 @@
 #   make sim BENCH=ac CORNER=tt   one bench at one corner while designing
 #   make placement   the array's centroid errors and gradient DNL from its placement table
 #   make crossings   the short benches once at each crossing of crossings/texel_gain.toml (outside CI)
+#   make characterise  the datasheet's curves at tt, ss_cold and ff_hot into build/characterise (outside CI)
+#   make long    THD and input noise at every code at tt into build/long (outside CI, about an hour)
 PYTHON ?= python3
 CONFIG := signoff/texel_gain.toml
 BENCH ?= ac
@@ -15,7 +17,7 @@ PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CROSSINGS := ss_cold_high_vdd,ss_cold_low_r,ff_hot_low_high_r,ff_cold,ff_cold_low_high_r
 
-.PHONY: demo check test sim pending placement crossings clean layout layout-png
+.PHONY: demo check test sim pending placement crossings characterise long clean layout layout-png
 
 demo:
 	signoff sim $(CONFIG) dnl --corner tt
@@ -55,6 +57,12 @@ placement:
 # two simulations at once; the long function bench runs at one crossing only
 crossings: layout
 	signoff sim -j 4 crossings/texel_gain.toml ac trim thd noise power dnl function --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+characterise: layout
+	signoff sim -j 2 characterise/texel_gain.toml response thd_amplitude common_mode input_cm noise_density --corner tt,ss_cold,ff_hot --samples 0 --out build/characterise
+
+long: layout
+	signoff sim -j 2 characterise/texel_gain.toml thd_codes_low thd_codes_high noise_codes --corner tt --samples 0 --out build/long
 
 clean:
 	rm -rf build

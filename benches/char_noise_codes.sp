@@ -1,0 +1,58 @@
+Texel-Gain noise_codes bench: input-referred noise from 1 kHz to 1 MHz at every code, default trim, from .noise
+* the ac stimulus is on sp alone, so noise referred to Vsp is the differential input noise
+.include benches/harness.inc
+Vlpd lpd 0 0
+Vlg5 lg5 0 0
+Vlg4 lg4 0 0
+Vlg3 lg3 0 0
+Vlg2 lg2 0 0
+Vlg1 lg1 0 0
+Vlg0 lg0 0 0
+Vlt3 lt3 0 {vdd}
+Vlt2 lt2 0 0
+Vlt1 lt1 0 0
+Vlt0 lt0 0 0
+Vsp sp 0 dc 0.9 ac 1
+Vsn sn 0 dc 0.9
+.save v(outp) v(outn) v(vdd)
+.control
+set num_threads=1
+* one line per code appended to noise_codes_raw.txt; the first write starts the file
+unset appendwrite
+
+* the level of a 1, read from the supply
+op
+let vsupply = v(vdd)
+set vhigh = "$&vsupply"
+
+* the band and the points of benches/noise.sp
+set kk = 0
+repeat 64
+  let b5 = floor($kk/32)
+  let b4 = floor($kk/16) - 2*floor($kk/32)
+  let b3 = floor($kk/8) - 2*floor($kk/16)
+  let b2 = floor($kk/4) - 2*floor($kk/8)
+  let b1 = floor($kk/2) - 2*floor($kk/4)
+  let b0 = $kk - 2*floor($kk/2)
+  let x5 = b5*$vhigh
+  alter vlg5 dc = $&x5
+  let x4 = b4*$vhigh
+  alter vlg4 dc = $&x4
+  let x3 = b3*$vhigh
+  alter vlg3 dc = $&x3
+  let x2 = b2*$vhigh
+  alter vlg2 dc = $&x2
+  let x1 = b1*$vhigh
+  alter vlg1 dc = $&x1
+  let x0 = b0*$vhigh
+  alter vlg0 dc = $&x0
+  noise v(outp,outn) Vsp dec 40 1k 1meg
+  let code = $kk
+  let vin_uvrms = inoise_total*1e6
+  wrdata noise_codes_raw.txt code vin_uvrms
+  set appendwrite
+  let knext = $kk + 1
+  set kk = "$&knext"
+end
+.endc
+.end
