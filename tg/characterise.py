@@ -14,9 +14,12 @@ wrote in $SIGNOFF_DIR, writes the bench's data file there for the datasheet, and
 
 Data files are whitespace-separated columns with no header. The response's gains are taken at the
 pins and its bandwidths from the source, as in benches/ac.sp. vout_mvpp is the fitted amplitude of the
-output's fundamental, not the amplitude that was set. A missing or garbled file, a wrong number of
-points or a measure that can't be taken ends the command with a message on stderr and exit status 1;
-nothing is printed and no data file is written before every figure is computed.
+output's fundamental, not the amplitude that was set: at low codes and large amplitudes the output
+compresses, and thd_codes prints the smallest amplitude reached (vout_min_mvpp).
+
+A missing or garbled file, a wrong number of points or a measure that can't be taken ends the command
+with a message on stderr and exit status 1; nothing is printed and no data file is written before every
+figure is computed.
 """
 
 import math
@@ -132,9 +135,13 @@ def write_columns(path, columns, formats):
             f.write(" ".join(fmt % value for fmt, value in zip(formats, row)) + "\n")
 
 
-def thd_point(path, set_mvpp):
+def thd_point(path, set_mvpp, small_signal=False):
+    """THD and fitted output amplitude of one transient. The amplitude may fall short of the set one
+    where the output compresses, never exceed it; a small-signal point must meet it."""
     thd, vpp = thd_of(path)
-    if abs(vpp - set_mvpp) > AMPLITUDE_TOLERANCE * set_mvpp:
+    if vpp > (1 + AMPLITUDE_TOLERANCE) * set_mvpp:
+        raise PostError("%s: output is %.1f mVpp, set for %g" % (path, vpp, set_mvpp))
+    if small_signal and vpp < (1 - AMPLITUDE_TOLERANCE) * set_mvpp:
         raise PostError("%s: output is %.1f mVpp, set for %g" % (path, vpp, set_mvpp))
     return thd, vpp
 
@@ -162,7 +169,8 @@ def post_response(folder):
 def post_thd_amplitude(folder):
     vout, thd = [], []
     for mvpp in THD_AMPLITUDES_MVPP:
-        t, v = thd_point(os.path.join(folder, "thd_amplitude_%d.txt" % mvpp), mvpp)
+        path = os.path.join(folder, "thd_amplitude_%d.txt" % mvpp)
+        t, v = thd_point(path, mvpp, small_signal=(mvpp == min(THD_AMPLITUDES_MVPP)))
         thd.append(t)
         vout.append(v)
     vout, thd = np.array(vout), np.array(thd)
@@ -205,9 +213,13 @@ def post_noise_density(folder):
 
 
 def post_thd_codes(folder, codes):
-    thd = [thd_point(os.path.join(folder, "thd_code_%d.txt" % code), 200)[0] for code in codes]
+    points = [thd_point(os.path.join(folder, "thd_code_%d.txt" % code), 200) for code in codes]
+    thd = [t for t, _ in points]
+    vout = [v for _, v in points]
     worst = int(np.argmax(thd))
-    figures = [("thd_worst_dbc", float(thd[worst])), ("thd_worst_code", codes[worst])]
+    least = int(np.argmin(vout))
+    figures = [("thd_worst_dbc", float(thd[worst])), ("thd_worst_code", codes[worst]),
+               ("vout_min_mvpp", float(vout[least])), ("vout_min_code", codes[least])]
     data = ("thd_codes.txt", [list(codes), thd], ["%d", "%.3f"])
     return figures, [data]
 
