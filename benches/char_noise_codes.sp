@@ -14,7 +14,6 @@ Vlt1 lt1 0 0
 Vlt0 lt0 0 0
 Vsp sp 0 dc 0.9 ac 1
 Vsn sn 0 dc 0.9
-.save v(outp) v(outn) v(vdd)
 .control
 set num_threads=1
 * one line per code appended to noise_codes_raw.txt; the first write starts the file
