@@ -8,7 +8,7 @@
 #   make placement   the array's centroid errors and gradient DNL from its placement table
 #   make crossings   the short benches once at each crossing of crossings/texel_gain.toml (outside CI)
 #   make characterise  the datasheet's curves at tt, ss_cold and ff_hot into build/characterise (outside CI)
-#   make long    THD and input noise at every code at tt into build/long (outside CI, about an hour)
+#   make long    THD and input noise at every code at tt into build/long (outside CI, about 35 minutes)
 PYTHON ?= python3
 CONFIG := signoff/texel_gain.toml
 BENCH ?= ac
