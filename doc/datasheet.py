@@ -377,7 +377,7 @@ def figure_block_diagram(inp, out):
     ax.text(104, 41.5, "2 pF a side", ha="center", va="top", fontsize=7.5, color="0.2")
 
     # bias chain
-    box(0, 10, "PTAT iref\nbenches/ptat.inc", "#f6f0e6", w=13)
+    box(0, 10, "PTAT iref\n(chip bias)", "#f6f0e6", w=13)
     box(20, 10, "tg_bias\ncascoded mirror", w=14)
     box(37, 10, "tg_trim\nunary ratio", w=13)
     box(53, 10, "tg_dac\n67 unit sinks", w=13)
@@ -561,7 +561,7 @@ def figure_thd(inp, out):
     else:
         pending_note(axc, "THD at every code:\nthe long run is not supplied")
     axc.axhline(inp.limit("thd", "max"), color="k", ls="--", lw=0.7)
-    style(axc, "gain code", "THD (dBc)", "THD against code, 200 mVpp, 100 kHz")
+    style(axc, "gain code", "THD (dBc)", "THD against code, output set for 200 mVpp, 100 kHz")
     return finish(fig, out, "thd bench (transient) of %s; thd_amplitude of %s; thd_codes of %s (%s)."
                   % (inp.short("run"), inp.short("char"), inp.short("long"), EXTRACTED))
 
@@ -1007,7 +1007,18 @@ def above(d, limit, unit):
     codes = d[d[:, 1] > limit, 0].astype(int).tolist()
     if not codes:
         return "no code above %g %s" % (limit, unit)
-    return "above %g %s (the limit at code 63) at codes %s" % (limit, unit, ", ".join(map(str, codes)))
+    return "above %g %s (the limit at code 63) at codes %s" % (limit, unit, code_list(codes))
+
+
+def code_list(codes):
+    """Rising codes as words, runs of three or more as 'a to b'."""
+    parts, start = [], 0
+    for k in range(1, len(codes) + 1):
+        if k == len(codes) or codes[k] != codes[k - 1] + 1:
+            run = codes[start:k]
+            parts += (["%d to %d" % (run[0], run[-1])] if len(run) >= 3 else [str(c) for c in run])
+            start = k
+    return ", ".join(parts)
 
 
 def long_records(inp):
@@ -1019,7 +1030,7 @@ def long_records(inp):
         d = long_thd_codes(inp)
         thd_max = inp.limit("thd", "max")
         worst = int(np.argmax(d[:, 1]))
-        rows.append(["THD at every code, 200 mVpp, 100 kHz", "thd_codes, tt",
+        rows.append(["THD at every code, output set for 200 mVpp, 100 kHz", "thd_codes, tt",
                      "worst %.1f dBc at code %d; %s" % (d[worst, 1], int(d[worst, 0]),
                                                         above(d, thd_max, "dBc")),
                      rst_escape(inp.short("long"))])

@@ -187,6 +187,9 @@ Input noise
    with the noise bench's densities at 1 kHz and 100 kHz from |run|, and the input noise from 1 kHz to
    1 MHz against code from the noise_codes bench of |long_run|. All from ``.noise``, extracted.
 
+The specification sets the input noise at code 63. At the lowest codes the stage-2 pair's gain is small,
+so its noise and the buffer's weigh more at the input; the long records list the codes above the limit.
+
 THD
 ---
 
@@ -199,6 +202,12 @@ THD
    extracted.
 
 The thd row of the characteristics table is the worse of trim codes 8 and 0 at each corner.
+
+The specification sets THD at code 63. At lower codes the same output needs 67/(code + 4) times the
+signal at the weak-inversion pair's gates, whose linear range is a few U_T, so THD rises as the code
+falls and the output compresses below the amplitude that the bench sets: the long records below list
+the codes at which THD is above -40 dBc with the output set for 200 mVpp. An ADC input that needs
+-40 dBc at a low gain code must keep the output amplitude lower there.
 
 Frequency response
 ------------------

@@ -8,7 +8,7 @@ of the plan, cases 1 and 2 from the second, DR-11 to DR-16 from the review of th
 under mismatch, the array split out and drawn, the model). Severity: high where a binding row or a check
 fails, medium where a figure is misread or a margin is gone, low where the fault is one of form.
 
-Figures come from run C2, ``bash .ci/run`` in a fresh clone of commit 17c6962 on 2026-12-23, unless a row
+Figures come from run D2, ``make check`` at commit 1a53649 on 2026-12-23, unless a row
 names another run. The macro is simulated with tg_dac extracted from its layout (C only) and every other
 block from its schematic (transistors with junction areas and estimated wire capacitance). Corners: tt,
 ss_cold, ff_hot and the project's ss_hot_low and ff_hot_low (ss or ff, resistors low, 1.62 V, 85 C).
@@ -112,8 +112,8 @@ Figures that no row judges are read from that run's bench logs.
      - with tg_dac's layout key set, the 31-unit patch of the netlist alone changes nothing that is simulated
      - high
      - the patch changes the generator and the placement table; its build writes the netlist and redraws
-     - faults check (dac_msb_31_units, fails spec:dnl)
-     - caught in run C2
+     - faults check (dac_msb_31_units, fails spec:dnl; dac_msb_31_units_model, fails spec:model_dnl_lsb)
+     - both caught in run D2
    * - DR-14
      - a C-only extraction leaves a DC sweep as the schematic; a one-sided g5 passes LVS and prints the same
      - medium
@@ -124,8 +124,8 @@ Figures that no row judges are read from that run's bench logs.
      - tt, code 63: the model as planned gives 24.70 dB against 24.17 dB measured
      - high
      - stage 2's factor from a sweep of the cascoded pair into R_L2 with its sources at the tail voltage
-     - row model_agreement
-     - not built: the model is open in ``signoff/pending``
+     - row model_agreement of the model bench at every corner
+     - 0.0006 to 0.0008 dB; α 0.950 to 0.956 and g_out·R_L2 0.012 to 0.018 over the corners
    * - DR-16
      - an 8 × 9 array puts the centre between two sites, g0 half a pitch off
      - low

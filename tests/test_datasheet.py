@@ -405,3 +405,9 @@ def test_config_includes_resolve_beside_the_configuration(tmp_path):
     (project / "signoff" / "x.toml").write_text('include = "signoff/none.toml"\n')
     with pytest.raises(datasheet.DatasheetError, match="missing input file"):
         datasheet.load_config(str(project / "signoff" / "x.toml"))
+
+
+def test_code_list_joins_runs_of_three_or_more():
+    assert datasheet.code_list([0, 1, 2, 3, 7, 9, 10]) == "0 to 3, 7, 9, 10"
+    assert datasheet.code_list([5]) == "5"
+    assert datasheet.code_list([0, 3, 6, 9]) == "0, 3, 6, 9"

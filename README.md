@@ -14,7 +14,8 @@ file with the reason for each size beside the device. `tg_dac` and `tg_trim` are
 `cells/gen_tg_dac.py` and `cells/gen_tg_trim.py`, and a test holds each committed netlist to its
 generator's output. The array is drawn by `layout/tg_dac.tcl` (Magic, the kit's device generators) from
 the placement table `layout/tg_dac_placement.txt`. The benches are plain ngspice decks in `benches/`, and
-the production trim, the measurements and the placement figure are Python in `tg/`.
+the production trim, the measurements, the placement figure and the model of errors and noise are Python
+in `tg/`. The datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -58,8 +59,8 @@ for their connections.
 
 ## Results
 
-Every figure comes from run C2: `bash .ci/run` in a fresh clone of commit 17c6962 on 2026-12-23, which runs
-`make check` (`signoff run` on `signoff/tg_dac.toml`, then on `signoff/texel_gain.toml`). In the macro,
+Every figure comes from run D2: `make check` at commit 1a53649 on 2026-12-23 (`signoff run` on
+`signoff/tg_dac.toml`, then on `signoff/texel_gain.toml`; both end SIGNOFF PASS). In the macro,
 tg_dac is simulated from its extracted layout (C only) and every other block from its schematic
 (transistors with junction areas and estimated wire capacitance). Corners: tt (1.8 V, 27 C), ss_cold (ss,
 resistors and capacitors high, 1.62 V, -40 C), ff_hot (ff, low, 1.98 V, 85 C), and the project's
@@ -87,9 +88,9 @@ corner's process, then the gain is measured at the corner.
 | power-down current (stretch) | <= 1 uA (ff_hot) | | | 0.032 | | | power |
 | least V_DS - V_dsat of sinks and cascodes (project row) | >= 50 mV | 81.2 | 66.3 | 89.2 | 81.6 | 86.3 | ac |
 | V_DS of a stage-2 pair device, code 63 (project row) | >= 0.12 V | 0.203 | 0.165 | 0.237 | 0.230 | 0.232 | ac |
-| model against transistors, gain at code 63 | <= 0.25 dB | not built | | | | | model |
-| INL against the best line (stretch) | <= 1 LSB | not built | | | | | model |
-| model yield (stretch) | - | not built | | | | | model |
+| model against transistors, gain at code 63 | <= 0.25 dB | 0.0007 | 0.0006 | 0.0008 | 0.0008 | 0.0008 | model |
+| model's DNL (project row) | <= 0.5 LSB | 0.063 | 0.077 | 0.062 | 0.062 | 0.063 | model |
+| INL against the best line (stretch, model) | <= 1 LSB | 0.571 | 0.692 | 0.572 | 0.558 | 0.579 | model |
 
 Fixed-seed mismatch runs at tt, same run:
 
@@ -102,6 +103,7 @@ Fixed-seed mismatch runs at tt, same run:
 | gain at code 63 before trim (reported) | - | 30 | 23.84 to 24.53 dB (σ 0.17); trim codes 6 to 11 | trim |
 | THD at code 63 (thd_mismatch, project row) | <= -40 dBc | 10 | worst -43.51 dBc | thd |
 | input-referred offset at code 63 (offset_mismatch, reported) | - | 30 | σ 0.77 mV; mean ± 3σ -2.34 to +2.29 mV | offset |
+| model yield on DNL and trimmed gain, 2000 dies a sample (model_yield, stretch) | - | 2 at each of tt, ss_cold, ff_hot | 99.95 to 100 % | model |
 
 With tg_dac simulated from its schematic instead (`signoff sim signoff/texel_gain.toml ac dnl --corner
 tt,ss_cold,ff_hot,ss_hot_low,ff_hot_low --schematic` at the same commit), the bandwidth and the DNL at the
@@ -117,8 +119,30 @@ against 0.120 LSB for a table with every g5 unit on one side (tests/cases). The 
 specification's ranges are recorded in `doc/crossings.rst` (every row met there). `doc/design_review.rst`
 holds the review table and `doc/design_notes.rst` each design failure met, with its cause and fix.
 
-Not built yet, and listed in `signoff/pending`: the Python model of errors and noise with its bench and its
-fault, and the datasheet.
+Four planted faults are caught in run D2: the stage-2 pair's W and L exchanged (fails weak_inversion), the
+32-unit group built from 31 units (two entries: it fails dnl on the transistors and model_dnl_lsb in the
+model), and one unit's switch gate tapped from the neighbouring select line (fails lvs of tg_dac).
+
+## Model
+
+`tg/model.py` gives the gain of every code as A1·A2(I)·A_buf(I), where I is the tail current that the drawn
+array gives at that code and trim, and A2(I) = gm1·R_L2·α/(1 + g_out·R_L2) is read from a sweep of the
+cascoded stage-2 pair over the tail current (α the cascode's current division, 0.950 to 0.956, and
+g_out·R_L2 0.012 to 0.018 over the corners, run D2). Its command bench `model` (`tg/model_bench.py`)
+simulates stage 1 alone, the stage-2 pair, the buffer alone and the extracted tg_dac on tg_trim at the
+corner and at the trim point, and the whole macro at code 63 for the comparison. The model agrees with
+the transistors within 0.0008 dB at code 63 at every corner, and its DNL equals the dnl bench's within
+0.0002 LSB. It also gives the input noise (13.77 uVrms at tt, against 13.77 from the noise bench), the
+trimmed gain and a seeded Monte Carlo yield whose unit sigma is estimated from each sample's simulated
+array. `make model-yield` draws 100000 dies on each of 10 mismatch samples at tt, ss_cold and ff_hot (run
+M1, commit 3eefa01): least yield 99.999, 99.904 and 100.000 %.
+
+The datasheet records the long sweeps too (run E2, `make long`, tt): with the output set for 200 mVpp,
+THD is above -40 dBc at codes 0 to 30, and the input noise is above 20 uVrms at codes 0 to 3. The
+specification sets both at code 63.
+
+Not built, and listed in `signoff/pending`: the specification's later work (a shunt-diode linearizer and
+a second channel).
 
 ## Commands
 
@@ -127,6 +151,10 @@ fault, and the datasheet.
     make layout-png # doc/tg_dac_layout.png from the built GDS
     make placement  # centroid errors and gradient DNL of the array's placement table
     make crossings  # the benches once at each crossing of crossings/texel_gain.toml (outside CI)
+    make characterise  # the datasheet's curves at tt, ss_cold and ff_hot (outside CI)
+    make long       # THD and input noise at every code at tt (outside CI, about 35 minutes)
+    make model-yield   # the model's yield on 100000 dies a sample (outside CI)
+    make datasheet RUN_NAME=... CHAR_NAME=... LONG_NAME=... YIELD_NAME=...  # doc/ds_*.png and doc/datasheet_tables.rst
     make demo       # the whole macro at tt: gain for every code as a table
 
 `make sim BENCH=ac CORNER=ss_cold` runs one bench at one corner while designing. `.ci/run` installs what the
@@ -139,6 +167,5 @@ the drawn array (DRC in Magic and KLayout, LVS with netgen, extraction, its mism
 fault), and `signoff run signoff/texel_gain.toml` runs every bench at every corner and the fixed-seed
 mismatch runs, holds each figure to the specification and plants the circuit faults of `tests/faults/`. Its
 last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that failed is
-on the pending list, which is the state of the macro today (the model is not built). The project also needs
-ngspice (45), Magic, netgen, KLayout, the sky130A kit under `$PDK_ROOT`, GNU make, and Python 3 with numpy,
-scipy and pytest.
+on the pending list. The project also needs ngspice (45), Magic, netgen, KLayout, the sky130A kit under
+`$PDK_ROOT`, GNU make, and Python 3 with numpy, scipy, matplotlib (the datasheet's plots) and pytest.
