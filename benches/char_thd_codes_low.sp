@@ -1,4 +1,4 @@
-Texel-Gain thd_codes_low bench: THD at codes 0 to 31, 100 kHz, 200 mVpp differential output, default trim
+Texel-Gain thd_codes_low bench: THD at codes 0 to 31, 100 kHz, output set for 200 mVpp differential, default trim
 * per code: ac sets the input for 200 mVpp out, then 12 periods, the last 10 kept
 .include benches/harness.inc
 .param amp=0.01 c5=0 c4=0 c3=0 c2=0 c1=0 c0=0

@@ -33,7 +33,8 @@ from matplotlib.patches import FancyBboxPatch, Rectangle   # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
-from tg import measure, placement                  # noqa: E402
+from tg import characterise, measure, placement    # noqa: E402
+from tg.post import PostError                       # noqa: E402
 
 CONFIG = os.path.join(ROOT, "signoff", "texel_gain.toml")
 PLACEMENT_TABLE = os.path.join(ROOT, "layout", "tg_dac_placement.txt")
@@ -50,8 +51,8 @@ YIELD_LINE = re.compile(r"^(\S+): yield ([0-9.]+) % of ([0-9]+) dies, sigma_u ([
                         r"trimmed gain ([0-9.]+) dB$")
 
 # the input common-mode range is where the gain stays within this of its value at 0.9 V
-VICM_NOMINAL_V = 0.9
-VICM_TOLERANCE_DB = 0.1
+VICM_NOMINAL_V = characterise.INPUT_CM_CENTRE_V
+VICM_TOLERANCE_DB = characterise.INPUT_CM_TOLERANCE_DB
 
 SUPPLY_STYLES = (":", "-", "--")
 
@@ -685,28 +686,17 @@ def figure_common_mode(inp, out):
 
 def vicm_range(d, tolerance_db=VICM_TOLERANCE_DB, nominal=VICM_NOMINAL_V):
     """(low, high, low at the sweep's end, high at the sweep's end) of the input common mode around
-    nominal where |gain - gain(nominal)| <= tolerance_db. d holds rows (vicm_v, gain_db) and must hold
-    nominal once; each end is interpolated linearly to where the deviation reaches the tolerance."""
+    nominal where |gain - gain(nominal)| <= tolerance_db, by tg.characterise.flat_range. d holds rows
+    (vicm_v, gain_db) and must hold nominal once."""
     d = d[np.argsort(d[:, 0])]
-    hits = np.flatnonzero(np.abs(d[:, 0] - nominal) <= 1e-6 * nominal)
-    if hits.size != 1:
-        raise DatasheetError("the input common-mode sweep does not hold %.2f V exactly once" % nominal)
-    c = int(hits[0])
-    x, deviation = d[:, 0], d[:, 1] - d[c, 1]
-    ends, at_end = [], []
-    for step in (-1, 1):
-        k = c
-        while 0 <= k + step < len(x) and abs(deviation[k + step]) <= tolerance_db:
-            k += step
-        if not 0 <= k + step < len(x):
-            ends.append(float(x[k]))
-            at_end.append(True)
-            continue
-        d1, d2 = deviation[k], deviation[k + step]
-        target = math.copysign(tolerance_db, d2)
-        ends.append(float(x[k] + (target - d1) / (d2 - d1) * (x[k + step] - x[k])))
-        at_end.append(False)
-    return ends[0], ends[1], at_end[0], at_end[1]
+    try:
+        low, high = characterise.flat_range(d[:, 0], d[:, 1], nominal, tolerance_db)
+    except PostError:
+        raise DatasheetError("the input common-mode sweep does not hold %.2f V exactly once" % nominal) from None
+    c = int(np.argmin(np.abs(d[:, 0] - nominal)))
+    deviation = np.abs(d[:, 1] - d[c, 1])
+    return (low, high, bool(low == d[0, 0] and deviation[0] <= tolerance_db),
+            bool(high == d[-1, 0] and deviation[-1] <= tolerance_db))
 
 
 def figure_input_cm(inp, out):

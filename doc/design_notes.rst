@@ -75,6 +75,19 @@ the first analysis, and each ``op`` opened a new plot. Fix: each code's gain is 
 sine carries half of it, so the differential peak was 0.2 V. Fix: 0.1 V peak over the gain; tg.post prints
 the fitted output amplitude (vout_mvpp) so that the level is seen in every run.
 
+**The noise_codes bench wrote no noise data.** Symptom: the first ``make long`` (commit 8f5873e) failed in
+its noise_codes bench, whose ``.noise`` runs left no spectrum to write. Cause: a ``.save`` line in the deck
+limited what was kept, and ``.noise`` then had no data to keep. Fix: the deck has no ``.save`` (commit
+ba7b73b); the whole target ran again and its figures are those of run E2.
+
+**The thd_codes post would have refused the low codes.** Symptom: the first post-processing of the
+characterisation benches (commit 8f5873e) refused any point whose fitted output amplitude fell more than
+10 % short of the set one, while at code 0 the output set for 200 mVpp reaches only 78 mVpp (run E2).
+Cause: at low codes the weak-inversion pair sees 67/(code + 4) times the code-63 signal and compresses,
+which is a result, not a broken run. Fix: ``tg/characterise.py`` refuses only an output above its set
+level or a short point at the smallest amplitude, and prints the smallest amplitude reached (commit
+5f9e5e5). The datasheet records the codes above -40 dBc.
+
 Circuits
 --------
 
@@ -199,8 +212,8 @@ Model
 -----
 
 **In mismatch runs the model's A2 missed the pair's own A2 by up to 0.19 dB.**
-Symptom: a2_eq_err_db, the largest gap over the swept currents between A2 from the equation and A2 from
-the same sweep's ac point, was 0.001 dB at the five corners but 0.020 to 0.189 dB in the mismatch samples
+Symptom: a2_eq_err_db, the largest gap over the swept currents between A2 from the equation (model) and A2
+from the same sweep's ac point (stage 2 from its schematic), was 0.001 dB at the five corners but 0.020 to 0.189 dB in the mismatch samples
 (``signoff sim signoff/texel_gain.toml model --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_low -j 4``,
 two samples a corner, before commit 3eefa01).
 Cause: the equation took gm1, gds1, gm3, gmb3, gds3 and R_L2 of one half (xm1 under xm3) as the whole

@@ -125,7 +125,7 @@ Figures that no row judges are read from that run's bench logs.
      - high
      - stage 2's factor from a sweep of the cascoded pair into R_L2 with its sources at the tail voltage
      - row model_agreement of the model bench at every corner
-     - 0.0006 to 0.0008 dB; α 0.950 to 0.956 and g_out·R_L2 0.012 to 0.018 over the corners
+     - model against the macro 0.0006 to 0.0008 dB; α 0.950 to 0.956 and g_out·R_L2 0.012 to 0.018 over the corners (schematic sweep)
    * - DR-16
      - an 8 × 9 array puts the centre between two sites, g0 half a pitch off
      - low

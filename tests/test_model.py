@@ -275,6 +275,15 @@ def test_bench_refuses_missing_or_garbled_output(tmp_path, capsys, runner):
     assert capsys.readouterr().out == ""
 
 
+def test_a_stale_noise_file_does_not_stand_for_a_run(tmp_path, capsys):
+    runner = IdealRunner()
+    assert model_bench.main([], bench_env(tmp_path), runner, root=str(tmp_path)) == 0
+    capsys.readouterr()
+    runner._spectrum = lambda folder, name, gain, noise: None     # this run writes none
+    assert model_bench.main([], bench_env(tmp_path), runner, root=str(tmp_path)) == 1
+    assert "missing file" in capsys.readouterr().err
+
+
 def test_bench_fails_when_a_simulation_fails(tmp_path, capsys):
     def failing(text, folder, name):
         raise SimulationError("%s: ngspice exited with 1" % name)

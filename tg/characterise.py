@@ -29,7 +29,7 @@ import sys
 import numpy as np
 
 from tg import measure
-from tg.post import PostError, read_columns, thd_of
+from tg.post import PostError, read_columns, run_post, thd_of
 
 RESPONSE_CODES = (0, 32, 63)
 REFERENCE_FREQ = 10e3             # the gain that the bandwidth falls 3 dB from
@@ -243,29 +243,13 @@ for _name, _codes in THD_CODE_HALVES.items():
     POSTS[_name] = lambda folder, codes=_codes: post_thd_codes(folder, codes)
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in POSTS:
-        print("usage: python3 -m tg.characterise {%s}" % "|".join(sorted(POSTS)), file=sys.stderr)
-        return 2
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("tg.characterise: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        figures, files = POSTS[argv[0]](folder)
-    except (PostError, ValueError) as e:
-        print("tg.characterise %s: %s" % (argv[0], e), file=sys.stderr)
-        return 1
-    for name, value in figures:
-        if not math.isfinite(value):
-            print("tg.characterise %s: %s is not finite" % (argv[0], name), file=sys.stderr)
-            return 1
+def write_files(folder, files):
     for name, columns, formats in files:
         write_columns(os.path.join(folder, name), columns, formats)
-    for name, value in figures:
-        print("%s = %.6g" % (name, value))
-    return 0
+
+
+def main(argv=None):
+    return run_post("tg.characterise", POSTS, sys.argv[1:] if argv is None else argv, write=write_files)
 
 
 if __name__ == "__main__":

@@ -1,15 +1,6 @@
-"""The model bench (`python3 -m tg.model_bench`): the block simulations that tg.model reads, the model's
-figures, and the whole macro at code 63 to compare with, at the corner of $SIGNOFF_CORNER.
-
-At the corner the bench runs the macro at code 63 (gain, tail current and voltage); the drawn tg_dac on
-tg_trim with its tail held at the macro's tail voltage (tail current of every code at the default trim,
-and of code 63 at every trim); stage 1 alone, loaded by stage 2 (A1, output common mode, vcas, noise);
-the cascoded stage-2 pair into R_L2 at each of those tail currents with its gates at stage 1's output
-(A2's parameters and A2 itself); and the buffer alone at stage 2's output common mode for each current
-(A_buf, noise). The array and the three stages run again at the trim point (1.8 V, 27 C, the corner's
-process), where production picks the trim; the array's tail stays at the macro's voltage there, since
-its current moves only 0.01 % for 0.1 V. All block figures are kept in model_blocks.json in the run
-folder, and the yield can be drawn again from it with more dies:
+"""The model bench (`python3 -m tg.model_bench`): the block simulations that tg.model reads at the corner
+and at the trim point, the whole macro at code 63 to compare with, and the model's figures. The blocks'
+figures stay in model_blocks.json in the run folder, from which the yield can be drawn again:
 
     python3 -m tg.model_bench yield --dies 100000 FOLDER...
 """
@@ -24,7 +15,7 @@ import numpy as np
 
 from tg import model
 from tg.post import PostError, read_columns
-from tg.spice import SimulationError, read_values, run_ngspice, write_spiceinit
+from tg.spice import SimulationError, figure_lines, read_values, run_ngspice, write_spiceinit
 from tg.trim import (FULL_CODE, GAIN_BITS, GAIN_FREQ_HZ, I_TAIL_PROBE, N_TRIM, TRIM_BITS,
                      TRIM_DEFAULT, TRIM_GAIN_CODE, TRIM_TEMP, TRIM_VDD, VTH_PROBE, VTH_TEMP, bits,
                      check_conditions, same_draws)
@@ -93,7 +84,8 @@ def macro_deck(header, netlist):
 
 def array_deck(header, netlist, override, v_high, vtail):
     """tg_dac on tg_trim, tail at vtail: i_cNN for codes 0..63 (trim 8), i_tNN for trims 0..15 (code 63),
-    then vth_leg as tg.trim reads it."""
+    then vth_leg as tg.trim reads it. The trim point keeps the corner macro's vtail: the array's current
+    moves 0.01 % for 0.1 V."""
     lines = _preamble("the drawn array on tg_trim, tail held at the macro's code-63 voltage",
                       header, netlist, override)
     lines += _bias_lines()
@@ -197,6 +189,10 @@ def buffer_deck(header, netlist, override, name, o2p, o2n, k_noise):
 
 # ---- running the blocks -------------------------------------------------------------------------
 def _run(runner, folder, name, text, names, vdd, temp):
+    # a noise sweep's files from an earlier run must not stand for this one's
+    for suffix in ("_gain.txt", "_noise.txt"):
+        if os.path.exists(os.path.join(folder, name + suffix)):
+            os.remove(os.path.join(folder, name + suffix))
     out = runner(text, folder, name)
     values = read_values(out, ["vdd_chk", "temp_chk"] + list(names))
     check_conditions(values, vdd, temp, name)
@@ -366,19 +362,6 @@ def figures(blocks, dies=YIELD_DIES, seed=YIELD_SEED):
     return out, gains
 
 
-def format_figures(values):
-    lines = []
-    for name in FIGURES:
-        value = values[name]
-        if name in INTEGERS:
-            lines.append("%s = %d" % (name, value))
-        else:
-            if not math.isfinite(value):
-                raise ValueError("%s is not finite" % name)
-            lines.append("%s = %.6f" % (name, value))
-    return "\n".join(lines)
-
-
 def write_outputs(folder, blocks, gains):
     with open(os.path.join(folder, "model_blocks.json"), "w") as f:
         json.dump(blocks, f, indent=1)
@@ -413,7 +396,7 @@ def main(argv=None, env=None, runner=run_ngspice, root=None):
     try:
         blocks = simulate(env, runner, root)
         values, gains = figures(blocks)
-        text = format_figures(values)
+        text = figure_lines(values, FIGURES, INTEGERS)
         write_outputs(env["SIGNOFF_DIR"], blocks, gains)
     except (SimulationError, ValueError, OSError) as e:
         print("model bench (%s): %s" % (env.get("SIGNOFF_CORNER", "?"), e), file=sys.stderr)

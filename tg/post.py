@@ -153,27 +153,37 @@ def post_function(folder):
 POSTS = {"array": post_array, "dnl": post_dnl, "thd": post_thd, "function": post_function}
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in POSTS:
-        print("usage: python3 -m tg.post {%s}" % "|".join(sorted(POSTS)), file=sys.stderr)
+def run_post(prog, posts, argv, write=None):
+    """Run posts[argv[0]] on $SIGNOFF_DIR and print its figures; return the exit status.
+
+    A post returns its figures [(name, value)], or, with `write`, (figures, files), which
+    write(folder, files) stores once every figure is finite."""
+    if len(argv) != 1 or argv[0] not in posts:
+        print("usage: python3 -m %s {%s}" % (prog, "|".join(sorted(posts))), file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
-        print("tg.post: SIGNOFF_DIR is not set", file=sys.stderr)
+        print("%s: SIGNOFF_DIR is not set" % prog, file=sys.stderr)
         return 1
     try:
-        figures = POSTS[argv[0]](folder)
+        result = posts[argv[0]](folder)
     except (PostError, ValueError) as e:
-        print("tg.post %s: %s" % (argv[0], e), file=sys.stderr)
+        print("%s %s: %s" % (prog, argv[0], e), file=sys.stderr)
         return 1
+    figures, files = result if write else (result, None)
     for name, value in figures:
         if not math.isfinite(value):
-            print("tg.post %s: %s is not finite" % (argv[0], name), file=sys.stderr)
+            print("%s %s: %s is not finite" % (prog, argv[0], name), file=sys.stderr)
             return 1
+    if write:
+        write(folder, files)
     for name, value in figures:
         print("%s = %.6g" % (name, value))
     return 0
+
+
+def main(argv=None):
+    return run_post("tg.post", POSTS, sys.argv[1:] if argv is None else argv)
 
 
 if __name__ == "__main__":

@@ -120,3 +120,19 @@ def read_values(text, names):
     if missing:
         raise SimulationError("missing from ngspice output: %s" % ", ".join(missing))
     return found
+
+
+def figure_lines(figures, names, integers=()):
+    """The lines `name = number` that signoff reads, in the order of names; integers print as such.
+
+    Raises ValueError for a value that is not finite."""
+    lines = []
+    for name in names:
+        value = figures[name]
+        if name in integers:
+            lines.append("%s = %d" % (name, value))
+        else:
+            if not math.isfinite(value):
+                raise ValueError("%s is not finite" % name)
+            lines.append("%s = %.6f" % (name, value))
+    return "\n".join(lines)

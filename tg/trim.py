@@ -23,7 +23,7 @@ import sys
 
 import numpy as np
 
-from tg.spice import SimulationError, read_values, run_ngspice, write_spiceinit
+from tg.spice import SimulationError, figure_lines, read_values, run_ngspice, write_spiceinit
 
 # ---- constants of the product -------------------------------------------------------------------
 GAIN63_TARGET_DB = 24.0     # specification: gain at code 63 after trim
@@ -244,25 +244,11 @@ def trim_bench(env, runner=run_ngspice, root=None):
     return figures
 
 
-def format_figures(figures):
-    """The lines `name = number` that signoff reads, in FIGURES order."""
-    lines = []
-    for name in FIGURES:
-        value = figures[name]
-        if name == "trim_code":
-            lines.append("%s = %d" % (name, value))
-        else:
-            if not math.isfinite(value):
-                raise ValueError("%s is not finite" % name)
-            lines.append("%s = %.6f" % (name, value))
-    return "\n".join(lines)
-
-
 def main(env=None, runner=run_ngspice, root=None):
     """The command bench; returns the exit status (0 only when every figure was measured)."""
     env = os.environ if env is None else env
     try:
-        text = format_figures(trim_bench(env, runner, root))
+        text = figure_lines(trim_bench(env, runner, root), FIGURES, ("trim_code",))
     except (SimulationError, ValueError, OSError) as e:
         print("trim bench (%s): %s" % (env.get("SIGNOFF_CORNER", "?"), e), file=sys.stderr)
         return 1

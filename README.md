@@ -125,21 +125,22 @@ model), and one unit's switch gate tapped from the neighbouring select line (fai
 
 ## Model
 
-`tg/model.py` gives the gain of every code as A1·A2(I)·A_buf(I), where I is the tail current that the drawn
-array gives at that code and trim, and A2(I) = gm1·R_L2·α/(1 + g_out·R_L2) is read from a sweep of the
-cascoded stage-2 pair over the tail current (α the cascode's current division, 0.950 to 0.956, and
-g_out·R_L2 0.012 to 0.018 over the corners, run D2). Its command bench `model` (`tg/model_bench.py`)
-simulates stage 1 alone, the stage-2 pair, the buffer alone and the extracted tg_dac on tg_trim at the
-corner and at the trim point, and the whole macro at code 63 for the comparison. The model agrees with
-the transistors within 0.0008 dB at code 63 at every corner, and its DNL equals the dnl bench's within
-0.0002 LSB. It also gives the input noise (13.77 uVrms at tt, against 13.77 from the noise bench), the
-trimmed gain and a seeded Monte Carlo yield whose unit sigma is estimated from each sample's simulated
-array. `make model-yield` draws 100000 dies on each of 10 mismatch samples at tt, ss_cold and ff_hot (run
-M1, commit 3eefa01): least yield 99.999, 99.904 and 100.000 %.
+`tg/model.py` gives the gain of every code as A1·A2(I)·A_buf(I), where I is the tail current that the
+drawn array gives at that code and trim, and A2(I) = gm1·R_L2·α/(1 + g_out·R_L2) is read from a sweep of
+the cascoded stage-2 pair over the tail current (α the cascode's current division, 0.950 to 0.956, and
+g_out·R_L2 0.012 to 0.018 over the corners, from the schematic's sweep in run D2). Its command bench
+`model` (`tg/model_bench.py`) simulates stage 1 alone, the stage-2 pair, the buffer alone and the
+extracted tg_dac on tg_trim at the corner and at the trim point, and the whole macro at code 63 for the
+comparison. In run D2 the model agrees with the transistors (tg_dac extracted, the rest schematic) within
+0.0008 dB at code 63 at every corner, and its DNL equals the dnl bench's within 0.0002 LSB. It also gives
+the input noise (model 13.77 uVrms at tt, against 13.77 from the noise bench), the trimmed gain and a
+seeded Monte Carlo yield whose unit sigma is estimated from each sample's simulated array.
+`make model-yield` draws 100000 dies on each of 10 mismatch samples at tt, ss_cold and ff_hot (run M1, commit
+3eefa01, model on the samples' extracted arrays): least yield 99.999, 99.904 and 100.000 %.
 
-The datasheet records the long sweeps too (run E2, `make long`, tt): with the output set for 200 mVpp,
-THD is above -40 dBc at codes 0 to 30, and the input noise is above 20 uVrms at codes 0 to 3. The
-specification sets both at code 63.
+The datasheet records the long sweeps too (run E2, `make long` at commit ba7b73b, tt, extracted): with the
+output set for 200 mVpp, THD is above -40 dBc at codes 0 to 30, and the input noise is above 20 uVrms at
+codes 0 to 3. The specification sets both at code 63.
 
 Not built, and listed in `signoff/pending`: the specification's later work (a shunt-diode linearizer and
 a second channel).
