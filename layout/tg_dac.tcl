@@ -131,6 +131,11 @@ proc track_y {net y0} {
     return [expr {$y0 + 0.35 + $track_pitch * [lsearch $nets $net]}]
 }
 
+# where each unit's source current enters the vss wiring, for the return-path check
+file mkdir build/layout
+set sources [open $out.sources w]
+puts $sources "# group x_um y_um: metal1 at each unit's vss pad"
+
 load tg_dac
 for {set r 0} {$r < $nrows} {incr r} {
     set y0 [expr {($nrows - 1 - $r) * $py}]
@@ -143,6 +148,10 @@ for {set r 0} {$r < $nrows} {incr r} {
         set x0 [expr {$c * $px}]
         set group [lindex $rows $r $c]
         place tg_dac_unit $x0 $y0
+        if {$group ne "d"} {
+            set vss_pad [lrange $pads [expr {[lsearch $pads vss] + 1}] [expr {[lsearch $pads vss] + 2}]]
+            puts $sources [format "%s %.3f %.3f" $group [expr {$x0 + [lindex $vss_pad 0]}] [expr {$y0 + [lindex $vss_pad 1]}]]
+        }
         switch $group {
             on { set taps {gNb vss vdd vdd gN vdd vgn vgn vgc vgc tail tail vss vss} }
             d { set taps {gNb vss vdd vss gN vss vgn vss vgc vss tail vss vss vss} }
@@ -214,8 +223,9 @@ foreach net $nets {
     }
 }
 
+close $sources
+
 select top cell
 puts "tg_dac: $ncols x $nrows sites, [format %.2f $array_w] x [format %.2f $array_h] um"
-file mkdir build/layout
 gds write $out.gds
 quit -noprompt
