@@ -172,3 +172,83 @@ def test_post_array_needs_64_codes(tmp_path):
     np.savetxt(tmp_path / "array_itail.txt", np.column_stack([codes, 2e-6 * (codes + 4)]))
     with pytest.raises(post.PostError):
         post.post_array(str(tmp_path))
+
+
+def codestep_record(levels, taus, bumps=None, t_end=13e-6, n=26001):
+    """vout and vcm of the codestep timeline: first-order steps to each level, a bump (height, width)
+    that rises from zero at chosen edges and peaks at edge + width, the common mode at 1 V less 4 mV a
+    step."""
+    t = np.linspace(0, t_end, n)
+    vout = np.full_like(t, levels[31])
+    vcm = np.full_like(t, 1.0)
+    for (before, after, edge), tau in zip(post.CODESTEP_EDGES, taus):
+        on = t >= edge
+        move = (levels[after] - levels[before]) * (1 - np.exp(-(t[on] - edge) / tau))
+        vout[on] = levels[before] + move
+        vcm[t > edge] = 1.0 - 0.004 * (len([e for e in post.CODESTEP_EDGES if e[2] <= edge]))
+        if bumps and (before, after) in bumps:
+            height, width = bumps[(before, after)]
+            x = (t[on] - edge) / width
+            vout[on] += height * x * np.exp(1 - x)
+    return t, vout, vcm
+
+
+LEVELS = {31: 0.0250, 32: 0.0257, 62: 0.0474, 63: 0.0480, 0: 0.0029}
+
+
+def save_codestep(path, t, vout, vcm):
+    write(path / "codestep.txt", "".join("%.12e %.12e %.12e %.12e\n" % (a, b, a, c)
+                                         for a, b, c in zip(t, vout, vcm)))
+
+
+def test_post_codestep_known_settling_and_glitch(tmp_path):
+    # 0 -> 63 slowest (tau 60 ns): within 0.1 % of 48 mV after tau*ln(step/band); 31 -> 32 steps at
+    # once and its bump alone is the glitch
+    taus = (0.1e-9, 20e-9, 20e-9, 20e-9, 20e-9, 60e-9)
+    bumps = {(31, 32): (3.5e-3, 5e-9)}
+    save_codestep(tmp_path, *codestep_record(LEVELS, taus, bumps))
+    f = dict(post.post_codestep(str(tmp_path)))
+    band = 1e-3 * LEVELS[63]
+    assert f["band_uv"] == pytest.approx(1e6 * band, rel=1e-6)
+    assert f["settle_0_63_us"] == pytest.approx(1e6 * 60e-9 * math.log((LEVELS[63] - LEVELS[0]) / band),
+                                                abs=0.002)
+    assert f["settle_us"] == pytest.approx(f["settle_0_63_us"])
+    assert f["step_31_32_mv"] == pytest.approx(0.7, rel=1e-6)
+    assert f["glitch_31_32_mv"] == pytest.approx(3.5, rel=0.01)
+    assert f["glitch_31_32_x"] == pytest.approx(5.0, rel=0.01)
+    assert f["glitch_x"] == pytest.approx(5.0, rel=0.01)
+    assert f["step_63_0_mv"] == pytest.approx(-45.1, rel=1e-6)
+    assert f["cm_31_32_mv"] == pytest.approx(-4.0, abs=1e-6)
+    assert "glitch_31_62_mv" not in f
+
+
+@pytest.mark.parametrize("slow", [0, 4])
+def test_post_codestep_worst_step_either_order(tmp_path, slow):
+    # the slow step is first or late in the timeline: the worst is found either way
+    taus = [20e-9] * 6
+    taus[slow] = 150e-9
+    save_codestep(tmp_path, *codestep_record(LEVELS, taus))
+    f = dict(post.post_codestep(str(tmp_path)))
+    labels = {0: "31_32", 4: "63_0"}
+    assert f["settle_us"] == pytest.approx(f["settle_%s_us" % labels[slow]])
+    assert f["settle_us"] > 2 * max(v for k, v in f.items()
+                                    if k.startswith("settle_") and k != "settle_us"
+                                    and k != "settle_%s_us" % labels[slow])
+
+
+def test_post_codestep_unsettled_window_fails(tmp_path):
+    taus = (20e-9, 20e-9, 20e-9, 20e-9, 20e-9, 1e-6)
+    save_codestep(tmp_path, *codestep_record(LEVELS, taus))
+    with pytest.raises(post.PostError, match="still moving"):
+        post.post_codestep(str(tmp_path))
+
+
+def test_post_codestep_short_record_fails(tmp_path):
+    save_codestep(tmp_path, *codestep_record(LEVELS, [20e-9] * 6, t_end=10e-6, n=20001))
+    with pytest.raises(post.PostError):
+        post.post_codestep(str(tmp_path))
+
+
+def test_post_codestep_missing_file_fails(tmp_path):
+    with pytest.raises(post.PostError, match="missing"):
+        post.post_codestep(str(tmp_path))

@@ -5,6 +5,8 @@ prints the figures that the locked rows name, as `name = number` lines.
     python3 -m tg.post thd        thd_t8.txt, thd_t0.txt -> thd_dbc (the worse), thd_t8_dbc, thd_t0_dbc,
                                   vout_mvpp (at the worse trim)
     python3 -m tg.post function   function.txt -> gain63_db, law_err_db, wake_us, gain_CODE_db
+    python3 -m tg.post codestep   codestep.txt -> settle_us, glitch_x, glitch_mv, cm_move_mv, and each
+                                  step's settle, glitch and common-mode move
 
 A missing or garbled file, a wrong number of points or a measure that can't be taken ends the command
 with a message on stderr and exit status 1; nothing is printed before every figure is computed.
@@ -27,6 +29,15 @@ WAKE_END = 25e-6          # end of the wake window: the settled value is taken h
 WAKE_TOL = 0.01           # within 1 % of the settled value
 FUNC_FREQ = 100e3
 FUNC_WINDOWS = ((0, 30e-6, 70e-6), (21, 75e-6, 115e-6), (42, 120e-6, 160e-6), (63, 165e-6, 205e-6))
+
+# codestep bench timeline (benches/codestep.sp): (code before, code after, edge in s), 2 us a step;
+# the step 31 -> 62 only sets up 62 -> 63
+CODESTEP_EDGES = ((31, 32, 1e-6), (32, 31, 3e-6), (31, 62, 5e-6), (62, 63, 7e-6), (63, 0, 9e-6),
+                  (0, 63, 11e-6))
+CODESTEP_WINDOW = 2e-6
+CODESTEP_SETUP = ((31, 62),)
+CODESTEP_TOL = 1e-3       # settled within 0.1 % of the code-63 output
+CODESTEP_TAIL = 0.25      # the last quarter of a window must already lie within half the band
 
 
 class PostError(RuntimeError):
@@ -59,13 +70,23 @@ def settle_time(t, y, t_start, t_end, tol):
 
     The settled value is y at t_end (interpolated); the answer is the last sample in (t_start, t_end]
     outside the band, minus t_start (0 if none). A settled value of zero has no band: PostError."""
+    t, y = _window(t, y, t_start, t_end)
+    return settle_within(t, y, t_start, t_end, tol * abs(float(np.interp(t_end, t, y))))
+
+
+def _window(t, y, t_start, t_end):
     t = np.asarray(t, dtype=float)
     y = np.asarray(y, dtype=float)
     if t.size < 2 or t.size != y.size or not (t[0] <= t_start < t_end <= t[-1]):
         raise PostError("settling window %g..%g not inside the record" % (t_start, t_end))
+    return t, y
+
+
+def settle_within(t, y, t_start, t_end, band):
+    """Time from t_start until y stays within band (absolute) of y(t_end); as settle_time."""
+    t, y = _window(t, y, t_start, t_end)
     final = float(np.interp(t_end, t, y))
-    band = tol * abs(final)
-    if band == 0:
+    if not band > 0:
         raise PostError("settled value is zero: no band to settle into")
     inside = (t > t_start) & (t <= t_end)
     out = inside & (np.abs(y - final) > band)
@@ -150,7 +171,67 @@ def post_function(folder):
     return figures
 
 
-POSTS = {"array": post_array, "dnl": post_dnl, "thd": post_thd, "function": post_function}
+def step_values(t, y, edge):
+    """(final, initial, peak) of y over the step at `edge`: y at the window's end, y at the edge, and
+    the largest |y - final| after the edge."""
+    end = edge + CODESTEP_WINDOW
+    t, y = _window(t, y, edge, end)
+    final = float(np.interp(end, t, y))
+    after = (t > edge) & (t <= end)
+    return final, float(np.interp(edge, t, y)), float(np.max(np.abs(y[after] - final)))
+
+
+def code_step(t, y, edge, band):
+    """(final, initial, glitch, settle) of one code step at `edge`; settle as settle_within. A window
+    whose last quarter strays beyond half the band has no final value yet: PostError."""
+    final, initial, glitch = step_values(t, y, edge)
+    end = edge + CODESTEP_WINDOW
+    tail = (t > edge) & (t <= end) & (t >= end - CODESTEP_TAIL * CODESTEP_WINDOW)
+    if np.count_nonzero(tail) < 2:
+        raise PostError("too few samples at the end of the step at %g s" % edge)
+    if np.max(np.abs(y[tail] - final)) > band / 2:
+        raise PostError("the step at %g s is still moving at the end of its window" % edge)
+    return final, initial, glitch, settle_within(t, y, edge, end, band)
+
+
+def post_codestep(folder):
+    t, vout, vcm = read_columns(os.path.join(folder, "codestep.txt"), 2)
+    finals = {}
+    for before, after, edge in CODESTEP_EDGES:
+        end = edge + CODESTEP_WINDOW
+        finals[(before, after)] = float(np.interp(end, t, vout)) if t[-1] >= end else None
+    v63 = finals.get((62, 63))
+    if v63 is None:
+        raise PostError("the record ends before code 63 has settled")
+    band = CODESTEP_TOL * abs(v63)
+    figures = []
+    worst = {"settle_us": 0.0, "glitch_x": 0.0, "glitch_mv": 0.0, "cm_move_mv": 0.0}
+    for before, after, edge in CODESTEP_EDGES:
+        final, initial, glitch, settle = code_step(t, vout, edge, band)
+        cm_final, cm_initial, cm_peak = step_values(t, vcm, edge)
+        if (before, after) in CODESTEP_SETUP:
+            continue
+        step = abs(final - initial)
+        if not step > 0:
+            raise PostError("code %d to %d does not move the output" % (before, after))
+        label = "%d_%d" % (before, after)
+        step_figures = [("step_%s_mv" % label, 1e3 * (final - initial)),
+                        ("glitch_%s_mv" % label, 1e3 * glitch), ("glitch_%s_x" % label, glitch / step),
+                        ("settle_%s_us" % label, 1e6 * settle),
+                        ("cm_%s_mv" % label, 1e3 * (cm_final - cm_initial)),
+                        ("cm_peak_%s_mv" % label, 1e3 * cm_peak)]
+        figures += step_figures
+        worst["settle_us"] = max(worst["settle_us"], 1e6 * settle)
+        worst["glitch_x"] = max(worst["glitch_x"], glitch / step)
+        worst["glitch_mv"] = max(worst["glitch_mv"], 1e3 * glitch)
+        worst["cm_move_mv"] = max(worst["cm_move_mv"], 1e3 * abs(cm_final - cm_initial))
+    figures += [(name, worst[name]) for name in ("settle_us", "glitch_x", "glitch_mv", "cm_move_mv")]
+    figures += [("v63_mv", 1e3 * v63), ("band_uv", 1e6 * band)]
+    return figures
+
+
+POSTS = {"array": post_array, "dnl": post_dnl, "thd": post_thd, "function": post_function,
+         "codestep": post_codestep}
 
 
 def run_post(prog, posts, argv, write=None):
