@@ -1,5 +1,6 @@
 Texel-Gain ac bench: gain at codes 0, 32, 63 (default trim), bandwidth, weak inversion, headroom
 .include benches/harness.inc
+.option klu
 .param c5=1 c4=1 c3=1 c2=1 c1=1 c0=1 k2=0 k1=0 k0=0
 Vlpd lpd 0 0
 Vlg5 lg5 0 {vdd*c5}

@@ -1,10 +1,11 @@
 Texel-Gain array bench: tail current of tg_dac for all 64 codes
 .include cells/tg_trim.spice
+.option klu
 .include benches/ptat.inc
 Vdd vdd 0 {vdd}
 Vsup vsup 0 {vdd}
 Vpd pd 0 0
-xptat vsup 0 idac pd tg_ptat
+xptat vsup 0 idac tg_ptat
 * default trim 8
 Vt3 t3 0 {vdd}
 Vt2 t2 0 0

@@ -1,5 +1,6 @@
 Texel-Gain dnl bench: gain at 10 kHz for all 64 codes, default trim
 .include benches/harness.inc
+.option klu
 Vlpd lpd 0 0
 Vlg5 lg5 0 0
 Vlg4 lg4 0 0

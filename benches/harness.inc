@@ -5,7 +5,7 @@
 Vdd vdd 0 {vdd}
 Vsup vsup 0 {vdd}
 Vdig vdig 0 {vdd}
-xptat vsup 0 iref pd tg_ptat
+xptat vsup 0 iref tg_ptat
 * digital pins through kit buffers, for real edges
 Xbpd lpd 0 0 vdig vdig pd sky130_fd_sc_hd__buf_2
 Xbg5 lg5 0 0 vdig vdig g5 sky130_fd_sc_hd__buf_2

@@ -1,5 +1,6 @@
 Texel-Gain offset bench: input-referred offset at code 63, default trim
 .include benches/harness.inc
+.option klu
 Vlpd lpd 0 0
 Vlg5 lg5 0 {vdd}
 Vlg4 lg4 0 {vdd}

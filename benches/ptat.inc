@@ -1,10 +1,44 @@
 * bench model of the chip's PTAT generator: dVBE = (kT/q) ln 8 across R_ptat, pushed into iout from
-* its own supply and switched off by pd
-.subckt tg_ptat vsup vss iout pd
+* its own supply; a shared generator, it stays on while the macro is powered down
+* ptat_scale scales the current; ptat_segments = 1 takes R_ptat as two chains of 21 one-micron segments
+.param ptat_scale=1 ptat_segments=0
+.subckt tg_ptat vsup vss iout
 Bdvbe ndv vss V = 8.617333e-5*(temper + 273.15)*ln(8)
-XRptat ndv nrp vss sky130_fd_pr__res_high_po_1p41 l=22.13  $ the loads' resistor; 10.0 uA at tt, 27 C
+XRptat ndv nrp vss sky130_fd_pr__res_high_po_1p41 l=22.13  $ one segment: 10.0 uA at tt, 27 C
 Vsense nrp vss 0
-* off above half the supply on pd; full current until iout is 0.15 V under vsup
-Bout vsup iout I = i(Vsense)*(1 - 1/(1 + exp(-(v(pd) - 0.5*v(vsup))/0.03)))
+Xseg ndv nrs vss tg_ptat_segments
+Vsense_seg nrs vss 0
+* full current until iout is 0.15 V under vsup, none at vsup
+Bout vsup iout I = {ptat_scale}*((1 - {ptat_segments})*i(Vsense) + {ptat_segments}*i(Vsense_seg))
 + * (1 - exp(-max(v(vsup) - v(iout), 0)/0.025))
 .ends tg_ptat
+
+.subckt tg_ptat_segments a b vss
+XA a b vss tg_ptat_chain
+XB a b vss tg_ptat_chain
+.ends tg_ptat_segments
+
+* 21 segments of 1 um: 10.07 uA at tt, 27 C with its twin
+.subckt tg_ptat_chain a b vss
+XR1 a n1 vss sky130_fd_pr__res_high_po_1p41 l=1
+XR2 n1 n2 vss sky130_fd_pr__res_high_po_1p41 l=1
+XR3 n2 n3 vss sky130_fd_pr__res_high_po_1p41 l=1
+XR4 n3 n4 vss sky130_fd_pr__res_high_po_1p41 l=1
+XR5 n4 n5 vss sky130_fd_pr__res_high_po_1p41 l=1
+XR6 n5 n6 vss sky130_fd_pr__res_high_po_1p41 l=1
+XR7 n6 n7 vss sky130_fd_pr__res_high_po_1p41 l=1
+XR8 n7 n8 vss sky130_fd_pr__res_high_po_1p41 l=1
+XR9 n8 n9 vss sky130_fd_pr__res_high_po_1p41 l=1
+XR10 n9 n10 vss sky130_fd_pr__res_high_po_1p41 l=1
+XR11 n10 n11 vss sky130_fd_pr__res_high_po_1p41 l=1
+XR12 n11 n12 vss sky130_fd_pr__res_high_po_1p41 l=1
+XR13 n12 n13 vss sky130_fd_pr__res_high_po_1p41 l=1
+XR14 n13 n14 vss sky130_fd_pr__res_high_po_1p41 l=1
+XR15 n14 n15 vss sky130_fd_pr__res_high_po_1p41 l=1
+XR16 n15 n16 vss sky130_fd_pr__res_high_po_1p41 l=1
+XR17 n16 n17 vss sky130_fd_pr__res_high_po_1p41 l=1
+XR18 n17 n18 vss sky130_fd_pr__res_high_po_1p41 l=1
+XR19 n18 n19 vss sky130_fd_pr__res_high_po_1p41 l=1
+XR20 n19 n20 vss sky130_fd_pr__res_high_po_1p41 l=1
+XR21 n20 b vss sky130_fd_pr__res_high_po_1p41 l=1
+.ends tg_ptat_chain

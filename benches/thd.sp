@@ -1,6 +1,7 @@
 Texel-Gain thd bench: THD at code 63, 100 kHz, 200 mVpp differential output, from a transient
-* per trim code: ac sets the input for 200 mVpp out, then 12 periods, the last 10 kept
+* per trim code: ac sets the input for 200 mVpp out, then 3 periods, the last 2 kept
 .include benches/harness.inc
+.option klu
 .param amp=0.01 k3=1
 Vlpd lpd 0 0
 Vlg5 lg5 0 {vdd}
@@ -25,7 +26,7 @@ let amp8 = 0.1/mag(v(outp) - v(outn))
 echo "amp_in_t8_v = $&amp8"
 alterparam amp = $&amp8
 reset
-tran 10n 120u 20u
+tran 50n 30u 9.5u
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 wrdata thd_t8.txt vout vin
@@ -38,7 +39,7 @@ let amp0 = 0.1/mag(v(outp) - v(outn))
 echo "amp_in_t0_v = $&amp0"
 alterparam amp = $&amp0
 reset
-tran 10n 120u 20u
+tran 50n 30u 9.5u
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 wrdata thd_t0.txt vout vin

@@ -233,6 +233,7 @@ class IdealRunner:
 
 
 def bench_env(tmp_path):
+    (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
     env = dict(CORNER_ENV, SIGNOFF_HEADER=str(tmp_path / "header.spice"),
                SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_DIR=str(tmp_path))
     return env

@@ -7,7 +7,7 @@ import os
 import numpy as np
 import pytest
 
-from tg import trim
+from tg import spice, trim
 from tg.spice import SimulationError, failure_lines, read_values
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -189,6 +189,18 @@ def test_main_prints_every_figure(tmp_path, capsys):
     assert f["gain63_untrimmed_db"] == pytest.approx(23.91, abs=1e-6)
     assert f["leg_vth_v"] == pytest.approx(0.528739, abs=1e-6)
     assert (tmp_path / ".spiceinit").read_text().count("set numdgt=10") == 1
+
+
+def test_trim_deck_sets_the_runs_ptat_parameters_after_the_harness(tmp_path):
+    # tests/cases/header.spice sets ptat_segments = 1, which benches/ptat.inc's default must not undo
+    header = os.path.join(CASES, "header.spice")
+    lines = trim.deck_text("t", header, "n.spice", 1.8, [("a", 32, 8)]).splitlines()
+    assert lines.index(".param ptat_segments=1.0") > lines.index(".include benches/harness.inc")
+
+
+def test_header_params_refuses_a_missing_header(tmp_path):
+    with pytest.raises(OSError):
+        spice.header_params(str(tmp_path / "none.spice"))
 
 
 def test_trim_deck_overrides_after_the_header(tmp_path, capsys):

@@ -15,7 +15,8 @@ import numpy as np
 
 from tg import model
 from tg.post import PostError, read_columns
-from tg.spice import SimulationError, figure_lines, read_values, run_ngspice, write_spiceinit
+from tg.spice import (SimulationError, figure_lines, header_params, read_values, run_ngspice,
+                      write_spiceinit)
 from tg.trim import (FULL_CODE, GAIN_BITS, GAIN_FREQ_HZ, I_TAIL_PROBE, N_TRIM, TRIM_BITS,
                      TRIM_DEFAULT, TRIM_GAIN_CODE, TRIM_TEMP, TRIM_VDD, VTH_PROBE, VTH_TEMP, bits,
                      check_conditions, same_draws)
@@ -40,8 +41,10 @@ INTEGERS = ("dnl_code", "inl_code", "units_g5", "trim_code", "yield_dies")
 
 
 # ---- the decks ----------------------------------------------------------------------------------
-def _preamble(title, header, netlist, override):
+def _preamble(title, header, netlist, override, klu=False):
     lines = ["* Texel-Gain model bench: " + title, ".include %s" % header]
+    if klu:
+        lines += ["* KLU solves faster; the noise decks keep the default, which .noise needs", ".option klu"]
     if override is not None:
         lines += ["* the trim point, after the corner's header: these lines win",
                   ".temp %g" % override[0], ".param vdd=%g" % override[1]]
@@ -49,10 +52,10 @@ def _preamble(title, header, netlist, override):
     return lines
 
 
-def _bias_lines():
-    return [".include benches/ptat.inc",
+def _bias_lines(header):
+    return [".include benches/ptat.inc"] + header_params(header) + [
             "Vdd vdd 0 {vdd}", "Vsup vsup 0 {vdd}", "Vpd pd 0 0",
-            "xptat vsup 0 iref pd tg_ptat",
+            "xptat vsup 0 iref tg_ptat",
             "xb vdd 0 iref pd vbn vbc idac tg_bias"]
 
 
@@ -69,8 +72,8 @@ def _print(name, expr):
 
 def macro_deck(header, netlist):
     """The whole macro at code 63, default trim: g63, it63 (the pair's tail current), vtail63."""
-    lines = _preamble("the macro at code 63, default trim", header, netlist, None)
-    lines += [".include benches/harness.inc", "Vlpd lpd 0 0"]
+    lines = _preamble("the macro at code 63, default trim", header, netlist, None, klu=True)
+    lines += [".include benches/harness.inc"] + header_params(header) + ["Vlpd lpd 0 0"]
     lines += ["Vl%s l%s 0 {vdd}" % (b, b) for b in GAIN_BITS]
     lines += ["Vl%s l%s 0 %s" % (b, b, "{vdd}" if b == "t3" else "0") for b in TRIM_BITS]
     lines += ["Vsp sp 0 dc 0.9 ac 0.5", "Vsn sn 0 dc 0.9 ac -0.5"]
@@ -87,8 +90,8 @@ def array_deck(header, netlist, override, v_high, vtail):
     then vth_leg as tg.trim reads it. The trim point keeps the corner macro's vtail: the array's current
     moves 0.01 % for 0.1 V."""
     lines = _preamble("the drawn array on tg_trim, tail held at the macro's code-63 voltage",
-                      header, netlist, override)
-    lines += _bias_lines()
+                      header, netlist, override, klu=True)
+    lines += _bias_lines(header)
     lines += ["xt vdd 0 idac pd t3 t2 t1 t0 vgn vgc tg_trim",
               "xd vdd 0 vgn vgc tail g5 g4 g3 g2 g1 g0 tg_dac",
               "Vsense tail tailv 0", "Vtail tailv 0 %.6f" % vtail]
@@ -112,7 +115,7 @@ def stage1_deck(header, netlist, override, name, itail):
     """Stage 1 through the 50 ohm sources, loaded by stage 2 at tail current itail: o1p_v, o1n_v,
     vcas_v, a1; NAME_gain.txt and NAME_noise.txt over the noise sweep."""
     lines = _preamble("stage 1 alone, loaded by stage 2", header, netlist, override)
-    lines += _bias_lines()
+    lines += _bias_lines(header)
     lines += ["Vsp sp 0 dc 0.9 ac 1", "Vsn sn 0 dc 0.9", "Rsp sp inp 50", "Rsn sn inn 50",
               "xs1 vdd 0 inp inn o1p o1n vbn vcas tg_stage1",
               "* the next stage, on an ideal tail at the array's code-63 current",
@@ -141,7 +144,7 @@ def stage2_deck(header, netlist, override, name, o1p, o1n, vcas, currents, i_noi
     i_noise into NAME_gain.txt and NAME_noise.txt."""
     lines = _preamble("the cascoded stage-2 pair into R_L2 over the tail current", header, netlist,
                       override)
-    lines += _bias_lines()
+    lines += _bias_lines(header)
     lines += ["Vo1p o1p 0 dc %.9g ac 0.5" % o1p, "Vo1n o1n 0 dc %.9g ac -0.5" % o1n,
               "Vcas vcas 0 dc %.9g" % vcas, "Itail tail 0 dc %.9g" % currents[0],
               "xs2 vdd 0 o1p o1n tail vcas o2p o2n tg_stage2",
@@ -172,7 +175,7 @@ def buffer_deck(header, netlist, override, name, o2p, o2n, k_noise):
     """The buffer alone with the ADC's load at each (o2p, o2n) common mode (point pNNN): abuf; noise at
     point k_noise into NAME_gain.txt and NAME_noise.txt."""
     lines = _preamble("the buffer alone at stage 2's output common mode", header, netlist, override)
-    lines += _bias_lines()
+    lines += _bias_lines(header)
     lines += ["Vo2p o2p 0 dc %.9g ac 0.5" % o2p[0], "Vo2n o2n 0 dc %.9g ac -0.5" % o2n[0],
               "xbuf vdd 0 o2p o2n outp outn vbn vbc tg_buffer"] + list(ADC_LOAD)
     lines += _check_lines()

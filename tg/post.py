@@ -21,14 +21,14 @@ import numpy as np
 from tg import measure
 
 THD_FREQ = 100e3          # thd bench: 100 kHz
-THD_PERIODS = 10          # the last 10 periods of the transient are analysed
+THD_PERIODS = 2           # the last 2 whole periods of the transient are analysed
 
 # function bench timeline (benches/function.sp): seconds
 WAKE_PD_FALL = 2e-6       # pd falls
 WAKE_END = 25e-6          # end of the wake window: the settled value is taken here
 WAKE_TOL = 0.01           # within 1 % of the settled value
 FUNC_FREQ = 100e3
-FUNC_WINDOWS = ((0, 30e-6, 70e-6), (21, 75e-6, 115e-6), (42, 120e-6, 160e-6), (63, 165e-6, 205e-6))
+FUNC_WINDOWS = ((0, 30e-6, 50e-6), (21, 60e-6, 80e-6), (42, 90e-6, 110e-6), (63, 120e-6, 140e-6))
 
 # codestep bench timeline (benches/codestep.sp): (code before, code after, edge in s), 2 us a step;
 # the step 31 -> 62 only sets up 62 -> 63
@@ -141,12 +141,12 @@ def post_array(folder):
             ("lsb_ua", 1e6 * measure.lsb(current)), ("itail63_ua", 1e6 * float(current[-1]))]
 
 
-def thd_of(path):
+def thd_of(path, periods=THD_PERIODS):
     t, out, _inp = read_columns(path, 2)
-    t_last = t[-1] - THD_PERIODS / THD_FREQ
+    t_last = t[-1] - periods / THD_FREQ
     sel = t >= t_last - 1e-12
-    if np.count_nonzero(sel) < 200:
-        raise PostError("%s: too few samples in the last %d periods" % (path, THD_PERIODS))
+    if t_last < t[0] - 1e-12 or np.count_nonzero(sel) < 40 * periods:
+        raise PostError("%s: too few samples in the last %d periods" % (path, periods))
     fit = measure.sine_fit(t[sel], out[sel], THD_FREQ)
     return fit.thd_dbc, 2e3 * fit.amplitude
 

@@ -40,6 +40,11 @@ _FAILURE_MARKS = (
 )
 
 
+# the bench model's parameters (benches/ptat.inc), which a run may set with signoff's `at`
+PTAT_PARAMS = ("ptat_scale", "ptat_segments")
+_PARAM = re.compile(r"^\s*\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.I)
+
+
 class SimulationError(RuntimeError):
     """An ngspice run failed, or its output lacks a figure it must hold."""
 
@@ -50,6 +55,18 @@ def write_spiceinit(folder, project_root):
     lines.append("setcs sourcepath = ( $sourcepath '%s' )" % os.path.abspath(project_root))
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write("\n".join(lines) + "\n")
+
+
+def header_params(header, names=PTAT_PARAMS):
+    """The `.param NAME=VALUE` lines of the header file for the given names, the last of each, to
+    write after benches/ptat.inc, whose defaults would otherwise win."""
+    found = {}
+    with open(header) as f:
+        for line in f:
+            m = _PARAM.match(line)
+            if m and m.group(1).lower() in names:
+                found[m.group(1).lower()] = line.strip()
+    return [found[n] for n in names if n in found]
 
 
 def failure_lines(text):

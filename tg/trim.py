@@ -23,7 +23,8 @@ import sys
 
 import numpy as np
 
-from tg.spice import SimulationError, figure_lines, read_values, run_ngspice, write_spiceinit
+from tg.spice import (SimulationError, figure_lines, header_params, read_values, run_ngspice,
+                      write_spiceinit)
 
 # ---- constants of the product -------------------------------------------------------------------
 GAIN63_TARGET_DB = 24.0     # specification: gain at code 63 after trim
@@ -144,12 +145,12 @@ def deck_text(title, header, netlist, v_high, points, override=None):
     Before the points the run prints vdd_chk and temp_chk from an operating point; after them,
     vth_leg (VTH_PROBE at VTH_TEMP, pd high, every code and trim bit 0).
     """
-    lines = ["* Texel-Gain trim bench: " + title, ".include %s" % header]
+    lines = ["* Texel-Gain trim bench: " + title, ".include %s" % header, ".option klu"]
     if override is not None:
         lines += ["* the trim point, after the corner's header: these lines win",
                   ".temp %g" % override[0], ".param vdd=%g" % override[1]]
-    lines += [".include %s" % netlist, ".include benches/harness.inc",
-              "Vlpd lpd 0 0"]
+    lines += [".include %s" % netlist, ".include benches/harness.inc"] + header_params(header)
+    lines += ["Vlpd lpd 0 0"]
     lines += ["Vl%s l%s 0 0" % (b, b) for b in GAIN_BITS + TRIM_BITS]
     lines += ["Vsp sp 0 dc 0.9 ac 0.5", "Vsn sn 0 dc 0.9 ac -0.5",
               "* the run's own temperature, read back as a voltage",

@@ -30,3 +30,6 @@ line of each says what it stands for): the characterisation files (`response.txt
 `common_mode.txt`, `input_cm.txt`, `noise_density.txt`), the long records (`thd_codes` in two halves,
 `noise_codes.txt`) and the model bench's `model_gain.txt`. tests/test_datasheet.py builds run folders
 from them and derives the missing and garbled cases in code.
+
+`header.spice` stands for the header that signoff writes for a run of a command bench with
+`--at ptat_segments=1`: the trim and model decks must set that parameter again after benches/ptat.inc.
