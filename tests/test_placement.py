@@ -5,10 +5,11 @@ import math
 import os
 import re
 
+import klayout.db as db
 import numpy as np
 import pytest
 
-from tg import measure, placement
+from tg import ir_drop, measure, placement
 
 ROOT = os.path.dirname(os.path.dirname(__file__))
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -70,6 +71,125 @@ def test_small_case_tail_currents_along_x_and_y():
     assert along_y[0] == pytest.approx(2.0 + 0.16)                    # on: y = 0 and -1
     assert along_y[32] == pytest.approx(2.0 + 0.16 + 3 - 0.16)        # g5: y sum 1
     assert along_y[16] == pytest.approx(2.0 + 0.16 + 2 - 0.32)        # g4: y sum 2
+
+
+def test_g1_at_the_corners_gives_a_large_quadratic_figure():
+    corners = figures(case("placement_g1_corners.txt"))
+    committed = figures(COMMITTED)
+    assert corners["units_nominal"] == 1
+    assert corners["centroid_max_pitch"] == committed["centroid_max_pitch"]
+    assert corners["dnl_gradient_lsb"] == 0
+    # x^2 alone can't tell the corners (x = -4, 4) from the committed sites (4, -4); y^2 and xy can
+    assert corners["dnl_x2_lsb"] == pytest.approx(committed["dnl_x2_lsb"])
+    assert corners["dnl_y2_code"] == 2 and corners["dnl_xy_code"] == 4
+    assert corners["dnl_y2_lsb"] > 1.5 * committed["dnl_y2_lsb"]
+    assert corners["dnl_xy_lsb"] > 3 * committed["dnl_xy_lsb"]
+
+
+# gm/ID 1 /V, 1 V at 100 um; x = 10 um per pitch, y = 16 um per pitch
+SMALL_QUADRATIC = {
+    "x2": {"g5": 2.94, "g4": 1.99, "g3": 0.96, "g2": 0.99, "g1": 0.99, "g0": 1.0, "on": 1.92},
+    "y2": {"g5": 2.9232, "g4": 1.9488, "g3": 1.0, "g2": 1.0, "g1": 1.0, "g0": 1.0, "on": 1.9744},
+    "xy": {"g5": 3.032, "g4": 1.984, "g3": 1.0, "g2": 1.0, "g1": 1.0, "g0": 1.0, "on": 1.968},
+}
+
+
+@pytest.mark.parametrize("kind", sorted(SMALL_QUADRATIC))
+def test_small_case_quadratic_currents(kind):
+    table = placement.read(case("placement_small.txt"))
+    groups = SMALL_QUADRATIC[kind]
+    currents = placement.quadratic_currents(table, kind, size=1.0, gm_id=1.0)
+    assert currents[0] == pytest.approx(groups["on"])
+    for bit, token in enumerate(placement.GROUPS):
+        assert currents[1 << (5 - bit)] == pytest.approx(groups["on"] + groups[token]), token
+    assert currents[63] == pytest.approx(sum(groups.values()))
+    lsb = (currents[63] - currents[0]) / 63
+    dnl_32 = (groups["g5"] - sum(groups[t] for t in placement.GROUPS[1:])) / lsb - 1
+    assert measure.dnl_lsb(currents)[31] == pytest.approx(dnl_32)
+
+
+def test_quadratic_figure_scales_with_its_size():
+    table = placement.read(COMMITTED)
+    for kind in placement.QUADRATIC:
+        small = placement.worst_code(placement.quadratic_currents(table, kind))
+        double = placement.quadratic_currents(table, kind, size=2 * placement.QUADRATIC_V)
+        large = placement.worst_code(double)
+        assert large[1] == small[1]
+        assert large[0] == pytest.approx(2 * small[0], rel=0.01)
+
+
+def _units(table):
+    """One source point per unit site of table, at the drawn vss pad's offset in the cell."""
+    px, py = table.pitch
+    return [ir_drop.Unit(token, c * px + 7.95, (table.rows - 1 - r) * py + 3.0)
+            for r, row in enumerate(table.grid) for c, token in enumerate(row) if token != placement.DUMMY]
+
+
+@pytest.mark.parametrize("lifted", ["g5", "others"])
+def test_vss_rise_on_one_group_gives_a_known_dnl(lifted):
+    table = placement.read(COMMITTED)
+    units = _units(table)
+    rises = [1e-3 if (u.group == "g5") == (lifted == "g5") else 0.0 for u in units]
+    result = ir_drop.Result(units, 2.8e-6, np.array(rises), 0.0, 1, 0)
+    f = dict(placement.figures(table, result))
+    eps = placement.GM_ID * 1e-3
+    if lifted == "g5":
+        # g5 loses 32*eps, code 32 steps 1 - 32*eps over a full scale of 63 - 32*eps
+        expected = (1 - 32 * eps) * 63 / (63 - 32 * eps) - 1
+    else:
+        # g4..g0 and on lose eps each unit: code 32 steps 1 + 31*eps over 63 - 31*eps
+        expected = (1 + 31 * eps) * 63 / (63 - 31 * eps) - 1
+    assert f["dnl_vss_code"] == 32
+    assert f["dnl_vss_lsb"] == pytest.approx(abs(expected), rel=1e-9)
+    assert f["vss_rise_max_mv"] == pytest.approx(1.0)
+
+
+def _moved(units, number, **change):
+    units = list(units)
+    unit = units[number]
+    units[number] = ir_drop.Unit(change.get("group", unit.group), change.get("x", unit.x),
+                                 change.get("y", unit.y))
+    return units
+
+
+MISMAPPED = {
+    "other_group": lambda units: _moved(units, 0, group="g4" if units[0].group != "g4" else "g5"),
+    "off_grid": lambda units: _moved(units, 0, x=-5.0),
+    "dummy_site": lambda units: _moved(units, 0, x=3.0),
+    "site_twice": lambda units: units + units[:1],
+    "site_missing": lambda units: units[1:],
+}
+
+
+@pytest.mark.parametrize("fault", sorted(MISMAPPED))
+def test_source_points_that_miss_their_sites_are_refused(fault):
+    table = placement.read(COMMITTED)
+    units = MISMAPPED[fault](_units(table))
+    with pytest.raises(placement.PlacementError):
+        placement.site_rises(table, units, np.zeros(len(units)))
+
+
+def test_command_takes_the_vss_profile_from_a_drawing(tmp_path, capsys):
+    table = placement.read(case("placement_small.txt"))
+    layout = db.Layout()
+    top = layout.create_cell("top")
+    metal1 = layout.layer(68, 20)
+    top.shapes(metal1).insert(db.DBox(0, -2, table.cols * table.pitch[0], table.rows * table.pitch[1]))
+    top.shapes(layout.layer(68, 16)).insert(db.DBox(0, -2, 1, -1))
+    top.shapes(layout.layer(68, 5)).insert(db.DText("vss", 0.5, -1.5))
+    gds = str(tmp_path / "plate.gds")
+    layout.write(gds)
+    sources = tmp_path / "plate.sources"
+    points = ["%s %.3f %.3f\n" % (u.group, u.x, u.y) for u in _units(table)]
+    sources.write_text("# group x_um y_um\n" + "".join(points))
+    assert placement.main([case("placement_small.txt"), "--gds", gds, "--sources", str(sources)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    values = dict(line.split(" = ") for line in lines)
+    assert float(values["vss_rise_max_mv"]) > 0
+    assert float(values["dnl_vss_lsb"]) > 0
+    assert placement.main([case("placement_small.txt"), "--gds", gds]) == 2
+    sources.write_text("# group x_um y_um\n")
+    assert placement.main([case("placement_small.txt"), "--gds", gds, "--sources", str(sources)]) == 1
 
 
 def test_no_gradient_gives_no_dnl():
@@ -153,3 +273,7 @@ def test_command_prints_name_number_lines(capsys):
     assert "units_g5 = 32" in lines
     assert all(len(line.split(" = ")) == 2 for line in lines)
     assert any(line.startswith("dnl_gradient_lsb = ") for line in lines)
+    for kind in placement.QUADRATIC:
+        assert any(line.startswith("dnl_%s_lsb = " % kind) for line in lines)
+        assert any(line.startswith("dnl_%s_code = " % kind) for line in lines)
+    assert not any(line.startswith("dnl_vss") for line in lines)

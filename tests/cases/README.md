@@ -20,10 +20,16 @@ Placement tables for `tg.placement`, in the format of `layout/tg_dac_placement.t
 
 - `placement_small.txt`: a 3 x 5 core whose centroids are given in its comment (g5 at (-4/3, 1/3) pitches,
   g3 at (-2, 0), the largest error 2 pitches). At gm/ID 1 /V and 0.01 V/um along x, the group currents are
-  g5 3.4, g4 1.9, g3 1.2, g2 1.1, g1 0.9, g0 1.0, on 2.0 units.
+  g5 3.4, g4 1.9, g3 1.2, g2 1.1, g1 0.9, g0 1.0, on 2.0 units. At gm/ID 1 /V and 1 V at 100 um, the
+  x^2 gradient gives g5 2.94, g4 1.99, g3 0.96, g2 0.99, g1 0.99 and on 1.92 units, the y^2 gradient
+  g5 2.9232, g4 1.9488 and on 1.9744, and the xy gradient g5 3.032, g4 1.984 and on 1.968 (a group not
+  listed carries 1.0).
 - `placement_g5_one_side.txt`: every g5 unit in the left half of the core (g5 centroid at -2.5 pitches).
 - `placement_g5_31_units.txt`: the committed table with one g5 site drawn as a dummy, as the 31-unit
   fault leaves it: DNL -1 LSB at code 32 with no gradient.
+- `placement_g1_corners.txt`: the committed table with g1 moved to the core's corners (-4, 4) and (4, -4)
+  pitches. Every centroid stays exact and the x^2 figure stays the committed table's, while the y^2 figure
+  (code 2) rises to about 1.8 times and the xy figure (code 4) to about 4 times the committed table's.
 
 Small made-up inputs of `doc/datasheet.py` in the formats that the benches write (`ds_*.txt`; the first
 line of each says what it stands for): the characterisation files (`response.txt`, `thd_amplitude.txt`,
