@@ -1,15 +1,12 @@
 #!/usr/bin/env python3
-"""Writes cells/tg_dac.spice: the 67 unit cells of the tail DAC, the vgn capacitors of its dummy sites and
-the drivers of its select lines.
+"""Writes cells/tg_dac.spice: the 67 unit cells of the tail DAC and the drivers of its select lines.
 
     python3 cells/gen_tg_dac.py > cells/tg_dac.spice
 
 Every unit device is its own instance, so that each draws its own mismatch. Units are numbered in
-the order of GROUPS; layout/tg_dac_placement.txt places them, and its dummy sites set the number of
-capacitors.
+the order of GROUPS; layout/tg_dac_placement.txt places them.
 """
 import sys
-from pathlib import Path
 
 GROUPS = [("g5", 32), ("g4", 16), ("g3", 8), ("g2", 4), ("g1", 2), ("g0", 1), ("on", 4)]
 SOURCE = (2.0, 6.0)
@@ -17,16 +14,6 @@ SWITCH = (0.42, 0.15)
 CASCODE = (2.0, 1.0)
 INPUT_N, INPUT_P = (0.42, 0.15), (1.0, 0.25)
 DRIVER_N, DRIVER_P = (0.7, 0.15), (6.0, 0.25)
-PLACEMENT = Path(__file__).resolve().parent.parent / "layout" / "tg_dac_placement.txt"
-
-
-def dummy_sites(path=PLACEMENT):
-    count = 0
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words and not words[0].startswith("#") and words[0] != "pitch":
-            count += words.count("d")
-    return count
 
 
 def junctions(w):
@@ -46,7 +33,8 @@ def netlist():
         first = k == 0
         select, dump, inverted = bit + "_select", bit + "_dump", bit + "_inverted"
         lines += [
-            "", f"* drivers of {bit}: equal drivers and loads, so the two lines' couplings cancel",
+            "", f"* drivers of {bit}" + (": select and dump lines driven and loaded alike, so their couplings"
+                                      " cancel" if first else ""),
             device(f"x{bit}in", inverted, bit, "vss", "vss", "nfet", INPUT_N,
                    "one driver gate to move" if first else ""),
             device(f"x{bit}ip", inverted, bit, "vdd", "vdd", "pfet", INPUT_P,
@@ -76,10 +64,6 @@ def netlist():
                        "dump, same load for every code" if first else ""),
             ]
             unit += 1
-    lines += ["", "* dummy sites: the source on vgn, the rest shorted"]
-    for k in range(dummy_sites()):
-        lines.append(device(f"xv{k}", "vss", "vgn", "vss", "vss", "nfet", SOURCE,
-                            "vgn decoupling, about 0.1 pF" if k == 0 else ""))
     lines.append(".ends tg_dac")
     return "\n".join(lines) + "\n"
 

@@ -1,20 +1,100 @@
-"""Renders a GDS to a small PNG with the kit's layer colours: render_png.py LAYOUT.gds OUT.png"""
-import os
+"""Draws the array as a map: render_png.py LAYOUT.gds OUT.png [--run TEXT] [--report REPORT.json]
+
+Each site of the placement table is coloured by its group inside the cell's outline from the GDS, beside
+a scale bar and the DRC and LVS results of the signoff run whose report is given (by default
+build/signoff/tg_dac/report.json, written by `signoff run signoff/tg_dac.toml`). A report whose netlist
+is not the committed one is refused.
+"""
+import argparse
+import hashlib
+import json
 import sys
 
-import klayout.lay as lay
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt                       # noqa: E402
+from matplotlib.patches import Rectangle              # noqa: E402
 
-WIDTH, HEIGHT = 720, 800
+import klayout.db as db                               # noqa: E402
+
+PLACEMENT = "layout/tg_dac_placement.txt"
+SCHEMATIC = "cells/tg_dac.spice"
+COLOURS = {"g5": "#1f77b4", "g4": "#ff7f0e", "g3": "#2ca02c", "g2": "#d62728", "g1": "#9467bd",
+           "g0": "#e377c2", "on": "#8c564b", "d": "#c7c7c7"}
 
 
-def main(gds, png):
-    view = lay.LayoutView()
-    view.load_layout(gds, True)
-    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, WIDTH, HEIGHT)
+def placement(path):
+    pitch, rows = None, []
+    for line in open(path):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if words[0] == "pitch":
+            pitch = float(words[1]), float(words[2])
+        else:
+            rows.append(words)
+    return pitch, rows
+
+
+def results(report_path, run):
+    with open(report_path) as f:
+        report = json.load(f)
+    with open(SCHEMATIC, "rb") as f:
+        netlist = hashlib.sha256(f.read()).hexdigest()
+    if report["inputs"].get(SCHEMATIC) != netlist:
+        sys.exit("render_png.py: %s was written for another %s; run signoff first" % (report_path, SCHEMATIC))
+    gds = report["inputs"].get("build/layout/tg_dac.gds", "")
+    checks = ", ".join(sorted(report["checks"]))
+    lines = [run or "signoff %s run of signoff/tg_dac.toml (%s) on GDS %s" % (report["version"], checks, gds[:8])]
+    for check in ("drc", "lvs"):
+        entry = report["checks"].get(check)
+        if entry is None:
+            lines.append("%s: not run" % check.upper())
+            continue
+        texts = "; ".join(item["text"] for item in entry["items"])
+        lines.append("%s: %s, %s" % (check.upper(), entry["status"], texts))
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("gds")
+    parser.add_argument("png")
+    parser.add_argument("--run", help="the run's name, in place of the report's")
+    parser.add_argument("--report", default="build/signoff/tg_dac/report.json")
+    args = parser.parse_args(argv)
+
+    layout = db.Layout()
+    layout.read(args.gds)
+    outline = layout.top_cell().dbbox()
+    (px, py), rows = placement(PLACEMENT)
+    text = results(args.report, args.run)
+
+    fig, ax = plt.subplots(figsize=(7.2, 5.4), dpi=100)
+    ax.add_patch(Rectangle((outline.left, outline.bottom), outline.width(), outline.height(),
+                           fill=False, lw=1.0, ec="black"))
+    for r, row in enumerate(rows):
+        for c, group in enumerate(row):
+            y = (len(rows) - 1 - r) * py
+            ax.add_patch(Rectangle((c * px + 0.2, y + 0.2), px - 0.4, py - 0.4, color=COLOURS[group], lw=0))
+    ax.text(outline.left + 1, outline.bottom + 1, "select drivers", fontsize=7, va="bottom")
+    ax.text(outline.right - 1, outline.bottom + 1, "spines, vss pin", fontsize=7, va="bottom", ha="right")
+    bar_y = outline.bottom - 8
+    ax.plot([outline.left, outline.left + 20], [bar_y, bar_y], color="black", lw=3)
+    ax.text(outline.left + 10, bar_y - 2, "20 um", ha="center", va="top", fontsize=7)
+    for group, colour in COLOURS.items():
+        ax.plot([], [], "s", color=colour, label="dummy" if group == "d" else group)
+    ax.legend(loc="upper left", bbox_to_anchor=(1.02, 1.0), fontsize=7, frameon=False)
+    size = "cell %.1f x %.1f um, %.0f um^2" % (outline.width(), outline.height(),
+                                                  outline.width() * outline.height())
+    fig.text(0.60, 0.08, "\n".join(["tg_dac", size] + text), fontsize=7, va="bottom", wrap=True)
+    ax.set_xlim(outline.left - 4, outline.right + 4)
+    ax.set_ylim(bar_y - 8, outline.top + 4)
+    ax.set_aspect("equal")
+    ax.axis("off")
+    fig.subplots_adjust(left=0.02, right=0.58, top=0.98, bottom=0.02)
+    fig.savefig(args.png)
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    main()

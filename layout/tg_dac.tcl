@@ -198,12 +198,12 @@ for {set r 0} {$r < $nrows} {incr r} {
         }
         switch $group {
             on { set taps {gNb vss vdd vdd gN vdd vgn vgn vgc vgc tail tail vss vss} }
-            d { set taps {gNb vss vdd vss gN vss vgn vgn vgc vss tail vss vss vss} }
+            d { set taps {gNb vss vdd vss gN vss vgn vss vgc vss tail vss vss vss} }
             default { set taps [list gNb ${group}_dump vdd vdd gN ${group}_select vgn vgn vgc vgc tail tail vss vss] }
         }
         set stubs $pads
         if {$group eq "d"} {
-            # dummy: us and uc on vss as well, so the source only loads vgn and the rest is shorted
+            # dummy: us and uc tied to vss as well, so every device is shorted
             lappend stubs us 2.1 7.8 uc 4.4 9.0
             lappend taps us vss uc vss
             via1 [expr {$x0 + 2.1}] [expr {$y0 + 7.8}]

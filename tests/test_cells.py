@@ -1,5 +1,6 @@
 """The committed tg_dac and tg_trim netlists are their generators' output; every unit and trim leg is its own
-instance; the trim decoder, read at switch level, is a thermometer of the trim code."""
+instance; the array's select drivers follow their bits with equal drivers and loads; the trim decoder,
+read at switch level, is a thermometer of the trim code."""
 
 import re
 import subprocess
@@ -25,6 +26,37 @@ def test_tg_dac_has_67_separate_units():
     for line in text.splitlines():
         if re.match(r"^xu\d+[stcd]\s", line):
             assert " m=" not in line and "mult=" not in line, line
+
+
+def _size(line):
+    return tuple(float(re.search(r"\b%s=(\S+)" % key, line).group(1)) for key in ("w", "l"))
+
+
+def test_tg_dac_select_lines_follow_their_bits():
+    text = (ROOT / "cells" / "tg_dac.spice").read_text()
+    bits = ("g5", "g4", "g3", "g2", "g1", "g0")
+    drivers = [d for d in _devices(text) if re.fullmatch(r"x(%s)[ids][np]" % "|".join(bits), d[0])]
+    assert len(drivers) == 6 * len(bits)
+    for code in range(64):
+        inputs = {bit: code >> (5 - k) & 1 for k, bit in enumerate(bits)}
+        levels = _switch_level(drivers, inputs)
+        for bit, level in inputs.items():
+            assert levels.get(bit + "_select") == level, (code, bit)
+            assert levels.get(bit + "_dump") == 1 - level, (code, bit)
+
+
+def test_tg_dac_select_and_dump_lines_are_driven_and_loaded_alike():
+    text = (ROOT / "cells" / "tg_dac.spice").read_text()
+    devices = {d[0]: d for d in _devices(text)}
+    gates = {}
+    for name, d, g, s, kind, line in devices.values():
+        gates.setdefault(g, []).append(_size(line))
+    for bit, units in (("g5", 32), ("g4", 16), ("g3", 8), ("g2", 4), ("g1", 2), ("g0", 1)):
+        for side in "np":
+            assert _size(devices["x%ss%s" % (bit, side)][5]) == _size(devices["x%sd%s" % (bit, side)][5])
+        assert devices["x%ssn" % bit][1] == bit + "_select" and devices["x%sdn" % bit][1] == bit + "_dump"
+        assert len(gates[bit + "_select"]) == len(gates[bit + "_dump"]) == units
+        assert sorted(gates[bit + "_select"]) == sorted(gates[bit + "_dump"])
 
 
 def test_tg_trim_is_its_generators_output():
