@@ -9,6 +9,7 @@ import argparse
 import hashlib
 import json
 import sys
+import textwrap
 
 import matplotlib
 matplotlib.use("Agg")
@@ -44,8 +45,8 @@ def results(report_path, run):
     if report["inputs"].get(SCHEMATIC) != netlist:
         sys.exit("render_png.py: %s was written for another %s; run signoff first" % (report_path, SCHEMATIC))
     gds = report["inputs"].get("build/layout/tg_dac.gds", "")
-    checks = ", ".join(sorted(report["checks"]))
-    lines = [run or "signoff %s run of signoff/tg_dac.toml (%s) on GDS %s" % (report["version"], checks, gds[:8])]
+    lines = [run or "signoff %s, signoff run signoff/tg_dac.toml: %s, GDS %s" % (report["version"], report["verdict"],
+                                                                               gds[:8])]
     for check in ("drc", "lvs"):
         entry = report["checks"].get(check)
         if entry is None:
@@ -87,7 +88,8 @@ def main(argv=None):
     ax.legend(loc="upper left", bbox_to_anchor=(1.02, 1.0), fontsize=7, frameon=False)
     size = "cell %.1f x %.1f um, %.0f um^2" % (outline.width(), outline.height(),
                                                   outline.width() * outline.height())
-    fig.text(0.60, 0.08, "\n".join(["tg_dac", size] + text), fontsize=7, va="bottom", wrap=True)
+    block = "\n".join(textwrap.fill(line, 44, subsequent_indent="  ") for line in ["tg_dac", size] + text)
+    fig.text(0.60, 0.08, block, fontsize=7, va="bottom")
     ax.set_xlim(outline.left - 4, outline.right + 4)
     ax.set_ylim(bar_y - 8, outline.top + 4)
     ax.set_aspect("equal")
