@@ -22,7 +22,7 @@ Vsn sn 0 dc 0.9 ac -0.5
 + @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[gmbs]
 + @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[gds] @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[vds]
-.save v(xdut.xt.rcs) @m.xdut.xs1.xms1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xs1.xms1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbuf.xmbp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbuf.xmbp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbuf.xmcp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbuf.xmcp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xt.xrs.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xt.xrs.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xt.xrc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xt.xrc.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xb.xmp1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xb.xmp1.msky130_fd_pr__pfet_01v8[vdsat]
+.save v(xdut.xt.rcs) @m.xdut.xs1.xms1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xs1.xms1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbuf.xmbp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbuf.xmbp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbuf.xmcp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbuf.xmcp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xt.xrs.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xt.xrs.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xt.xrc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xt.xrc.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xb.xmp1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xb.xmp1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xb.xmp2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xb.xmp2.msky130_fd_pr__pfet_01v8[vdsat]
 .control
 set num_threads=1
 * ---- code 63 ----
@@ -49,7 +49,7 @@ echo "vo2cm63_v = $&vo2cm63"
 echo "vocm63_v = $&vocm63"
 * headroom at code 63, the lowest tail: V_DS - V_dsat of each kind of sink and cascode, in mV
 * the array's units are read from their replica in tg_trim, which keeps its names when tg_dac is extracted
-let hv = vector(7)
+let hv = vector(8)
 let hm_s1_sink = 1e3*(abs(@m.xdut.xs1.xms1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xs1.xms1.msky130_fd_pr__nfet_01v8[vdsat]))
 let hv[0] = hm_s1_sink
 echo "hm_s1_sink_mv = $&hm_s1_sink"
@@ -71,6 +71,9 @@ echo "hm_s2_cas_mv = $&hm_s2_cas"
 let hm_bias_idac = 1e3*(abs(@m.xdut.xb.xmp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xb.xmp1.msky130_fd_pr__pfet_01v8[vdsat]))
 let hv[6] = hm_bias_idac
 echo "hm_bias_idac_mv = $&hm_bias_idac"
+let hm_bias_buf = 1e3*(abs(@m.xdut.xb.xmp2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xb.xmp2.msky130_fd_pr__pfet_01v8[vdsat]))
+let hv[7] = hm_bias_buf
+echo "hm_bias_buf_mv = $&hm_bias_buf"
 let headroom_min_mv = vecmin(hv)
 echo "headroom_min_mv = $&headroom_min_mv"
 ac dec 20 1k 1g

@@ -157,8 +157,8 @@ def netlist():
         "mult=5 m=5  $ L 4 for output conductance",
         "xpr vgn vgp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 "
         "mult=5 m=5",
-        "xpb vgc vgp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  "
-        "$ 1:5, one unit current",
+        "xpb vgc vgp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 "
+        "mult=4 m=4  $ four unit currents: vgc recovers from a code step in 25 ns",
         "", "* reference: five units as cascoded diode, cascode bias",
         "xrs rsn vgn vss vss sky130_fd_pr__nfet_01v8 w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 "
         "mult=5 m=5  $ same unit as the array",
@@ -166,8 +166,8 @@ def netlist():
         "ps=1.42 mult=5 m=5  $ on-switch copy",
         "xrc vgn vgc rcs vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 "
         "mult=5 m=5",
-        "xcb vgc vgc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=6 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  "
-        "$ W/L 1/12: units' sources at 0.31 V",
+        "xcb vgc vgc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=6 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 "
+        "mult=4 m=4  $ W/L 1/12 a unit current: units' sources at 0.31 V",
         ".ends tg_trim",
     ]
     return "\n".join(out) + "\n"

@@ -56,7 +56,7 @@ def _bias_lines(header):
     return [".include benches/ptat.inc"] + header_params(header) + [
             "Vdd vdd 0 {vdd}", "Vsup vsup 0 {vdd}", "Vpd pd 0 0",
             "xptat vsup 0 iref tg_ptat",
-            "xb vdd 0 iref pd vbn vbc idac tg_bias"]
+            "xb vdd 0 iref pd vbn vbc vbnb vbcb idac tg_bias"]
 
 
 def _check_lines():
@@ -149,7 +149,7 @@ def stage2_deck(header, netlist, override, name, o1p, o1n, vcas, currents, i_noi
               "Vcas vcas 0 dc %.9g" % vcas, "Itail tail 0 dc %.9g" % currents[0],
               "xs2 vdd 0 o1p o1n tail vcas o2p o2n tg_stage2",
               "* the next stage",
-              "xbuf vdd 0 o2p o2n outp outn vbn vbc tg_buffer"] + list(ADC_LOAD)
+              "xbuf vdd 0 o2p o2n outp outn vbnb vbcb tg_buffer"] + list(ADC_LOAD)
     lines += _check_lines()
     gain = "mag(v(o2p) - v(o2n)) / mag(v(o1p) - v(o1n))"
     for k, i in enumerate(currents):
@@ -177,7 +177,7 @@ def buffer_deck(header, netlist, override, name, o2p, o2n, k_noise):
     lines = _preamble("the buffer alone at stage 2's output common mode", header, netlist, override)
     lines += _bias_lines(header)
     lines += ["Vo2p o2p 0 dc %.9g ac 0.5" % o2p[0], "Vo2n o2n 0 dc %.9g ac -0.5" % o2n[0],
-              "xbuf vdd 0 o2p o2n outp outn vbn vbc tg_buffer"] + list(ADC_LOAD)
+              "xbuf vdd 0 o2p o2n outp outn vbnb vbcb tg_buffer"] + list(ADC_LOAD)
     lines += _check_lines()
     gain = "mag(v(outp) - v(outn)) / mag(v(o2p) - v(o2n))"
     for k, (vp, vn) in enumerate(zip(o2p, o2n)):
