@@ -66,7 +66,7 @@ ir-drop: layout
 
 # two simulations at once; the long function bench runs at one crossing only
 crossings: layout
-	signoff sim -j 2 crossings/texel_gain.toml ac trim thd noise power dnl function --corner $(CROSSINGS) --samples 0 --out build/crossings
+	signoff sim -j 2 crossings/texel_gain.toml ac trim thd noise power dnl function codestep --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 trim-mismatch: layout
 	signoff sim -j 2 $(CONFIG) trim --corner ss_cold,ff_hot --samples 30 --out build/trim_mismatch

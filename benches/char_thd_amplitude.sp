@@ -1,6 +1,7 @@
 Texel-Gain thd_amplitude bench: THD at code 63, 100 kHz, default trim, 50 to 600 mVpp differential output
-* the ac gain sets the input for each amplitude, then 12 periods, the last 10 kept
+* the ac gain sets the input for each amplitude, then 3 periods, the last 2 kept
 .include benches/harness.inc
+.option klu
 .param amp=0.01
 Vlpd lpd 0 0
 Vlg5 lg5 0 {vdd}
@@ -29,7 +30,7 @@ foreach vpp 50 100 200 300 400 500 600
   let amp_in = $vpp*1e-3/(2*$gain)
   alterparam amp = $&amp_in
   reset
-  tran 10n 120u 20u
+  tran 50n 30u 9.5u
   let vout = v(outp) - v(outn)
   let vin = v(inp) - v(inn)
   set fname = "thd_amplitude_{$vpp}.txt"

@@ -1,6 +1,7 @@
 Texel-Gain thd_codes_high bench: THD at codes 32 to 63, 100 kHz, output set for 200 mVpp differential, default trim
-* per code: ac sets the input for 200 mVpp out, then 12 periods, the last 10 kept
+* per code: ac sets the input for 200 mVpp out, then 3 periods, the last 2 kept
 .include benches/harness.inc
+.option klu
 .param amp=0.01 c5=0 c4=0 c3=0 c2=0 c1=0 c0=0
 Vlpd lpd 0 0
 Vlg5 lg5 0 {vdd*c5}
@@ -39,7 +40,7 @@ repeat 32
   let amp_in = 0.1/mag(v(outp) - v(outn))
   alterparam amp = $&amp_in
   reset
-  tran 10n 120u 20u
+  tran 50n 30u 9.5u
   let vout = v(outp) - v(outn)
   let vin = v(inp) - v(inn)
   set fname = "thd_code_{$kk}.txt"

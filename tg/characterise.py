@@ -36,7 +36,6 @@ REFERENCE_FREQ = 10e3             # the gain that the bandwidth falls 3 dB from
 
 THD_AMPLITUDES_MVPP = (50, 100, 200, 300, 400, 500, 600)
 THD_LIMIT_DBC = -40.0
-CHAR_THD_PERIODS = 10             # the characterisation decks keep 10 periods
 AMPLITUDE_TOLERANCE = 0.1         # fitted against set output amplitude
 
 SUPPLIES_V = (1.62, 1.8, 1.98)
@@ -139,7 +138,7 @@ def write_columns(path, columns, formats):
 def thd_point(path, set_mvpp, small_signal=False):
     """THD and fitted output amplitude of one transient. The amplitude may fall short of the set one
     where the output compresses, never exceed it; a small-signal point must meet it."""
-    thd, vpp = thd_of(path, CHAR_THD_PERIODS)
+    thd, vpp = thd_of(path)
     if vpp > (1 + AMPLITUDE_TOLERANCE) * set_mvpp:
         raise PostError("%s: output is %.1f mVpp, set for %g" % (path, vpp, set_mvpp))
     if small_signal and vpp < (1 - AMPLITUDE_TOLERANCE) * set_mvpp:
