@@ -25,12 +25,12 @@ Results
 
 The array (tg_dac) is simulated from its C-only extraction, as in the macro's configuration, and every
 other block from its schematic (transistors with junction areas and estimated wire capacitance). The run is
-``make crossings`` at commit 1d0a742 on 2026-12-22, which draws the array and then runs ``signoff sim -j 4
-crossings/texel_gain.toml ac trim thd noise power dnl function --corner <the five crossings> --samples 0``.
-The mismatch rows were not run at the crossings. Power, function_typical and powerdown_current are held to
-their limits at one corner only, so their figures here are for reference. The last three rows are the
-project's own rows of ``signoff/texel_gain.toml``, read from the ac bench's log, since this configuration
-does not judge them.
+``make crossings`` at commit 820f7ac on 2026-12-23 (run X3), which draws the array and then runs ``signoff
+sim -j 2 crossings/texel_gain.toml ac trim thd noise power dnl function codestep --corner <the five
+crossings> --samples 0``. The mismatch rows were not run at the crossings. Power, function_typical,
+powerdown_current and iref_pd_ua are held to their limits at one corner only, so their figures here are for
+reference. The last seven rows are the project's own rows of ``signoff/texel_gain.toml``, read from the
+benches' logs, since this configuration does not judge them.
 
 .. list-table::
    :header-rows: 1
@@ -81,16 +81,16 @@ does not judge them.
      - ≥ 5
      - 11.34
      - 14.63
-     - 10.80
+     - 10.79
      - 14.97
      - 11.23
    * - power (mW)
      - ≤ 1.6 (tt only)
-     - 0.610
-     - 0.660
-     - 0.705
-     - 0.799
-     - 0.488
+     - 0.633
+     - 0.683
+     - 0.730
+     - 0.829
+     - 0.505
    * - weak_inversion
      - ≥ 0.9
      - 0.924
@@ -135,18 +135,18 @@ does not judge them.
      - 0.64
    * - wake (us)
      - ≤ 10
-     - 6.57
-     - 5.54
-     - 5.43
-     - 4.97
-     - 6.15
+     - 6.17
+     - 5.23
+     - 5.10
+     - 4.63
+     - 5.75
    * - powerdown_current (uA)
      - ≤ 1 (ff_hot only)
-     - 0.0324
+     - 0.0326
      - 0.0310
-     - 0.0349
-     - 0.0275
-     - 0.0291
+     - 0.0355
+     - 0.0277
+     - 0.0293
    * - gain63_untrimmed (dB)
      - reported
      - 24.11
@@ -156,10 +156,10 @@ does not judge them.
      - 23.83
    * - headroom_min_mv (mV)
      - ≥ 50 (project row)
-     - 68.8
-     - 58.9
+     - 68.6
+     - 58.0
      - 86.8
-     - 65.1
+     - 64.9
      - 61.4
    * - vds_pair63_v (V)
      - ≥ 0.12 (project row)
@@ -175,6 +175,27 @@ does not judge them.
      - 0.947
      - 0.923
      - 0.933
+   * - codestep settle_us (us)
+     - ≤ 0.5 (project row)
+     - 0.237
+     - 0.178
+     - 0.224
+     - 0.217
+     - 0.249
+   * - codestep glitch_x
+     - aim 3 (project row, stretch)
+     - 10.4
+     - 5.8
+     - 7.2
+     - 11.3
+     - 7.7
+   * - iref_pd_ua (uA)
+     - ≤ 1 (project row, ff_hot only)
+     - 6.1e-05
+     - 2.3e-04
+     - 1.5e-05
+     - 2.6e-05
+     - 8.2e-05
    * - trim code picked
      - 
      - 8
@@ -186,6 +207,9 @@ does not judge them.
 Every row is met at every crossing. The trim picks code 9 where fast transistors meet high resistors and
 code 8 at the other crossings. The closest margins are at ss_cold_low_r: the trimmed gain 0.18 dB above
 23.6 dB, weak inversion 0.919 against 0.9 (0.915 at trim 15), the trim's reach upward 12.20 % against 12 %,
-and the least headroom of the sinks and cascodes, 58.9 mV against 50 mV (the buffer's sink). The wake time is
-4.97 to 6.57 us; it was 1.91 us at ss_cold_low_r with the binary trim that the unary legs replaced
-(``make crossings`` at commit 0ada223).
+and the least headroom of the sinks and cascodes, 58.0 mV against 50 mV (the buffer's sink). The code steps
+settle in 0.18 to 0.25 us against 0.5 us; the worst glitch is 5.8 to 11.3 times the step on the small steps
+at the major carry (31 to 32), above the aim of 3, as at the corners. The wake time is 4.63 to 6.17 us; it
+was 4.97 to 6.57 us in the run before the iref switch and the buffer's bias changed (``make crossings`` at
+commit 1d0a742) and 1.91 us at ss_cold_low_r with the binary trim that the unary legs replaced (commit
+0ada223).

@@ -88,6 +88,22 @@ which is a result, not a broken run. Fix: ``tg/characterise.py`` refuses only an
 level or a short point at the smallest amplitude, and prints the smallest amplitude reached (commit
 5f9e5e5). The datasheet records the codes above -40 dBc.
 
+**The thd and dnl benches took most of CI's time.** Symptom: a fresh clone's CI took 45 min 50 s on 8 cores
+(290 CPU-minutes) on a slower machine, the 15 thd runs 390 to 440 s each and the 35 dnl runs up to 280 s.
+Here one thd run took 128 s and one dnl run 32 s at tt and 60 s at ss_cold and ff_hot (``signoff sim
+... --corner C --samples 0``, extracted array, commit 31595af). Cause: the thd bench ran 12 periods at a
+10 ns step for each trim. Each code of the dnl bench takes a fresh operating point for its ``ac``, and at
+ss_cold and ff_hot 43 and 65 of its 65 operating points fell back to gmin stepping once the default 100
+iterations ran out. Fix: thd runs 3 periods at a 50 ns step and fits the last 2 whole periods. At an
+output set for -61 dBc (100 mVpp, trim 0, tt) the new deck reads -60.979 dBc against -61.003 dBc from the
+old one, and at 200 mVpp -49.021 against -49.023 dBc, so the coarser step costs 0.03 dB where the old deck
+resolved -60 dBc. Every deck without ``.noise`` solves with KLU, and the configurations allow 500 operating-point
+iterations (``itl1``): dnl at ss_cold takes 22 s with gains within 2e-7 of the old run's. The function bench
+fits 2 periods 5 us after each code change instead of 4 periods 5 us after, 140 us in all instead of 205:
+27 s instead of 77, wake 5.32 against 5.33 us and law error 0.592 against 0.592 dB at tt. Tried and
+dropped: DC sweeps of the code (with the input at two levels, or in the model bench's array deck), which
+fell into gmin stepping at 41 of 64 code changes and took 84 s and 24 s against 27 s and 11 s.
+
 Circuits
 --------
 
@@ -208,6 +224,63 @@ takes its own. Fix: the codes are set with ``alter`` on the level sources and th
 the same figures to the last digit printed at tt, ss_cold and ff_hot (``signoff sim
 signoff/texel_gain.toml dnl --corner X --samples 0``, extracted array, before and after commit 51be4e2).
 
+**Power-down sank a live iref.** Symptom: with the chip's PTAT generator left on in power-down, 13.454 uA
+flowed into iref at ff_hot with iref at 5.1 mV (power bench with the bench model on in pd, commit bc513b1,
+``iref_pd_ua``). Cause: tg_bias parked iref with an NMOS to vss. Fix: a PMOS parks iref at vdd, where a
+source from the supply gives no current. That left 0.625 uA, which the NMOS half of the iref switch
+(8/0.15) leaked at ff_hot from iref at vdd to vbc, parked at vss. The switch is now a PMOS alone, 40/0.3
+(an NMOS stays off at ss_cold anyway): 9.5e-5 uA at ff_hot, and iref sits 0.46 V under vdd at ss_cold
+(0.57 V before, at least 0.3 V needed). Wake moved from 4.49 to 6.68 us to 4.26 to 6.24 us.
+
+**Code changes glitched the output by 13 to 29 times the step.** Symptom: with 3 mV DC in, 31 to 32 stepped
+the output by 0.69 to 0.72 mV but erred first by 17.7 to 19.8 mV, and 0 to 63 settled to 0.1 % of the
+code-63 output in 0.41 to 0.63 us (run K1, ``signoff sim signoff/texel_gain.toml codestep --corner <five
+corners> --samples 0`` at commit bc513b1, the drawing of commit 31595af, extracted):
+
+============ ========================= ========================= ==========================
+corner       31 to 32: error, x step   32 to 31: error, x step   worst settling (step)
+============ ========================= ========================= ==========================
+tt           19.13 mV, 26.8            9.87 mV, 13.8             0.449 us (0 to 63)
+ss_cold      19.84 mV, 28.9            9.75 mV, 14.2             0.514 us (0 to 63)
+ff_hot       18.45 mV, 25.7            10.64 mV, 14.8            0.635 us (0 to 63)
+ss_hot_low   18.27 mV, 26.5            11.17 mV, 16.2            0.410 us (0 to 63)
+ff_hot_low   17.71 mV, 25.7            10.99 mV, 15.9            0.413 us (0 to 63)
+============ ========================= ========================= ==========================
+
+Cause: the select lines ran beside vgn (g0 to vgn 133 fF in the extraction), and the true lines came
+straight from the pins while the complements came from a weak 0.42/0.5 inverter, so the two couplings never
+cancelled: vgn moved 79 mV at 31 to 32. Fix: vss tracks and spines beside vgn, tail and vgc, and per bit an
+input inverter with two equal drivers, one for the select line and one for the dump line. No select line
+now couples more than 4.0 fF into vgn, a line and its complement differ by at most 1 fF, and vgn moves
+4.3 mV at 31 to 32 (C-only extraction of the new drawing; codestep at tt).
+
+**After the shields, tail and vgc coupled into vgn over the source gates.** Symptom: tail to vgn 28 fF and
+vgc to vgn 25 fF in the extraction. Cause: in the new track order those tracks ran over the 2/6 source
+gates. Fix: a metal1 vss plate over each source gate: 9.8 and 10.6 fF. vgc's stub also ended between the
+two g4 tracks, which coupled 5.3 and 2.4 fF into it; the stub now runs under both (5.3 and 4.3 fF).
+
+**Decoupling vgn slowed the large step.** Symptom: with the 54 dummy source gates on vgn, 0 to 63 settled in
+0.493 us at tt and 0.597 us at ss_cold, against 0.424 and 0.505 us without them, and the glitches did not
+shrink (codestep bench). Cause: once the select couplings cancel, vgn's remaining disturbance comes from the
+units' own capacitances; the extra capacitance halves that bump but doubles vgn's recovery time (about 63
+to 130 ns with 84 uS of drive). Fix: the dummy sources stay on vss. Tried and dropped: the dummy cascode
+gates on vgc (0.415 and 0.567 us).
+
+**0 to 63 still settled in 0.505 us at ss_cold.** Symptom: codestep_settle above 0.5 us at ss_cold on the
+new drawing. Cause, from scratch runs of the codestep deck that saved the bias nodes: vgc fell 89 mV as the
+63 cascodes turned on and came back with about 100 ns, since one unit current drove it, and it pulled vgn
+1.9 mV high through the reference's cascode. With four unit currents on vgc that went, but the step then
+settled in 0.77 us: a tail of 60 uV at 0.4 us that faded over a microsecond. The output common mode steps
+0.2 to 0.3 V with the code; the buffer sinks' cascode gates coupled it into vbc (3 mV), and through Rb into
+vbn (0.5 mV, about 140 ns), whose copy feeds idac, and idac's time constant (the trim mirror's gate area,
+0.5 to 1 us) spread it over the microsecond. A scratch run with the buffer cascodes' gates on a held copy of
+vbc lost the tail. Fix: the buffer has its own cascoded diode on a third PMOS copy in tg_bias (vbnb, vbcb),
+so the outputs' steps stay out of vbn and idac, and vgc comes from four copies of its 0.5/6 diode at four
+unit currents. A wider diode (2/6 at four units) had lowered vgc by 28 mV and left the array's cascode 1 mV
+under vdsat at ss_hot_low; four copies of the old device keep every headroom figure where it was. The worst
+step now settles in 0.233 us (63 to 0 at ss_cold); the supply power at tt rose from 0.780 to 0.809 mW
+(codestep, ac and power benches at the five corners, commit 838d278).
+
 Model
 -----
 
@@ -242,3 +315,18 @@ split netlist, and a patch of the netlist alone would leave the drawn array, whi
 unchanged. Fix: the patch changes the generator and the placement table (one g5 site drawn as a dummy), and
 its build entry writes the netlist and redraws the array. The patched copy still matches in LVS
 (``signoff run signoff/tg_dac.toml --only lvs`` on a patched copy).
+
+**Input pfet drain via 0.5 um low.** Symptom: metal1 spacing errors at each of the new input inverters.
+Cause: Tcl integer division, ``$wp / 2`` with ``wp`` = 1. Fix: divide by 2.0.
+
+**metal3 errors in the via stacks.** Symptom: metal3 spacing and minimum-area errors. Cause: via2 and via3 sat
+side by side with no metal3 joining them. Fix: a metal3 bridge between them.
+
+**The array's return current crossed one 0.4 um strap.** Symptom: at 2.8 uA a unit (ff_hot, the largest
+unit current) the unit sources sat 1.75 to 4.61 mV above the vss pin, 1.25 to 3.30 mV at 2.0 uA
+(``python3 -m tg.ir_drop`` on the drawing of commit 31595af), a 2 % current error against the reference in
+tg_trim that moves with temperature. The C-only extraction does not see it. Cause: all 134.7 uA returned
+through one metal2 spine, 58 ohm from the pin to the worst unit. Fix: a metal4 mesh of 3 um straps over the
+columns, joined by buses over the top and bottom dummy rows and over the spines, fed from both ends; a p+
+guard ring tied to it; the select drivers on their own vss rail, which meets the array's only at the vss pin
+on metal4: 0.059 to 0.072 mV at 2.8 uA (``make ir-drop``).
