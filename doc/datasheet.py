@@ -1,11 +1,11 @@
 """Every PNG of doc/datasheet.rst and its generated tables (doc/datasheet_tables.rst), from a whole
 `signoff run signoff/texel_gain.toml` (RUN), a characterisation run (CHAR), a long run (LONG), the
-last two laid out as `signoff sim` lays out (DIR/spec/BENCH/CORNER/FILE), and the record of the model's
-yield that `make model-yield` writes (YIELD).
+last two laid out as `signoff sim` lays out (DIR/spec/BENCH/CORNER/FILE), the record of the model's
+yield that `make model-yield` writes (YIELD) and the array that `make layout` draws (GDS, SOURCES).
 
     python3 doc/datasheet.py --run RUN --run-name NAME --char CHAR --char-name NAME \\
         --long LONG --long-name NAME --yield YIELD --yield-name NAME
-        [--pending model|char|long|yield ...] [--out doc] [--config TOML]
+        [--gds GDS --sources SOURCES] [--pending model|char|long|yield ...] [--out doc] [--config TOML]
 
 A missing or garbled input ends the script with a message on stderr and exit status 1, before any file
 is written. --pending names an input that has not been run yet: its files are not read, and the figures
@@ -29,15 +29,18 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt                      # noqa: E402
 from matplotlib.patches import FancyBboxPatch, Rectangle   # noqa: E402
+from matplotlib.ticker import NullLocator                  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
-from tg import characterise, measure, placement    # noqa: E402
-from tg.post import PostError                       # noqa: E402
+from tg import characterise, ir_drop, measure, placement, post    # noqa: E402
+from tg.post import PostError                                     # noqa: E402
 
 CONFIG = os.path.join(ROOT, "signoff", "texel_gain.toml")
 PLACEMENT_TABLE = os.path.join(ROOT, "layout", "tg_dac_placement.txt")
+GDS = os.path.join(ROOT, "build", "layout", "tg_dac.gds")
+SOURCES = os.path.join(ROOT, "build", "layout", "tg_dac.sources")
 
 THREE_CORNERS = ("tt", "ss_cold", "ff_hot")
 CORNER_COLOURS = {"tt": "tab:blue", "ss_cold": "tab:purple", "ff_hot": "tab:red",
@@ -197,7 +200,7 @@ class Inputs:
     """Paths, run names and what is pending; readers that name the file they refuse."""
 
     def __init__(self, run, run_name, char, char_name, long, long_name, yield_file, yield_name, pending=(),
-                 config=CONFIG):
+                 config=CONFIG, gds=GDS, sources=SOURCES):
         self.run, self.char, self.long, self.yield_file = run, char, long, yield_file
         self.names = {"run": run_name, "char": char_name, "long": long_name, "yield": yield_name}
         for key, name in self.names.items():
@@ -212,21 +215,31 @@ class Inputs:
                 continue
             if not os.path.isdir(folder):
                 raise DatasheetError("missing %s folder %s" % (label, folder))
-        if "yield" not in self.pending:
-            _need_file(yield_file)
+        for label, path in (("GDS", gds), ("sources file", sources)):
+            if not os.path.isfile(path):
+                raise DatasheetError("missing %s %s of the drawn array (make layout writes it)" % (label, path))
+        self.gds, self.sources = gds, sources
+        # the tables' inputs are read first, so that a bad one fails before any figure is drawn
+        self.yield_records = model_yield(yield_file) if "yield" not in self.pending else None
         self.config = config
         self.corner_specs, self.specs = load_config(config)
         self.corners = [c["name"] for c in self.corner_specs]
         self.values = read_values_csv(os.path.join(run, "spec", "values.csv"))
+        self.by_row = rows_by_name(self)
+
+    def spec(self, row):
+        """A row of the configuration, or DatasheetError."""
+        for spec in self.specs:
+            if spec["name"] == row:
+                return spec
+        raise DatasheetError("no row %s in %s" % (row, self.config))
 
     def limit(self, row, key):
         """The min or max of a row of the configuration, or DatasheetError."""
-        for spec in self.specs:
-            if spec["name"] == row:
-                if key not in spec:
-                    raise DatasheetError("row %s of %s has no %s" % (row, self.config, key))
-                return float(spec[key])
-        raise DatasheetError("no row %s in %s" % (row, self.config))
+        spec = self.spec(row)
+        if key not in spec:
+            raise DatasheetError("row %s of %s has no %s" % (row, self.config, key))
+        return float(spec[key])
 
     def short(self, key):
         """The run's name up to its first parenthesis: 'run D1' of 'run D1 (make check ...)'."""
@@ -624,21 +637,103 @@ def figure_power(inp, out):
                 if c not in names:
                     raise DatasheetError("missing folder %s for row %s"
                                          % (os.path.join(inp.run, "spec", "power", c), spec["name"]))
-    v = [read_figures(inp.run_file("power", c, "run.log"), ["p63_mw", "ipd_ua"]) for c in names]
+    v = [read_figures(inp.run_file("power", c, "run.log"), ["p63_mw", "ipd_ua", "iref_pd_ua"]) for c in names]
     x = np.arange(len(names))
     colours = [CORNER_COLOURS.get(c, "0.5") for c in names]
     ax.bar(x, [r["p63_mw"] for r in v], color=colours, width=0.5)
-    power_max, pd_max = inp.limit("power", "max"), inp.limit("powerdown_current", "max")
+    power_max = inp.limit("power", "max")
     ax.axhline(power_max, color="k", ls="--", lw=0.7)
     ax.set_xticks(x, names, fontsize=8)
     style(ax, "corner", "supply power at code 63 (mW)", "power, limit %g mW at tt" % power_max)
-    axp.bar(x, [r["ipd_ua"] for r in v], color=colours, width=0.5)
+
+    # the currents are tiny and may have either sign: bars of the magnitude, each labelled with its value
+    rows = {"ipd_ua": "powerdown_current", "iref_pd_ua": "iref_powerdown"}
+    limits = {key: inp.limit(row, "max") for key, row in rows.items()}
+    pins = (("ipd_ua", "vdd pin", -0.17, None, "--"), ("iref_pd_ua", "iref pin", 0.17, "////", ":"))
+    magnitudes = [abs(r[key]) for r in v for key in limits]
+    positive = [m for m in magnitudes if m > 0]
+    bottom = min(positive + list(limits.values())) / 10
+    for key, label, shift, hatch, ls in pins:
+        values = [r[key] for r in v]
+        axp.bar(x + shift, [max(abs(value), bottom) for value in values], width=0.3, color=colours,
+                hatch=hatch, edgecolor="w" if hatch else None, label=label)
+        for xi, value in zip(x + shift, values):
+            axp.text(xi, max(abs(value), bottom) * 1.3, "%.2g" % value, ha="center", va="bottom", fontsize=6.5)
+        axp.axhline(limits[key], color="k", ls=ls, lw=0.8,
+                    label="%s %s" % (rows[key], limit_text(inp.spec(rows[key]))))
     axp.set_yscale("log")
-    axp.axhline(pd_max, color="k", ls="--", lw=0.7)
+    axp.set_ylim(bottom, max(positive + list(limits.values())) * 30)
     axp.set_xticks(x, names, fontsize=8)
-    style(axp, "corner", "current with pd high (uA)", "power-down current, limit %g uA at ff_hot" % pd_max)
-    return finish(fig, out, "%s: power bench, transient, at the corners its rows name (%s)."
+    style(axp, "corner", "current with pd high (uA)", "pd high: vdd pin and iref pin (hatched)")
+    axp.legend(fontsize=7, loc="upper left")
+    return finish(fig, out, "%s: power bench, transient, at the corners its rows name (%s). The iref pin's "
+                  "current is what the chip's PTAT generator, left on, pushes into iref."
                   % (inp.names["run"], EXTRACTED))
+
+
+def codestep_steps(path):
+    """(steps, band) of the codestep bench's record at path, by tg.post's code-step measure: for each
+    step drawn, (before, after, time after the edge (s), output minus its final value (V), settle time (s))
+    over its window; band (V) is the settling band, a fraction of the code-63 output."""
+    d = read_columns(path, 4, 2)
+    t, vout = d[:, 0], d[:, 1]
+    if not np.array_equal(t, d[:, 2]):
+        raise DatasheetError("%s: the two time columns differ" % path)
+    if np.any(np.diff(t) <= 0):
+        raise DatasheetError("%s: time does not rise from line to line" % path)
+    edges = {(before, after): edge for before, after, edge in post.CODESTEP_EDGES}
+    steps = []
+    try:
+        v63 = post.step_values(t, vout, edges[(62, 63)])[0]
+        band = post.CODESTEP_TOL * abs(v63)
+        for before, after, edge in post.CODESTEP_EDGES:
+            final, _, _, settle = post.code_step(t, vout, edge, band)
+            if (before, after) in post.CODESTEP_SETUP:
+                continue
+            # the window's last sample is the next edge's first, which float sums can miss
+            window = (t >= edge) & (t <= edge + post.CODESTEP_WINDOW * (1 + 1e-9))
+            steps.append((before, after, t[window] - edge, vout[window] - final, settle))
+    except PostError as e:
+        raise DatasheetError("%s: %s" % (path, e)) from None
+    return steps, band
+
+
+def figure_codestep(inp, out):
+    fig, axes = new_figure(3, 2)
+    axes = axes.ravel()
+    records = {c: codestep_steps(inp.run_file("codestep", c, "codestep.txt")) for c in THREE_CORNERS}
+    settle_max = inp.limit("codestep_settle", "max")
+    floor = min(band for _, band in records.values()) / 100
+    top = max(np.max(np.abs(s[3])) for steps, _ in records.values() for s in steps)
+    for k, ax in enumerate(axes[:-1]):
+        for corner in THREE_CORNERS:
+            steps, band = records[corner]
+            before, after, dt, error, settle = steps[k]
+            c = CORNER_COLOURS[corner]
+            ax.semilogy(1e6 * dt, 1e3 * np.maximum(np.abs(error), floor), "-", color=c, lw=0.9, label=corner)
+            ax.axhline(1e3 * band, color=c, ls="--", lw=0.6)
+            ax.plot([1e6 * settle], [1e3 * band], "o", mfc="none", color=c, ms=5)
+        ax.axvline(settle_max, color="k", ls=":", lw=0.8)
+        ax.set_xlim(0, 1e6 * post.CODESTEP_WINDOW)
+        ax.set_ylim(1e3 * floor, 1e3 * top * 2)
+        ax.yaxis.set_minor_locator(NullLocator())
+        style(ax, "time after the edge (us)" if k >= 2 else "", "|vout - final| (mV)" if k % 3 == 0 else "",
+              "code %d to %d" % (before, after))
+    axes[0].legend(fontsize=7, loc="upper right")
+    table = axes[-1]
+    table.axis("off")
+    lines = ["settle time (us), limit %g" % settle_max,
+             "%-9s" % "step" + "".join("%9s" % c for c in THREE_CORNERS)]
+    for k, (before, after, *_) in enumerate(records[THREE_CORNERS[0]][0]):
+        lines.append("%-9s" % ("%d-%d" % (before, after))
+                     + "".join("%9.3f" % (1e6 * records[c][0][k][4]) for c in THREE_CORNERS))
+    lines += ["", "band, %g %% of code 63 (uV)" % (100 * post.CODESTEP_TOL),
+              "%-9s" % "" + "".join("%9.1f" % (1e6 * records[c][1]) for c in THREE_CORNERS)]
+    table.text(0.0, 1.0, "\n".join(lines), transform=table.transAxes, ha="left", va="top", fontsize=7.5,
+               family="monospace")
+    return finish(fig, out, "%s: codestep bench at tt, ss_cold, ff_hot, 3 mV DC in, a step every 2 us (%s). "
+                  "Dashed: %g %% of each corner's code-63 output; circles: settled; dotted: the limit."
+                  % (inp.names["run"], EXTRACTED, 100 * post.CODESTEP_TOL))
 
 
 def figure_offset(inp, out):
@@ -729,10 +824,23 @@ def figure_input_cm(inp, out):
     return finish(fig, out, "%s: input_cm bench at 10 kHz (%s)." % (inp.names["char"], EXTRACTED))
 
 
+def dnl_words(name, dnl, code):
+    """One line of the placement figure's DNL list; a DNL of zero has no worst code."""
+    return "%-8s %8.3g %4s" % (name, dnl, code if dnl > 0 else "-")
+
+
+def shown_path(path):
+    """A path as the project's make targets write it, when it lies in the project."""
+    relative = os.path.relpath(os.path.abspath(path), ROOT)
+    return path if relative.startswith("..") else relative
+
+
 def figure_placement(inp, out):
     table = placement.read(PLACEMENT_TABLE)
-    figs = dict(placement.figures(table))
-    fig, ax = new_figure()
+    vss = ir_drop.solve(inp.gds, ir_drop.read_sources(inp.sources))
+    figs = dict(placement.figures(table, vss))
+    rises = placement.site_rises(table, vss.units, vss.rises)
+    fig, (ax, axr, axt) = new_figure(3, gridspec_kw=dict(width_ratios=(1, 1.12, 0.6)))
     px, py = table.pitch
     for r, row in enumerate(table.grid):
         for c, token in enumerate(row):
@@ -740,26 +848,50 @@ def figure_placement(inp, out):
             ax.add_patch(Rectangle((x, y), px * 0.94, py * 0.94, fc=GROUP_COLOURS[token], ec="none",
                                    alpha=0.85 if token != "d" else 1.0))
             if token != "d":
-                ax.text(x + px * 0.47, y + py * 0.47, token, ha="center", va="center", fontsize=6.5,
+                ax.text(x + px * 0.47, y + py * 0.47, token, ha="center", va="center", fontsize=6,
                         color="w")
     centre = ((table.cols - 1) / 2 * px + px * 0.47, (table.rows - 1) / 2 * py + py * 0.47)
     for token in placement.GROUPS + (placement.ALWAYS_ON,):
         ex, ey = placement.centroid_error(table, token)
         ax.plot(centre[0] + ex * px, centre[1] + ey * py, "+", color="w", ms=14, mew=1.5)
-    ax.set_xlim(-px * 0.2, table.cols * px)
-    ax.set_ylim(-py * 0.2, table.rows * py)
+    extent = (-px * 0.2, table.cols * px, -py * 0.2, table.rows * py)
+    ax.set_xlim(*extent[:2])
+    ax.set_ylim(*extent[2:])
     ax.set_aspect("equal")
-    style(ax, "x (um)", "y (um)", "tg_dac placement: %d x %d sites, %d units, dummies grey"
-          % (table.rows, table.cols, sum(table.units(t) for t in placement.GROUPS + ("on",))))
+    units = sum(table.units(t) for t in placement.GROUPS + (placement.ALWAYS_ON,))
+    style(ax, "x (um)", "y (um)", "%d x %d sites, %d units" % (table.rows, table.cols, units))
     ax.grid(False)
-    ax.text(1.02, 0.98, "units a group\n" + "\n".join("%s  %d" % (t, table.units(t))
-                                                      for t in placement.GROUPS + ("on",))
-            + "\n\nlargest centroid\nerror %.3g pitch\n\nDNL from a\n%.0f mV/100 um\ngradient, worst\n"
-            "direction: %.3g LSB" % (figs["centroid_max_pitch"], figs["gradient_mv_per_100um"],
-                                     figs["dnl_gradient_lsb"]),
-            transform=ax.transAxes, ha="left", va="top", fontsize=8)
-    return finish(fig, out, "python3 -m tg.placement layout/tg_dac_placement.txt (make placement): "
-                  "arithmetic on the committed placement table, no simulation. + marks each group's centroid.")
+
+    dummy = np.array(table.grid) == placement.DUMMY
+    image = axr.imshow(np.ma.masked_array(1e6 * rises, dummy), origin="upper", cmap="viridis",
+                       extent=(0, table.cols * px, 0, table.rows * py), interpolation="nearest")
+    image.cmap.set_bad("0.92")
+    axr.set_xlim(*extent[:2])
+    axr.set_ylim(*extent[2:])
+    style(axr, "x (um)", "", "vss rise, %.3g uA a unit" % (vss.unit_current * 1e6))
+    axr.grid(False)
+    bar = fig.colorbar(image, ax=axr, fraction=0.1, pad=0.03, shrink=0.7)
+    bar.set_label("rise above the vss pin (uV)", fontsize=8)
+    bar.ax.tick_params(labelsize=7)
+
+    axt.axis("off")
+    lines = ["units a group", "  ".join("%s %d" % (t, table.units(t)) for t in placement.GROUPS[:3]),
+             "  ".join("%s %d" % (t, table.units(t)) for t in placement.GROUPS[3:] + (placement.ALWAYS_ON,)),
+             "", "largest centroid", "error %.3g pitch" % figs["centroid_max_pitch"], "",
+             "worst DNL", "%-8s %8s %4s" % ("", "LSB", "code"),
+             dnl_words("linear", figs["dnl_gradient_lsb"], figs["dnl_gradient_code"])]
+    lines += [dnl_words(kind, figs["dnl_%s_lsb" % kind], figs["dnl_%s_code" % kind])
+              for kind in placement.QUADRATIC]
+    lines += [dnl_words("vss", figs["dnl_vss_lsb"], figs["dnl_vss_code"]), "",
+              "linear: %g mV/100 um," % figs["gradient_mv_per_100um"], "worst direction",
+              "x2, y2, xy: %g mV" % figs["quadratic_mv_at_100um"], "at 100 um from the",
+              "centre", "vss: the drawn metal,", "%.3g uV at most" % (1e3 * figs["vss_rise_max_mv"])]
+    axt.text(-0.05, 0.95, "\n".join(lines), transform=axt.transAxes, ha="left", va="top", fontsize=7,
+             family="monospace")
+    return finish(fig, out, "python3 -m tg.placement layout/tg_dac_placement.txt --gds %s --sources %s "
+                  "(make placement): arithmetic on the committed placement table plus a resistor network of "
+                  "the drawn vss metal, no simulation. + marks each group's centroid; dummies grey."
+                  % (shown_path(inp.gds), shown_path(inp.sources)))
 
 
 FIGURES = (
@@ -772,6 +904,7 @@ FIGURES = (
     ("ds_thd.png", figure_thd),
     ("ds_response.png", figure_response),
     ("ds_power.png", figure_power),
+    ("ds_codestep.png", figure_codestep),
     ("ds_offset.png", figure_offset),
     ("ds_common_mode.png", figure_common_mode),
     ("ds_input_cm.png", figure_input_cm),
@@ -788,9 +921,12 @@ def netlist_word(inp, bench, rows):
     words = set()
     for r in rows:
         folder = r["corner"] if r["kind"] != "sample" else "%s_sample_%d" % (r["corner"], r["sample"])
-        path = os.path.join(inp.run, "spec", bench, folder, "cells.spice")
         if r["kind"] == "statistic":
-            path = os.path.join(inp.run, "spec", bench, "%s_sample_1" % r["corner"], "cells.spice")
+            folder = "%s_sample_1" % r["corner"]
+        folder = os.path.join(inp.run, "spec", bench, folder)
+        if not os.path.isdir(folder):
+            raise DatasheetError("missing folder %s for row %s" % (folder, r["row"]))
+        path = os.path.join(folder, "cells.spice")
         _need_file(path)
         with open(path) as f:
             text = f.read()
@@ -848,8 +984,9 @@ def list_table(header, rows, widths=None):
     return lines
 
 
-def characteristics(inp):
-    """(corner rows, sample rows, statistic rows, rows not in the run) for the tables."""
+def rows_by_name(inp):
+    """The rows of values.csv by row name; every row of the configuration must have a value, except the
+    model bench's while it is pending, and no other row may appear."""
     by_row = {}
     for v in inp.values:
         by_row.setdefault(v["row"], []).append(v)
@@ -857,15 +994,22 @@ def characteristics(inp):
     stray = sorted(set(by_row) - known)
     if stray:
         raise DatasheetError("values.csv: rows %s are not in %s" % (", ".join(stray), inp.config))
+    for spec in inp.specs:
+        pending = spec["figure"].split(".")[0] == "model" and "model" in inp.pending
+        if spec["name"] not in by_row and not pending:
+            raise DatasheetError("values.csv: no value of row %s (figure %s)" % (spec["name"], spec["figure"]))
+    return by_row
+
+
+def characteristics(inp):
+    """(corner rows, sample rows, statistic rows, rows not in the run) for the tables."""
     corner_rows, sample_rows, stat_rows, absent = [], [], [], []
     for spec in inp.specs:
-        rows = by_row.get(spec["name"])
+        rows = inp.by_row.get(spec["name"])
         bench = spec["figure"].split(".")[0]
         if not rows:
-            if bench == "model" and "model" in inp.pending:
-                absent.append(spec)
-                continue
-            raise DatasheetError("values.csv: no value of row %s (figure %s)" % (spec["name"], spec["figure"]))
+            absent.append(spec)
+            continue
         kinds = {r["kind"] for r in rows}
         if len(kinds) != 1:
             raise DatasheetError("values.csv: row %s mixes corners and samples" % spec["name"])
@@ -1034,7 +1178,7 @@ def long_records(inp):
     if "yield" in inp.pending:
         rows.append(["model yield", "model", "not run yet", "-"])
     else:
-        for corner, r in model_yield(inp.yield_file).items():
+        for corner, r in inp.yield_records.items():
             rows.append(["model yield on DNL and trimmed gain, %d dies on each of %d mismatch samples"
                          % (r["dies"], r["samples"]), "model, %s" % corner,
                          "least %.3f %%, mean %.4f %%; sigma_u of the samples' arrays %.2f to %.2f %%"
@@ -1088,6 +1232,8 @@ def parse_args(argv):
                    help="an input not run yet; may be given more than once")
     p.add_argument("--out", default=os.path.join(ROOT, "doc"), help="folder for the PNGs and the table file")
     p.add_argument("--config", default=CONFIG, help="the configuration that the run ran (default: the project's)")
+    p.add_argument("--gds", default=GDS, help="the drawn array, for its vss drop (default: make layout's)")
+    p.add_argument("--sources", default=SOURCES, help="the array's source points (default: make layout's)")
     return p.parse_args(argv)
 
 
@@ -1095,7 +1241,7 @@ def build(args, command):
     """Every PNG and the table file, written to a scratch name first and moved in at the end."""
     inp = Inputs(args.run, args.run_name, args.char, args.char_name, args.long, args.long_name,
                  args.yield_file, args.yield_name, args.pending,
-                 args.config)
+                 args.config, args.gds, args.sources)
     os.makedirs(args.out, exist_ok=True)
     made = []
     try:

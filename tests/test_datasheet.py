@@ -1,5 +1,6 @@
-"""doc/datasheet.py on a run tree built here with known values, on the made-up characterisation and long
-cases of tests/cases/ (ds_*.txt), and on missing or garbled inputs, which must fail."""
+"""doc/datasheet.py on a run tree built here with known values, on the made-up characterisation, long and
+code-step cases of tests/cases/ (ds_*.txt), on a vss plate drawn here, and on missing or garbled inputs,
+which must fail."""
 
 import importlib.util
 import os
@@ -7,6 +8,7 @@ import shutil
 import subprocess
 import sys
 
+import klayout.db as db
 import numpy as np
 import pytest
 from PIL import Image
@@ -22,6 +24,11 @@ _spec.loader.exec_module(datasheet)
 SAMPLES = 3
 EXTRACTED_CELLS = "* tg_dac, extracted by Magic\n.subckt tg_dac vdd vss vgn vgc tail g5 g4 g3 g2 g1 g0\n.ends\n"
 CHAR_BENCHES = ("response", "thd_amplitude", "common_mode", "input_cm", "noise_density")
+# rows whose value is not the corner's place in the list
+ROW_VALUES = {"iref_powerdown": 2.5e-05}
+# the code-step case: each step's settle time (us) and the band, 0.1 % of 50 mV
+CODESTEP_SETTLE_US = {(31, 32): 0.08, (32, 31): 0.12, (62, 63): 0.06, (63, 0): 0.24, (0, 63): 0.18}
+CODESTEP_BAND_V = 50e-6
 
 
 def case(name):
@@ -59,7 +66,8 @@ def make_run(base):
                     folders.add((bench, "%s_sample_%d" % (corner, k)))
         else:
             for corner in spec.get("corners", corners):
-                lines.append("%s,%s,%g,%s,schematic" % (spec["name"], corner, corner_value(corners, corner), unit))
+                value = ROW_VALUES.get(spec["name"], corner_value(corners, corner))
+                lines.append("%s,%s,%g,%s,schematic" % (spec["name"], corner, value, unit))
                 folders.add((bench, corner))
     spec_dir = os.path.join(base, "spec")
     write(os.path.join(spec_dir, "values.csv"), "\n".join(lines) + "\n")
@@ -85,7 +93,10 @@ def make_run(base):
               "gain63_db = 24.15\nbw_mhz = 12.6\nvocm63_v = 0.92\nvocm0_v = 1.17\n")
         write(os.path.join(spec_dir, "model", corner, "model_gain.txt"), open(case("ds_model_gain.txt")).read())
     for corner in ("tt", "ff_hot"):
-        write(os.path.join(spec_dir, "power", corner, "run.log"), "p63_mw = 0.78\ni63_ua = 433\nipd_ua = 0.03\n")
+        write(os.path.join(spec_dir, "power", corner, "run.log"),
+              "p63_mw = 0.78\ni63_ua = 433\nipd_ua = 0.03\niref_ua = 10.0\niref_pd_ua = 2.5E-05\n")
+    for corner in datasheet.THREE_CORNERS:
+        shutil.copy(case("ds_codestep.txt"), os.path.join(spec_dir, "codestep", corner, "codestep.txt"))
     for k in range(1, SAMPLES + 1):
         write(os.path.join(spec_dir, "offset", "tt_sample_%d" % k, "run.log"),
               "gain63_db = 24\nvod_mv = 1\nvos_uv = %g\n" % (100.0 * k))
@@ -112,21 +123,61 @@ def make_long(base):
     return base
 
 
+def make_plate(base):
+    """A metal1 plate over the committed placement with the vss pin at its lower left corner, and a source
+    point at the same place in every unit site, as make layout writes them: (GDS, sources file)."""
+    table = datasheet.placement.read(datasheet.PLACEMENT_TABLE)
+    px, py = table.pitch
+    layout = db.Layout()
+    top = layout.create_cell("top")
+    top.shapes(layout.layer(68, 20)).insert(db.DBox(0, -2, table.cols * px, table.rows * py))
+    top.shapes(layout.layer(68, 16)).insert(db.DBox(0, -2, 1, -1))
+    top.shapes(layout.layer(68, 5)).insert(db.DText("vss", 0.5, -1.5))
+    os.makedirs(base, exist_ok=True)
+    gds = os.path.join(base, "plate.gds")
+    layout.write(gds)
+    points = ["%s %.3f %.3f\n" % (token, c * px + 7.95, (table.rows - 1 - r) * py + 3.0)
+              for r, row in enumerate(table.grid) for c, token in enumerate(row) if token != "d"]
+    sources = os.path.join(base, "plate.sources")
+    write(sources, "# group x_um y_um\n" + "".join(points))
+    return gds, sources
+
+
 @pytest.fixture
 def tree(tmp_path):
     yield_file = str(tmp_path / "yield.txt")
     shutil.copy(case("ds_model_yield.txt"), yield_file)
+    gds, sources = make_plate(str(tmp_path / "layout"))
     return dict(run=make_run(str(tmp_path / "run")), char=make_char(str(tmp_path / "char")),
-                long=make_long(str(tmp_path / "long")), out=str(tmp_path / "out"), **{"yield": yield_file})
+                long=make_long(str(tmp_path / "long")), out=str(tmp_path / "out"), gds=gds, sources=sources,
+                **{"yield": yield_file})
 
 
 def argv(tree, *pending):
     args = ["--run", tree["run"], "--run-name", "run T1 (test tree)", "--char", tree["char"],
             "--char-name", "run T2 (test tree)", "--long", tree["long"], "--long-name", "run T3 (test tree)",
-            "--yield", tree["yield"], "--yield-name", "run T4 (test tree)", "--out", tree["out"]]
+            "--yield", tree["yield"], "--yield-name", "run T4 (test tree)", "--out", tree["out"],
+            "--gds", tree["gds"], "--sources", tree["sources"]]
     for p in pending:
         args += ["--pending", p]
     return args
+
+
+def inputs(tree):
+    return datasheet.Inputs(tree["run"], "run T1", tree["char"], "run T2", tree["long"], "run T3",
+                            tree["yield"], "run T4", gds=tree["gds"], sources=tree["sources"])
+
+
+def table_row(text, name):
+    """The cells of the generated table row ``name``."""
+    lines = text.splitlines()
+    start = lines.index("   * - ``%s``" % name)
+    cells = [lines[start][len("   * - "):]]
+    for line in lines[start + 1:]:
+        if not line.startswith("     - "):
+            break
+        cells.append(line[len("     - "):])
+    return cells
 
 
 def run_script(args):
@@ -163,6 +214,12 @@ def test_every_figure_and_the_tables_are_written(tree):
     assert "1000 dies on each of 2 mismatch samples" in text
     assert "least 99.800 %, mean 99.9000 %; sigma_u of the samples' arrays 0.90 to 1.30 %" in text
     assert "least 99.500 %, mean 99.5000 %; sigma_u of the samples' arrays 1.80 to 1.80 %" in text
+    # rows of the power and codestep benches: min, typ (tt), max over the corners, unit, limit, netlist, run
+    assert table_row(text, "iref_powerdown")[2:] == ["2.5e-05", "\\-", "2.5e-05", "uA", "<= 1 (ff_hot)",
+                                                     "extracted", "run T1"]
+    assert table_row(text, "codestep_settle")[2:] == ["1", "1", "5", "us", "<= 0.5", "extracted", "run T1"]
+    assert table_row(text, "codestep_glitch")[2:] == ["1", "1", "5", "\\ ", "<= 3, stretch", "extracted",
+                                                      "run T1"]
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -210,6 +267,9 @@ def test_pending_inputs_are_named_and_not_read(tree):
     (("run", "spec", "dnl", "tt_sample_2"), "samples [1, 3] are not 1 .. 2"),
     (("run", "spec", "power", "ff_hot"), "for row powerdown_current"),
     (("yield",), "yield.txt"),
+    (("run", "spec", "codestep", "ss_cold", "codestep.txt"), "codestep/ss_cold/codestep.txt"),
+    (("gds",), "missing GDS"),
+    (("sources",), "missing sources file"),
 ])
 def test_a_missing_input_fails_and_writes_nothing(tree, remove, message):
     path = os.path.join(tree[remove[0]], *remove[1:])
@@ -221,13 +281,17 @@ def test_a_missing_input_fails_and_writes_nothing(tree, remove, message):
     assert written(tree["out"]) == []
 
 
-def test_a_garbled_input_fails(tree):
-    path = os.path.join(tree["char"], "spec", "noise_density", "tt", "noise_density.txt")
-    with open(path, "a") as f:
-        f.write("2e6 nan\n")
+@pytest.mark.parametrize("path, line, message", [
+    (("char", "spec", "noise_density", "tt", "noise_density.txt"), "2e6 nan\n", "noise_density.txt line 9"),
+    (("run", "spec", "codestep", "ff_hot", "codestep.txt"), "1.4e-05 0.05 1.4e-05\n", "codestep.txt line 149"),
+])
+def test_a_garbled_input_fails(tree, path, line, message):
+    with open(os.path.join(tree[path[0]], *path[1:]), "a") as f:
+        f.write(line)
     proc = run_script(argv(tree))
     assert proc.returncode == 1
-    assert "noise_density.txt line 9" in proc.stderr
+    assert message in proc.stderr
+    assert written(tree["out"]) == []
 
 
 def test_a_row_missing_from_values_csv_fails(tree):
@@ -251,8 +315,7 @@ def test_a_run_without_a_name_fails(tree):
 
 # the tables
 def test_characteristics_min_typ_max_over_corners_and_samples(tree):
-    inp = datasheet.Inputs(tree["run"], "run T1", tree["char"], "run T2", tree["long"], "run T3",
-                           tree["yield"], "run T4")
+    inp = inputs(tree)
     corner_rows, sample_rows, stat_rows, absent = datasheet.characteristics(inp)
     by_name = {e["spec"]["name"]: e for e in corner_rows + sample_rows + stat_rows}
     assert absent == []
@@ -271,11 +334,19 @@ def test_schematic_array_is_labelled_schematic(tree):
     for folder in ("tt", "ss_cold", "ff_hot", "ss_hot_low", "ff_hot_low"):
         write(os.path.join(tree["run"], "spec", "ac", folder, "cells.spice"),
               ".subckt tg_dac vdd vss vgn vgc tail g5 g4 g3 g2 g1 g0\n.ends\n")
-    inp = datasheet.Inputs(tree["run"], "run T1", tree["char"], "run T2", tree["long"], "run T3",
-                           tree["yield"], "run T4")
+    inp = inputs(tree)
     by_name = {e["spec"]["name"]: e for e in datasheet.characteristics(inp)[0]}
     assert by_name["bandwidth"]["source"] == "schematic"
     assert by_name["dnl"]["source"] == "extracted"
+
+
+def test_power_figure_needs_the_iref_current(tree):
+    path = os.path.join(tree["run"], "spec", "power", "tt", "run.log")
+    with open(path) as f:
+        kept = [line for line in f if not line.startswith("iref_pd_ua")]
+    write(path, "".join(kept))
+    with pytest.raises(datasheet.DatasheetError, match="no line for iref_pd_ua"):
+        datasheet.figure_power(inputs(tree), os.path.join(tree["run"], "power.png"))
 
 
 def test_limit_text():
@@ -351,8 +422,7 @@ def test_input_cm_range_to_the_end_of_the_sweep_and_without_the_centre():
 
 
 def test_thd_halves_make_one_record_and_a_gap_fails(tree):
-    inp = datasheet.Inputs(tree["run"], "run T1", tree["char"], "run T2", tree["long"], "run T3",
-                           tree["yield"], "run T4")
+    inp = inputs(tree)
     d = datasheet.long_thd_codes(inp)
     assert d[:, 0].tolist() == list(range(64))
     assert d[5, 1] == -38.5
@@ -364,8 +434,7 @@ def test_thd_halves_make_one_record_and_a_gap_fails(tree):
 
 
 def test_gain_reader_needs_64_positive_codes(tree):
-    inp = datasheet.Inputs(tree["run"], "run T1", tree["char"], "run T2", tree["long"], "run T3",
-                           tree["yield"], "run T4")
+    inp = inputs(tree)
     path = os.path.join(tree["run"], "spec", "dnl", "tt", "dnl_gain.txt")
     folder = inp.run_folder("dnl", "tt")
     assert len(inp.dnl_gain(folder)) == 64
@@ -380,8 +449,7 @@ def test_gain_reader_needs_64_positive_codes(tree):
 
 
 def test_model_reader_needs_codes_in_order(tree):
-    inp = datasheet.Inputs(tree["run"], "run T1", tree["char"], "run T2", tree["long"], "run T3",
-                           tree["yield"], "run T4")
+    inp = inputs(tree)
     assert inp.model_gain("tt")[63] == pytest.approx(16.0 * 0.99)
     path = os.path.join(tree["run"], "spec", "model", "tt", "model_gain.txt")
     with open(path) as f:
@@ -390,6 +458,58 @@ def test_model_reader_needs_codes_in_order(tree):
     write(path, "".join(lines))
     with pytest.raises(datasheet.DatasheetError, match="0 .. 63 in order"):
         inp.model_gain("tt")
+
+
+def test_code_steps_known_settling(tmp_path):
+    steps, band = datasheet.codestep_steps(case("ds_codestep.txt"))
+    assert band == pytest.approx(CODESTEP_BAND_V, rel=1e-9)
+    assert [(before, after) for before, after, *_ in steps] == list(CODESTEP_SETTLE_US)
+    for before, after, dt, error, settle in steps:
+        assert 1e6 * settle == pytest.approx(CODESTEP_SETTLE_US[(before, after)], abs=1e-9)
+        assert dt[0] == 0 and dt[-1] == pytest.approx(2e-6)
+        assert error[-1] == 0
+        # at the edge the output still holds the code before: 50 mV*(before - after)/67 from the final value
+        assert error[0] == pytest.approx(50e-3 * (before - after) / 67, rel=1e-9)
+    # the bench's own post-processing reads the same worst figure from the same file
+    shutil.copy(case("ds_codestep.txt"), tmp_path / "codestep.txt")
+    worst = dict(datasheet.post.post_codestep(str(tmp_path)))["settle_us"]
+    assert worst == pytest.approx(max(CODESTEP_SETTLE_US.values()), abs=1e-9)
+
+
+def _codestep_lines():
+    with open(case("ds_codestep.txt")) as f:
+        return f.read().splitlines()
+
+
+def _cut_after(lines, time):
+    return [line for line in lines if line.startswith("#") or float(line.split()[0]) <= time]
+
+
+def _set_column(lines, number, column, word):
+    words = lines[number].split()
+    words[column] = word
+    return lines[:number] + [" ".join(words)] + lines[number + 1:]
+
+
+GARBLED_CODESTEPS = {
+    "not_a_number": (lambda lines: _set_column(lines, 20, 1, "0.05x"), "line 21: not a number"),
+    "nan": (lambda lines: _set_column(lines, 20, 3, "nan"), "line 21: NaN or infinite"),
+    "three_columns": (lambda lines: lines[:20] + [" ".join(lines[20].split()[:3])] + lines[21:], "3 columns"),
+    "time_columns_differ": (lambda lines: _set_column(lines, 20, 2, "1.234e-06"), "time columns differ"),
+    "time_out_of_order": (lambda lines: lines[:20] + [lines[21], lines[20]] + lines[22:], "does not rise"),
+    "cut_short": (lambda lines: _cut_after(lines, 12e-6), "not inside the record"),
+    "still_moving": (lambda lines: _set_column(lines, len(lines) - 2, 1, "0.0501"), "still moving"),
+    "no_rows": (lambda lines: lines[:1], "0 rows"),
+}
+
+
+@pytest.mark.parametrize("garble", sorted(GARBLED_CODESTEPS))
+def test_a_garbled_code_step_record_fails(tmp_path, garble):
+    edit, message = GARBLED_CODESTEPS[garble]
+    path = tmp_path / "codestep.txt"
+    path.write_text("\n".join(edit(_codestep_lines())) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.codestep_steps(str(path))
 
 
 def test_config_includes_resolve_beside_the_configuration(tmp_path):

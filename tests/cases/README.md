@@ -37,5 +37,11 @@ line of each says what it stands for): the characterisation files (`response.txt
 `noise_codes.txt`) and the model bench's `model_gain.txt`. tests/test_datasheet.py builds run folders
 from them and derives the missing and garbled cases in code.
 
+- `ds_codestep.txt`: the codestep bench's `codestep.txt` (time, vout, time, vcm) on the bench's timeline,
+  with vout 50 mV*(code + 4)/67, so the settling band is 50 uV. After each edge the error halves every
+  20 ns from 1.5*2^N times the band, so each step settles at exactly N*20 ns: 31 to 32 at 0.08 us,
+  32 to 31 at 0.12 us, 62 to 63 at 0.06 us, 63 to 0 at 0.24 us (the worst), 0 to 63 at 0.18 us, and
+  the set-up step 31 to 62 at 0.04 us.
+
 `header.spice` stands for the header that signoff writes for a run of a command bench with
 `--at ptat_segments=1`: the trim and model decks must set that parameter again after benches/ptat.inc.
