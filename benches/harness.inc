@@ -1,4 +1,7 @@
 * the macro as the ADC driver, the microcontroller and the ADC see it
+* operating points start at gmin stepping: with the pin buffers and the PTAT model, direct Newton fails at
+* ff_hot and in mismatch samples, and each failed attempt costs 100 iterations
+.option noopiter
 .include cells/texel_gain.spice
 .include benches/ptat.inc
 * measured supply; the PTAT model and the pin drivers have their own
