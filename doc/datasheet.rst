@@ -28,17 +28,43 @@ inp, inn       analog   input      common mode 0.9 V nominal, range in `Input co
 outp, outn     analog   output     2 pF a side (the ADC's sampling capacitor); common mode set by
                                    code and supply, see `Output common mode`_
 iref           analog   input      PTAT current into the pin from the chip's bias generator, 10 uA
-                                   at 27 C; the source must hold its current with the pin at
-                                   least 0.3 V under vdd
-pd             digital  input      static CMOS level from vdd; 1 powers the macro down
+                                   at 27 C, made as ΔVBE across a res_high_po resistor 1.41 um wide
+                                   drawn as one segment of 22.13 um (see `The bias current`_); the
+                                   source must hold its current with the pin at least 0.3 V under vdd
+pd             digital  input      static CMOS level from vdd; 1 powers the macro down and parks iref
+                                   at vdd
 g5 .. g0       digital  input      static CMOS levels from vdd, gain code 0 to 63, g5 the MSB
 t3 .. t0       digital  input      static CMOS levels from vdd, trim code 0 to 15, t3 the MSB;
                                    default 8 (1000)
 ============== ======== ========== ===================================================================
 
 With pd high, tg_bias and tg_trim pull every gate line of the sinks to vss, so the whole macro draws
-only leakage. The code and trim pins feed transistor-level inverters inside the macro and draw no
-static current.
+only leakage, and tg_bias parks iref at vdd. A generator shared with other blocks may stay on: fed from
+the supply, it then sits at its compliance and gives no current into the pin (row ``iref_powerdown``).
+The code and trim pins feed transistor-level inverters and drivers inside the macro and draw no static
+current.
+
+The bias current
+----------------
+
+The gain's temperature behaviour assumes the generator of the bench model ``benches/ptat.inc``: ΔVBE =
+(kT/q)·ln 8 across a res_high_po resistor 1.41 um wide, drawn as one segment of 22.13 um. The loads are
+chains of 1 um segments, whose contacts carry about half of each segment's resistance with a smaller
+temperature coefficient, and that difference offsets the weak-inversion pair's loss of gain at cold. The
+gain at code 63 moves by 0.100 to 0.112 dB for each per cent of error in iref at the five corners (ac
+bench with the PTAT current 1 % low and high, run P1: ``make ptat`` at commit 820f7ac, extracted); the
+trim removes an error that holds at 27 C and 1.8 V, not one that drifts. A generator whose resistor is
+built from 1 um segments (two parallel chains of 21, 10.07 uA at 27 C) loses the offset:
+
+============================== ======= ======= ======= ========== ==========
+trimmed gain at code 63 (dB)   tt      ss_cold ff_hot  ss_hot_low ff_hot_low
+============================== ======= ======= ======= ========== ==========
+R_ptat one 22.13 um segment    24.15   23.84   24.17   23.84      23.83
+R_ptat 1 um segments           24.24   23.70   24.28   23.93      23.94
+============================== ======= ======= ======= ========== ==========
+
+Trim bench, run P1 for the segments and |run| for one segment, extracted; the limits are 23.6 to
+24.4 dB.
 
 Default conditions
 ------------------
@@ -56,8 +82,9 @@ source                50 ohm a side (``Rsp``, ``Rsn``), input common mode 0.9 V
 load                  2 pF a side, the kit's MIM capacitor, 31.47 um square
 trim code             8 (1000)
 gain code             63 where a figure states no code
-bias                  ``benches/ptat.inc``: ΔVBE = (kT/q)·ln 8 across a res_high_po resistor like the
-                      loads', pushed into iref from its own supply and switched off by pd
+bias                  ``benches/ptat.inc``: ΔVBE = (kT/q)·ln 8 across a res_high_po resistor 1.41 um
+                      wide and 22.13 um long, pushed into iref from its own supply; it stays on
+                      while pd is high, as a shared generator would
 digital pins          driven from vdd through ``sky130_fd_sc_hd__buf_2`` cells, for real edges
 gain                  (outp - outn)/(inp - inn) at 10 kHz
 ===================== ================================================================================
@@ -224,8 +251,24 @@ Power
 .. figure:: ds_power.png
    :width: 100%
 
-   Supply power at code 63 and the current drawn with pd high, from the power bench of |run| (extracted)
-   at the corners at which the specification sets them.
+   Supply power at code 63, and with pd high the current drawn from vdd and the current that the PTAT
+   generator, left on, pushes into iref, from the power bench of |run| (extracted) at the corners at which
+   the rows set them.
+
+Gain-code changes
+-----------------
+
+.. figure:: ds_codestep.png
+   :width: 100%
+
+   The output's error against each step's final value after the code steps 31 to 32, 32 to 31, 62 to 63,
+   63 to 0 and 0 to 63 with 3 mV DC at the input, from the codestep bench of |run| (extracted) at three
+   corners, with the band of 0.1 % of the code-63 output and each corner's settling time.
+
+The codes may change while a signal is present. Every step settles within 0.1 % of full scale in the time
+of row ``codestep_settle``. The steps of one LSB at the major carry (31 to 32 and back) first err by
+several times their own size (row ``codestep_glitch``, reported): a unit that turns on first discharges
+its cascode's floating source, so the tail is short of current for 5 to 10 ns.
 
 Offset
 ------
@@ -273,19 +316,28 @@ Placement and layout of the array
    :width: 100%
 
    The array's placement table ``layout/tg_dac_placement.txt`` with each group's units on the grid and its
-   centroid, and the figures of ``make placement`` (``python3 -m tg.placement``): the largest centroid
-   error and the worst DNL that a linear threshold gradient causes through the placement. Arithmetic on the
-   committed table, no simulation.
+   centroid, each unit's rise above the vss pin in the drawn return path, and the figures of ``make
+   placement`` (``python3 -m tg.placement``): the largest centroid error and the worst DNL that linear,
+   x², y² and xy threshold gradients and the drawn vss drop cause through the placement. Arithmetic on
+   the committed table and a resistor network of the built GDS's vss metal (``tg/ir_drop.py``), no
+   simulation.
 
 The kit's mismatch model has no position, so this figure is the evidence of the common centroid. The
-gradient's magnitude and the unit's gm/ID are those of ``tg/placement.py``.
+gradients' magnitudes and the unit's gm/ID are those of ``tg/placement.py``: 1 mV per 100 um for the
+linear gradient, 1 mV at 100 um from the centre for the quadratic ones, and each unit's own rise at
+2.8 uA a unit for the vss drop.
 
 .. figure:: tg_dac_layout.png
    :width: 70%
 
-   The drawn array, rendered by ``make layout-png`` from the GDS that ``make layout`` builds. The six code
-   inverters sit below the unit cells. DRC, LVS and extraction of this layout are checks of
-   ``signoff/tg_dac.toml``.
+   The drawn array as a map of its sites by group, rendered by ``make layout-png`` from the GDS that
+   ``make layout`` builds and the report of a ``signoff run signoff/tg_dac.toml``, whose DRC and LVS
+   results it states. Six sets of select drivers (an input inverter, a select driver and a dump driver)
+   sit below the unit cells on their own vss, which joins the array's only at the vss pin.
+
+Each row carries vss shields beside vgn, tail and vgc. The array's return current runs in a metal4 mesh
+of 3 um straps over the columns, fed from both ends, inside a p+ guard ring. The cell is 121.1 ×
+165.4 um.
 
 Only tg_dac is drawn. The other blocks are schematics, and the top keeps estimated wire capacitance for
 their connections.

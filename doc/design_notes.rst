@@ -97,12 +97,23 @@ ss_cold and ff_hot 43 and 65 of its 65 operating points fell back to gmin steppi
 iterations ran out. Fix: thd runs 3 periods at a 50 ns step and fits the last 2 whole periods. At an
 output set for -61 dBc (100 mVpp, trim 0, tt) the new deck reads -60.979 dBc against -61.003 dBc from the
 old one, and at 200 mVpp -49.021 against -49.023 dBc, so the coarser step costs 0.03 dB where the old deck
-resolved -60 dBc. Every deck without ``.noise`` solves with KLU, and the configurations allow 500 operating-point
-iterations (``itl1``): dnl at ss_cold takes 22 s with gains within 2e-7 of the old run's. The function bench
+resolved -60 dBc. Every deck without ``.noise`` solves with KLU (dnl at tt 25 % faster, gains within 2e-7
+of the default solver's). The function bench
 fits 2 periods 5 us after each code change instead of 4 periods 5 us after, 140 us in all instead of 205:
 27 s instead of 77, wake 5.32 against 5.33 us and law error 0.592 against 0.592 dB at tt. Tried and
 dropped: DC sweeps of the code (with the input at two levels, or in the model bench's array deck), which
 fell into gmin stepping at 41 of 64 code changes and took 84 s and 24 s against 27 s and 11 s.
+
+**In mismatch samples every operating point fell back to gmin stepping.** Symptom: a dnl run took 105 s in a
+mismatch sample of run D3 against about 20 s at tt, and its 65 operating points all needed gmin stepping
+(run log). Allowing 500 direct iterations (``itl1``), which had helped at ss_cold, made it worse: 77 s a
+sample and 87 s at ff_hot, where direct Newton also failed every time (one ngspice thread, the run's own
+deck). Cause: with the kit's mismatch models, and at ff_hot, direct Newton does not converge in 3000
+iterations; replacing the harness's pd buffer, or the other buffers and the PTAT model's B-source, by
+plain connections lets it converge, but neither alone does at ff_hot. Fix: the harness starts every
+operating point at gmin stepping (``.option noopiter``): 20 to 27 s a dnl run at tt, ss_cold, ff_hot and in
+a sample, with the same gains to the last digit. The model bench's block decks, which have no harness,
+keep direct Newton (10 s against 30 s for its array deck).
 
 Circuits
 --------

@@ -5,11 +5,13 @@ Texel-Gain: review table
 Each fault that the reviews of the plan found, with its failing case, its severity, the fix (or the reason
 for none), the test or run that covers it and its latest figure. DR-1 to DR-10 come from the first review
 of the plan, cases 1 and 2 from the second, DR-11 to DR-16 from the review of the changed plan (the trim
-under mismatch, the array split out and drawn, the model). Severity: high where a binding row or a check
+under mismatch, the array split out and drawn, the model), DR-17 to DR-31 from the review of the built
+macro and of the plan's later parts. DR-22 to DR-31 concern parts not built yet; each stands in
+``signoff/pending`` until it is. Severity: high where a binding row or a check
 fails, medium where a figure is misread or a margin is gone, low where the fault is one of form.
 
-Figures come from run D2, ``make check`` at commit 1a53649 on 2026-12-23, unless a row
-names another run. The macro is simulated with tg_dac extracted from its layout (C only) and every other
+Figures come from run D3, ``signoff run`` on both configurations at commit a717475 on 2026-12-23, unless
+a row names another run (runs K1, P1 and T2 are described in ``doc/design_notes.rst`` and the README). The macro is simulated with tg_dac extracted from its layout (C only) and every other
 block from its schematic (transistors with junction areas and estimated wire capacitance). Corners: tt,
 ss_cold, ff_hot and the project's ss_hot_low and ff_hot_low (ss or ff, resistors low, 1.62 V, 85 C).
 Figures that no row judges are read from that run's bench logs.
@@ -53,13 +55,13 @@ Figures that no row judges are read from that run's bench logs.
      - high
      - I_tail·R_L2·A_buf ≥ 0.46 V at 27 C; body-tied followers
      - thd at every corner (worse of trim 8 and 0)
-     - -44.75 dBc at ss_cold (trim 0; trim 8 -47.12), -49.02 at tt, -52.07 at ff_hot
+     - -44.75 dBc at ss_cold (trim 0; trim 8 -47.12), -49.02 at tt, -52.06 at ff_hot
    * - DR-6
      - 0.9 V input, ss, -40 C: a single tail under R_s sits in triode with 0.2 V
      - high
      - one sink a side, R_s between the sources
      - ac (hm_*_mv), row headroom
-     - stage-1 sinks 130 to 170 mV over V_dsat; least of all sinks and cascodes 66.3 mV (ss_cold, buffer sink)
+     - least of all sinks and cascodes 65.5 mV (ss_cold, buffer sink)
    * - DR-7
      - ff_hot, code 63: flicker with ef ≈ 0.84 and the split-tail sinks' noise not budgeted
      - medium
@@ -71,13 +73,13 @@ Figures that no row judges are read from that run's bench logs.
      - medium
      - wake at code 63, no sine, 2 mV DC input, within 1 % of the value at 25 us; a missing crossing fails
      - function (wake_us), tests/test_post.py
-     - 4.49 to 6.68 us (ss_cold worst)
+     - 4.26 to 6.24 us (ss_cold worst)
    * - DR-9
      - ff_hot, pd high: the bench's ideal source kept pushing 12 uA into iref; pd made a supply path
      - medium
      - PTAT model gated by pd on its own supply; pd parks iref inside the macro, pulls NMOS lines low and PMOS lines high
      - power (ipd_ua at ff_hot), ac (iref_margin_v)
-     - 0.032 uA at ff_hot; vdd - V(iref) 0.57 V at ss_cold (at least 0.3 V)
+     - 0.033 uA at ff_hot; vdd - V(iref) 0.46 V at ss_cold (at least 0.3 V)
    * - DR-10
      - any simulation: tg_stage2 had no vss port for its bulk and resistor bodies
      - high
@@ -101,25 +103,25 @@ Figures that no row judges are read from that run's bench logs.
      - high
      - 15 unary legs of three 0.5/20 devices in series, 4-to-15 thermometer decoder, steps near 0.1445 dB
      - rows trim_step_mismatch and gain63_trimmed_mismatch (30 samples)
-     - largest step 0.14419 to 0.14708 dB, mean + 3σ 0.14787 dB
+     - largest step 0.14391 to 0.14640 dB, mean + 3σ 0.14745 dB
    * - DR-12
      - first cut: trim code 8 at every corner, so gain before and after trim read the same
      - medium
      - the trim bench's mismatch run prints both, and the picked code
      - trim, 30 samples at tt
-     - before trim 23.84 to 24.53 dB (σ 0.17), after 24.13 to 24.27 dB (σ 0.045); codes 6 to 11
+     - before trim 23.84 to 24.53 dB (σ 0.18), after 24.11 to 24.26 dB (σ 0.045); codes 6 to 11
    * - DR-13
      - with tg_dac's layout key set, the 31-unit patch of the netlist alone changes nothing that is simulated
      - high
      - the patch changes the generator and the placement table; its build writes the netlist and redraws
      - faults check (dac_msb_31_units, fails spec:dnl; dac_msb_31_units_model, fails spec:model_dnl_lsb)
-     - both caught in run D2
+     - both caught in run D3
    * - DR-14
      - a C-only extraction leaves a DC sweep as the schematic; a one-sided g5 passes LVS and prints the same
      - medium
      - array_dnl on a 30-sample mismatch run of the extraction; placement figure with its test
      - tg_dac.toml row array_dnl; ``make placement``; tests/test_placement.py
-     - array_dnl worst 0.177 LSB; centroid errors 0; gradient DNL 0 against 0.120 LSB for g5 on one side
+     - array_dnl worst 0.203 LSB; centroid errors 0; gradient DNL 0 against 0.120 LSB for g5 on one side
    * - DR-15
      - tt, code 63: the model as planned gives 24.70 dB against 24.17 dB measured
      - high
@@ -132,3 +134,93 @@ Figures that no row judges are read from that run's bench logs.
      - 11 × 11 grid (9 × 9 core with 14 dummies in a dummy ring), g0 at the centre
      - tests/test_placement.py, the Tcl script's table checks
      - g0 centroid error 0
+   * - DR-17
+     - ff_hot, pd high, the PTAT generator left on: 13.45 uA flows into iref and through the park device to vss
+     - high
+     - iref parked at vdd by a PMOS, the iref switch a PMOS alone (its NMOS half leaked 0.62 uA from iref at vdd); the bench model stays on in pd
+     - power (iref_pd_ua), row iref_powerdown at ff_hot, fault iref_park_to_vss
+     - 2.4e-05 uA at ff_hot (13.45 uA before the repair); fault caught in run D3
+   * - DR-18
+     - the drift compensation needs R_ptat of one 22 um segment, and no pin requirement says so
+     - medium
+     - the iref pin requirement names the resistor and the gain's sensitivity to iref; R_ptat of 1 um segments recorded at every corner; 30-sample trim runs at ss_cold and ff_hot
+     - ``make ptat`` (run P1), ``make trim-mismatch`` (run T2), README and datasheet
+     - 0.100 to 0.112 dB per % of iref; trimmed gain with 1 um segments 23.70 (ss_cold) to 24.28 dB (ff_hot); 30 samples: 23.758 to 23.975 dB at ss_cold, 24.122 to 24.271 dB at ff_hot (aim of 0.2 dB inside the band not met: pending row trim_margin)
+   * - DR-19
+     - tt, extracted array, 3 mV in: 31 to 32 steps the output 0.72 mV and errs first by 19.1 mV; 0 to 63 settles in up to 0.64 us
+     - high
+     - vss shields beside vgn, tail and vgc; equal select and dump drivers per bit; vgc from four unit currents; the buffer biased from its own diode, so the outputs' common-mode steps stay out of vbn and idac; vgn not decoupled (it slowed the large step)
+     - codestep bench, rows codestep_settle (at most 0.5 us) and codestep_glitch (reported, aim 3)
+     - worst settling 0.173 to 0.233 us over the five corners (0.41 to 0.64 us on the old drawing, run K1); worst error 4.8 to 9.3 times the step (25.7 to 28.9 before), above the aim of 3
+   * - DR-20
+     - the array's 134.7 uA returns through one 0.4 um metal2 spine: unit sources 1.25 to 3.30 mV above the pin
+     - medium
+     - metal4 mesh of 3 um straps fed from both ends, p+ guard ring, the drivers on their own vss joining at the pin
+     - tests/test_ir_drop.py (worst rise at most 0.5 mV from the built GDS), ``make ir-drop``
+     - 0.059 to 0.072 mV at 2.8 uA a unit (1.75 to 4.61 mV on the old drawing)
+   * - DR-21
+     - a linear gradient gives 0 LSB for any exact-centroid table; g1's quadratic term unseen
+     - low
+     - x², y² and xy gradients and the drawn vss drop in the placement figure
+     - tests/test_placement.py (g1 at the corners: quadratic figures 1.8 and 4 times larger), ``make placement``
+     - linear 0, x² 0.0020 (code 2), y² 0.0021 (code 8), xy 0.0008 (code 4), vss drop 0.00004 LSB (code 2)
+   * - DR-22
+     - the model's yield draws no load spread, the pair's offset and n, or the reference error
+     - medium-high
+     - not built: comes with the linearizer mode's model
+     - pending row model_load_spread
+     - not built
+   * - DR-23
+     - the model is compared with the transistors at one code and one trim
+     - medium
+     - not built: a row on the worst gain error over ten codes and trims 0, 8, 15
+     - pending row model_agreement_codes
+     - not built
+   * - DR-24
+     - the datasheet gives no signal range by code
+     - high
+     - not built: a signal-range table at six codes and three corners, and the linearizer mode
+     - pending rows datasheet_signal_range and linearizer_second_channel
+     - not built
+   * - DR-25
+     - no PSRR, CMRR, gain table, kick-back, input capacitance or output impedance in the datasheet
+     - medium
+     - not built (gain-step settling is now the codestep figure)
+     - pending row datasheet_pga_characteristics
+     - not built
+   * - DR-26
+     - the datasheet's tables come through an include that a Git host does not render
+     - low
+     - not built: one generated, self-contained datasheet
+     - pending row datasheet_self_contained
+     - not built
+   * - DR-27
+     - a diode beside R_L1 on a forced total carries an exponential remainder
+     - high
+     - not built: the linearizer's diodes as a pair on a forced 2·I_d
+     - pending row linearizer_second_channel
+     - not built
+   * - DR-28
+     - diodes from vdd drop o1 and starve the DAC at ss_cold
+     - high
+     - not built: the forced pair moves o1 by I_d·R_L1 only; a headroom row in lin mode
+     - pending row linearizer_second_channel
+     - not built
+   * - DR-29
+     - lin mode cannot keep 24 dB within the trim's range
+     - high
+     - not built: lin mode's gain is its own figure with its own trim code
+     - pending row linearizer_second_channel
+     - not built
+   * - DR-30
+     - a body-on-source diode does not have the pair's n
+     - medium
+     - not built: the diodes drawn like the pair, body at vss
+     - pending row linearizer_second_channel
+     - not built
+   * - DR-31
+     - one channel's pd cannot turn it off on a shared bias
+     - high
+     - not built: each channel with its own bias diode and idac copy
+     - pending row linearizer_second_channel
+     - not built

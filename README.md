@@ -41,31 +41,64 @@ power-down is the wake row.
 | vdd, vss | supply | - | 1.62 to 1.98 V |
 | inp, inn | analog | input | common mode 0.9 V, through 50 ohm a side |
 | outp, outn | analog | output | 2 pF a side; common mode 0.70 to 1.39 V, with code and supply |
-| iref | analog | input, sunk | 10 uA PTAT at 27 C, V(iref) at least 0.3 V under vdd |
-| pd | digital | input | static CMOS level; 1 powers down |
+| iref | analog | input, sunk | 10 uA PTAT at 27 C, V(iref) at least 0.3 V under vdd; see below |
+| pd | digital | input | static CMOS level; 1 powers down, and iref is then parked at vdd |
 | g5 .. g0 | digital | input | static CMOS levels, gain code (g5 MSB) |
 | t3 .. t0 | digital | input | static CMOS levels, trim code, default 8 (1000) |
 
 The ports of `texel_gain` (`cells/texel_gain.spice`) are `vdd vss inp inn outp outn iref pd g5 g4 g3 g2
 g1 g0 t3 t2 t1 t0`.
 
+The gain's temperature behaviour assumes that the chip's generator makes its PTAT current as ΔVBE across a
+res_high_po resistor 1.41 um wide drawn as one segment of 22.13 um, as the bench model `benches/ptat.inc`
+does. The loads are chains of 1 um segments, whose contacts carry about half of each segment's resistance
+with a smaller temperature coefficient, and that difference offsets the weak-inversion pair's loss of gain
+at cold. The gain at code 63 moves by 0.100 to 0.112 dB for each per cent of error in iref (the ac bench
+with the PTAT current 1 % low and 1 % high at the five corners; run P1, `make ptat` at commit 820f7ac,
+schematic with the extracted array); the trim removes an error that holds at 27 C and 1.8 V. A generator
+whose resistor is itself built from 1 um segments (two parallel chains of 21, 10.07 uA at 27 C) loses the
+offset, and the trimmed gain at code 63 then reads:
+
+| corner | tt | ss_cold | ff_hot | ss_hot_low | ff_hot_low |
+|---|---|---|---|---|---|
+| one segment of 22.13 um (dB) | 24.15 | 23.84 | 24.17 | 23.84 | 23.83 |
+| 1 um segments (dB) | 24.24 | 23.70 | 24.28 | 23.93 | 23.94 |
+
+(trim bench, run P1 for the segments and run D3 for one segment; the row's limits are 23.6 to 24.4 dB).
+
+With pd high the macro draws no current from iref. A shared generator may stay on: iref is parked at vdd,
+where a source fed from the supply sits at its compliance and gives no current (project row
+iref_powerdown, at most 1 uA at ff_hot; see Results).
+
 ## Layout
 
 tg_dac is drawn: 67 unit cells and 54 dummies on an 11 × 11 grid (a 9 × 9 core inside a ring of dummies)
-at a pitch of 9.4 × 11.9 um, g0 at the centre and every group's centroid on it, with the six code
-inverters below the array. The cell is 120.6 × 147.2 um, 17,752 um². `make layout-png` renders
-`doc/tg_dac_layout.png`. The other blocks are not drawn yet, and the top keeps estimated wire capacitance
-for their connections.
+at a pitch of 9.4 × 13.0 um, g0 at the centre and every group's centroid on it. Each row carries 20 tracks
+with vss shields beside vgn, tail and vgc. Below the array, each code bit has an input inverter and two
+equal drivers, one for the select line and one for the dump line, so that their couplings cancel. The
+array's return current runs in a metal4 mesh of 3 um straps over the columns, fed from both ends, inside a
+p+ guard ring; the drivers have their own vss rail, which meets the array's only at the vss pin (metal4,
+bottom right). The cell is 121.1 × 165.4 um, 20,037 um². `make layout-png` renders
+`doc/tg_dac_layout.png`, a map of the sites by group with the DRC and LVS results of a signoff run. The
+other blocks are not drawn yet, and the top keeps estimated wire capacitance for their connections.
+
+The C-only extraction cannot see the return path's resistance, so `tg/ir_drop.py` builds a resistor
+network of the drawn vss metal (metal1 to metal5 and their vias, the kit's typical sheet and via
+resistances) from the GDS and injects each unit's current where its source meets the vss wiring. At
+2.8 uA a unit (ff_hot) the unit sources sit 0.059 to 0.072 mV above the vss pin (`make ir-drop`), and a
+test holds the worst to 0.5 mV; the drawing before the mesh gave 1.75 to 4.61 mV.
 
 ## Results
 
-Every figure comes from run D2: `make check` at commit 1a53649 on 2026-12-23 (`signoff run` on
-`signoff/tg_dac.toml`, then on `signoff/texel_gain.toml`; both end SIGNOFF PASS). In the macro,
-tg_dac is simulated from its extracted layout (C only) and every other block from its schematic
-(transistors with junction areas and estimated wire capacitance). Corners: tt (1.8 V, 27 C), ss_cold (ss,
-resistors and capacitors high, 1.62 V, -40 C), ff_hot (ff, low, 1.98 V, 85 C), and the project's
-ss_hot_low and ff_hot_low (ss or ff, low, 1.62 V, 85 C). The trim is picked at 1.8 V and 27 C on each
-corner's process, then the gain is measured at the corner.
+Every figure comes from run D3: `signoff run` on `signoff/tg_dac.toml`, then on `signoff/texel_gain.toml`,
+at commit a717475 on 2026-12-23; both end SIGNOFF PASS. The harness's change after it (commit a730c6d)
+alters how operating points are sought, not the circuits, and gives the same gains to the last digit
+(dnl bench at ff_hot and in one mismatch sample at tt). In the macro, tg_dac is simulated from its extracted layout
+(C only) and every other block from its schematic (transistors with junction areas and estimated wire
+capacitance). Corners: tt (1.8 V, 27 C), ss_cold (ss, resistors and capacitors high, 1.62 V, -40 C),
+ff_hot (ff, low, 1.98 V, 85 C), and the project's ss_hot_low and ff_hot_low (ss or ff, low, 1.62 V, 85 C).
+The trim is picked at 1.8 V and 27 C on each corner's process, then the gain is measured at the corner.
+The datasheet (`doc/datasheet.rst`) gives the same run's figures with their plots.
 
 | row | limit | tt | ss_cold | ff_hot | ss_hot_low | ff_hot_low | bench |
 |---|---|---|---|---|---|---|---|
@@ -74,9 +107,9 @@ corner's process, then the gain is measured at the corner.
 | gain range, code 0 to 63 | >= 22 dB | 23.87 | 23.73 | 23.89 | 23.87 | 23.87 | ac |
 | DNL | <= 0.5 LSB | 0.063 | 0.077 | 0.062 | 0.063 | 0.063 | dnl |
 | input noise, 1 kHz to 1 MHz, code 63 | <= 20 uVrms | 13.77 | 12.76 | 14.19 | 14.07 | 14.24 | noise |
-| THD, code 63, 200 mVpp, 100 kHz (worse of trim 8 and 0) | <= -40 dBc | -49.02 | -44.75 | -52.07 | -51.71 | -51.83 | thd |
+| THD, code 63, 200 mVpp, 100 kHz (worse of trim 8 and 0) | <= -40 dBc | -49.02 | -44.75 | -52.06 | -51.70 | -51.83 | thd |
 | -3 dB bandwidth, code 63, 2 pF | >= 5 MHz | 12.60 | 11.14 | 14.43 | 14.20 | 14.19 | ac |
-| supply power, code 63 | <= 1.6 mW (tt) | 0.780 | | | | | power |
+| supply power, code 63 | <= 1.6 mW (tt) | 0.809 | | | | | power |
 | gm/ID at code 63 over code 0 | >= 0.9 | 0.941 | 0.927 | 0.944 | 0.940 | 0.944 | ac |
 | the same at trim 15 (project row) | >= 0.9 | 0.939 | 0.923 | 0.942 | 0.938 | 0.941 | ac |
 | largest trim step at code 32 | <= 0.15 dB | 0.1444 | 0.1444 | 0.1442 | 0.1439 | 0.1442 | trim |
@@ -84,82 +117,105 @@ corner's process, then the gain is measured at the corner.
 | trim up, code 15 against 8 | >= 12 % | 12.26 | 12.27 | 12.24 | 12.20 | 12.24 | trim |
 | whole macro, gain at code 63 (transient) | 23 to 25 dB (tt) | 24.08 | | | | | function |
 | whole macro, worst law error, codes 0/21/42/63 | <= 1.0 dB | 0.59 | 0.72 | 0.58 | 0.60 | 0.60 | function |
-| wake from power-down | <= 10 us | 5.33 | 6.68 | 4.49 | 5.10 | 4.60 | function |
-| power-down current (stretch) | <= 1 uA (ff_hot) | | | 0.032 | | | power |
-| least V_DS - V_dsat of sinks and cascodes (project row) | >= 50 mV | 81.2 | 66.3 | 89.2 | 81.6 | 86.3 | ac |
+| wake from power-down | <= 10 us | 5.03 | 6.24 | 4.26 | 4.83 | 4.36 | function |
+| power-down current (stretch) | <= 1 uA (ff_hot) | | | 0.033 | | | power |
+| current into iref with pd high, generator on (project row) | <= 1 uA (ff_hot) | | | 2.4e-05 | | | power |
+| least V_DS - V_dsat of sinks and cascodes (project row) | >= 50 mV | 80.7 | 65.5 | 89.0 | 80.4 | 85.1 | ac |
 | V_DS of a stage-2 pair device, code 63 (project row) | >= 0.12 V | 0.203 | 0.165 | 0.237 | 0.230 | 0.232 | ac |
+| worst settling of five code steps to 0.1 % (project row) | <= 0.5 us | 0.194 | 0.233 | 0.173 | 0.181 | 0.173 | codestep |
+| worst error during a code step over the step (stretch, aim 3) | - | 8.8 | 6.4 | 9.3 | 4.8 | 6.7 | codestep |
 | model against transistors, gain at code 63 | <= 0.25 dB | 0.0007 | 0.0006 | 0.0008 | 0.0008 | 0.0008 | model |
 | model's DNL (project row) | <= 0.5 LSB | 0.063 | 0.077 | 0.062 | 0.062 | 0.063 | model |
 | INL against the best line (stretch, model) | <= 1 LSB | 0.571 | 0.692 | 0.572 | 0.558 | 0.579 | model |
+
+The code steps are 31 to 32, 32 to 31, 62 to 63, 63 to 0 and 0 to 63 with 3 mV DC at the input. The large
+steps settle without overshoot; the steps of one LSB at the major carry first err by 4.8 to 9.3 times
+their size, above the aim of 3, because a unit that turns on first discharges its cascode's floating
+source. Before the array was redrawn (run K1 in `doc/design_notes.rst`) the worst settling was 0.41 to
+0.64 us and the worst error 25.7 to 28.9 times the step.
 
 Fixed-seed mismatch runs at tt, same run:
 
 | row | limit | samples | figure | bench |
 |---|---|---|---|---|
-| array_dnl, extracted array alone (tg_dac.toml) | <= 0.5 LSB | 30 | worst 0.177 | array |
-| DNL of the macro (dnl_mismatch) | <= 0.5 LSB | 30 | worst 0.142 | dnl |
-| largest trim step (trim_step_mismatch, project row) | <= 0.15 dB | 30 | 0.14419 to 0.14708 dB, mean + 3σ 0.14787 | trim |
-| gain at code 63 after trim (gain63_trimmed_mismatch, project row) | 23.6 to 24.4 dB | 30 | 24.13 to 24.27 dB (σ 0.045) | trim |
-| gain at code 63 before trim (reported) | - | 30 | 23.84 to 24.53 dB (σ 0.17); trim codes 6 to 11 | trim |
-| THD at code 63 (thd_mismatch, project row) | <= -40 dBc | 10 | worst -43.51 dBc | thd |
-| input-referred offset at code 63 (offset_mismatch, reported) | - | 30 | σ 0.77 mV; mean ± 3σ -2.34 to +2.29 mV | offset |
-| model yield on DNL and trimmed gain, 2000 dies a sample (model_yield, stretch) | - | 2 at each of tt, ss_cold, ff_hot | 99.95 to 100 % | model |
+| array_dnl, extracted array alone (tg_dac.toml) | <= 0.5 LSB | 30 | worst 0.203 | array |
+| DNL of the macro (dnl_mismatch) | <= 0.5 LSB | 30 | worst 0.151 | dnl |
+| largest trim step (trim_step_mismatch, project row) | <= 0.15 dB | 30 | 0.14391 to 0.14640 dB, mean + 3σ 0.14745 | trim |
+| gain at code 63 after trim (gain63_trimmed_mismatch, project row) | 23.6 to 24.4 dB | 30 | 24.11 to 24.26 dB (σ 0.045) | trim |
+| gain at code 63 before trim (reported) | - | 30 | 23.84 to 24.53 dB (σ 0.18); trim codes 6 to 11 | trim |
+| THD at code 63 (thd_mismatch, project row) | <= -40 dBc | 10 | worst -45.00 dBc | thd |
+| input-referred offset at code 63 (offset_mismatch, reported) | - | 30 | σ 0.75 mV; mean ± 3σ -2.16 to +2.34 mV | offset |
+| model yield on DNL and trimmed gain, 2000 dies a sample (model_yield, stretch) | - | 2 at each of tt, ss_cold, ff_hot | 100 % | model |
 
-With tg_dac simulated from its schematic instead (`signoff sim signoff/texel_gain.toml ac dnl --corner
-tt,ss_cold,ff_hot,ss_hot_low,ff_hot_low --schematic` at the same commit), the bandwidth and the DNL at the
-five corners equal the figures above within 0.001 MHz and 1e-6 LSB. The C-only extraction adds capacitance
-inside the array, whose only node on the signal path is tail, which carries no differential signal, and
-the DNL comes from a DC operating point at each
-code. The mismatch runs draw differently on the two netlists: the worst DNL of 30 samples at tt is
-0.174 LSB with the schematic array and 0.142 LSB with the extracted one.
+The trim's mismatch run at ss_cold and ff_hot (run T2, `make trim-mismatch` at commit 820f7ac, 30 samples
+each) gives a trimmed gain of 23.758 to 23.975 dB at ss_cold and 24.122 to 24.271 dB at ff_hot, with the
+largest step 0.1437 to 0.1465 dB. Every die meets the row, but not the aim of 0.2 dB inside the band
+(least margin 0.129 dB, listed in `signoff/pending` with its cause).
 
-The placement figure (`make placement`, from the committed table) gives every group's centroid at the
-centre (error 0 pitches) and no DNL from a linear threshold gradient of 1 mV per 100 um in any direction,
-against 0.120 LSB for a table with every g5 unit on one side (tests/cases). The crossings of the
-specification's ranges are recorded in `doc/crossings.rst` (every row met there). `doc/design_review.rst`
-holds the review table and `doc/design_notes.rst` each design failure met, with its cause and fix.
+With tg_dac simulated from its schematic instead, the bandwidth and the DNL at the five corners equalled
+the extracted figures within 0.001 MHz and 1e-6 LSB in run D2 (`signoff sim signoff/texel_gain.toml ac
+dnl --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_low --schematic` at commit 1a53649, the drawing before
+the redraw); this was not rerun on the new drawing. The C-only extraction adds capacitance inside the
+array, whose only node on the signal path is tail, and the DNL comes from a DC operating point at each
+code; the code steps are the figures that the extraction moves.
 
-Four planted faults are caught in run D2: the stage-2 pair's W and L exchanged (fails weak_inversion), the
+The placement figure (`make placement`, from the committed table and the built GDS) gives every group's
+centroid at the centre (error 0 pitches) and no DNL from a linear threshold gradient of 1 mV per 100 um in
+any direction, against 0.120 LSB for a table with every g5 unit on one side (tests/cases). Quadratic
+gradients of 1 mV at 100 um from the centre give 0.0020 LSB (x², code 2), 0.0021 LSB (y², code 8) and
+0.0008 LSB (xy, code 4), and the drawn vss drop 0.00004 LSB. The crossings of the specification's ranges
+are recorded in `doc/crossings.rst` (run X3, every row met there). `doc/design_review.rst` holds the review
+table and `doc/design_notes.rst` each design failure met, with its cause and fix.
+
+Five planted faults are caught in run D3: the stage-2 pair's W and L exchanged (fails weak_inversion), the
 32-unit group built from 31 units (two entries: it fails dnl on the transistors and model_dnl_lsb in the
-model), and one unit's switch gate tapped from the neighbouring select line (fails lvs of tg_dac).
+model), iref parked to vss in power-down (fails iref_powerdown), and one unit's switch gate tapped from the
+neighbouring select line (fails lvs of tg_dac).
 
 ## Model
 
 `tg/model.py` gives the gain of every code as A1·A2(I)·A_buf(I), where I is the tail current that the
 drawn array gives at that code and trim, and A2(I) = gm1·R_L2·α/(1 + g_out·R_L2) is read from a sweep of
 the cascoded stage-2 pair over the tail current (α the cascode's current division, 0.950 to 0.956, and
-g_out·R_L2 0.012 to 0.018 over the corners, from the schematic's sweep in run D2). Its command bench
+g_out·R_L2 0.012 to 0.018 over the corners, from the schematic's sweep in run D3). Its command bench
 `model` (`tg/model_bench.py`) simulates stage 1 alone, the stage-2 pair, the buffer alone and the
 extracted tg_dac on tg_trim at the corner and at the trim point, and the whole macro at code 63 for the
-comparison. In run D2 the model agrees with the transistors (tg_dac extracted, the rest schematic) within
+comparison. In run D3 the model agrees with the transistors (tg_dac extracted, the rest schematic) within
 0.0008 dB at code 63 at every corner, and its DNL equals the dnl bench's within 0.0002 LSB. It also gives
 the input noise (model 13.77 uVrms at tt, against 13.77 from the noise bench), the trimmed gain and a
 seeded Monte Carlo yield whose unit sigma is estimated from each sample's simulated array.
-`make model-yield` draws 100000 dies on each of 10 mismatch samples at tt, ss_cold and ff_hot (run M1, commit
-3eefa01, model on the samples' extracted arrays): least yield 99.999, 99.904 and 100.000 %.
+`make model-yield` draws 100000 dies on each of 10 mismatch samples at tt, ss_cold and ff_hot (run M2, commit
+820f7ac, model on the samples' extracted arrays): least yield 100.000, 99.991 and 100.000 %.
 
-The datasheet records the long sweeps too (run E2, `make long` at commit ba7b73b, tt, extracted): with the
+The datasheet records the long sweeps too (run E4, `make long` at commit 820f7ac, tt, extracted): with the
 output set for 200 mVpp, THD is above -40 dBc at codes 0 to 30, and the input noise is above 20 uVrms at
 codes 0 to 3. The specification sets both at code 63.
 
 Not built, and listed in `signoff/pending`: the specification's later work (a shunt-diode linearizer and
-a second channel).
+a second channel) and the later parts of the third review (the model's load spread and its agreement over
+codes and trims, the datasheet's signal range and PGA characteristics, one self-contained datasheet).
 
 ## Commands
 
+    make demo       # the whole macro at tt: gain for every code as a table (about 30 s)
+    make sim BENCH=ac CORNER=ss_cold   # one bench at one corner while designing (10 to 40 s)
     make check      # the test command: the layout, Python tests, signoff run on tg_dac.toml and texel_gain.toml, the pending list
-    make layout     # build/layout/tg_dac.gds from layout/tg_dac.tcl and the placement table
-    make layout-png # doc/tg_dac_layout.png from the built GDS
-    make placement  # centroid errors and gradient DNL of the array's placement table
+    make test       # the Python tests (about 1.5 minutes)
+    make layout     # build/layout/tg_dac.gds and its unit source points from layout/tg_dac.tcl and the placement table
+    make layout-png # doc/tg_dac_layout.png from the built GDS and the last signoff run of tg_dac.toml
+    make placement  # centroid errors and the DNL of linear, quadratic and vss-drop gradients through the placement
+    make ir-drop    # each unit source's rise above the vss pin in the built GDS
     make crossings  # the benches once at each crossing of crossings/texel_gain.toml (outside CI)
+    make trim-mismatch # the trim bench on 30 mismatch samples at ss_cold and at ff_hot (outside CI)
+    make ptat       # trimmed gain with R_ptat of 1 um segments, and the gain with iref 1 % off (outside CI)
     make characterise  # the datasheet's curves at tt, ss_cold and ff_hot (outside CI)
-    make long       # THD and input noise at every code at tt (outside CI, about 35 minutes)
+    make long       # THD and input noise at every code at tt (outside CI)
     make model-yield   # the model's yield on 100000 dies a sample (outside CI)
     make datasheet RUN_NAME=... CHAR_NAME=... LONG_NAME=... YIELD_NAME=...  # doc/ds_*.png and doc/datasheet_tables.rst
-    make demo       # the whole macro at tt: gain for every code as a table
 
-`make sim BENCH=ac CORNER=ss_cold` runs one bench at one corner while designing. `.ci/run` installs what the
-checks use and calls `make check`.
+`make demo` and `make sim` run their one corner without mismatch samples; `SAMPLES=30` adds a fixed-seed
+mismatch run. `.ci/run` installs what the checks use (Python packages into a virtual environment of its
+own, `build/venv`) and calls `make check`.
 
 ## Tools
 
@@ -169,4 +225,5 @@ fault), and `signoff run signoff/texel_gain.toml` runs every bench at every corn
 mismatch runs, holds each figure to the specification and plants the circuit faults of `tests/faults/`. Its
 last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that failed is
 on the pending list. The project also needs ngspice (45), Magic, netgen, KLayout, the sky130A kit under
-`$PDK_ROOT`, GNU make, and Python 3 with numpy, scipy, matplotlib (the datasheet's plots) and pytest.
+`$PDK_ROOT`, GNU make, and Python 3 with numpy, scipy, matplotlib (the datasheet's plots), klayout (the
+return-path check reads the GDS) and pytest.
