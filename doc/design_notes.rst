@@ -113,7 +113,10 @@ iterations; replacing the harness's pd buffer, or the other buffers and the PTAT
 plain connections lets it converge, but neither alone does at ff_hot. Fix: the harness starts every
 operating point at gmin stepping (``.option noopiter``): 20 to 27 s a dnl run at tt, ss_cold, ff_hot and in
 a sample, with the same gains to the last digit. The model bench's block decks, which have no harness,
-keep direct Newton (10 s against 30 s for its array deck).
+keep direct Newton (10 s against 30 s for its array deck). The array bench of ``signoff/tg_dac.toml`` swept
+the code as a DC source and fell back to gmin stepping at 36 of its 64 points in a mismatch sample (11.2 s);
+it now takes an operating point a code, as the model's array deck does: 6.1 s, the same currents within
+1e-10.
 
 Circuits
 --------

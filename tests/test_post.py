@@ -155,11 +155,17 @@ def test_main_rejects_unknown_bench(capsys):
     assert post.main(["nobench"]) == 2
 
 
+def save_array(path, codes, current):
+    # ngspice's wrdata of two vectors after an operating point: its scale before each vector
+    scale = -current
+    np.savetxt(path / "array_itail.txt", np.column_stack([scale, codes, scale, current]))
+
+
 def test_post_array_known_answer(tmp_path):
     # 2 uA units, code 32 carries 1 uA too few: that step is half an LSB short
     codes = np.arange(64)
     current = 2e-6 * (codes + 4) - 1e-6 * (codes >= 32)
-    np.savetxt(tmp_path / "array_itail.txt", np.column_stack([codes, current]))
+    save_array(tmp_path, codes, current)
     figures = dict(post.post_array(str(tmp_path)))
     lsb = (current[-1] - current[0]) / 63
     assert figures["lsb_ua"] == pytest.approx(1e6 * lsb)
@@ -169,7 +175,15 @@ def test_post_array_known_answer(tmp_path):
 
 def test_post_array_needs_64_codes(tmp_path):
     codes = np.arange(63)
-    np.savetxt(tmp_path / "array_itail.txt", np.column_stack([codes, 2e-6 * (codes + 4)]))
+    save_array(tmp_path, codes, 2e-6 * (codes + 4))
+    with pytest.raises(post.PostError):
+        post.post_array(str(tmp_path))
+
+
+def test_post_array_needs_codes_in_order(tmp_path):
+    codes = np.arange(64)
+    codes[[3, 4]] = codes[[4, 3]]
+    save_array(tmp_path, codes, 2e-6 * (np.arange(64) + 4))
     with pytest.raises(post.PostError):
         post.post_array(str(tmp_path))
 

@@ -5,6 +5,7 @@ prints the figures that the locked rows name, as `name = number` lines.
     python3 -m tg.post thd        thd_t8.txt, thd_t0.txt -> thd_dbc (the worse), thd_t8_dbc, thd_t0_dbc,
                                   vout_mvpp (at the worse trim)
     python3 -m tg.post function   function.txt -> gain63_db, law_err_db, wake_us, gain_CODE_db
+    python3 -m tg.post array      array_itail.txt (code, tail current) -> dnl_lsb, lsb_ua, itail63_ua
     python3 -m tg.post codestep   codestep.txt -> settle_us, glitch_x, glitch_mv, cm_move_mv, and each
                                   step's settle, glitch and common-mode move
 
@@ -132,7 +133,7 @@ def post_dnl(folder):
 
 
 def post_array(folder):
-    codes, current = read_columns(os.path.join(folder, "array_itail.txt"), 1)
+    _scale, codes, current = read_columns(os.path.join(folder, "array_itail.txt"), 2)
     if current.size != measure.N_CODES or not np.allclose(codes, np.arange(measure.N_CODES)):
         raise PostError("array_itail.txt holds %d points, not codes 0 to 63" % current.size)
     dnl = measure.dnl_lsb(current)
