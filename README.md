@@ -91,9 +91,9 @@ test holds the worst to 0.5 mV; the drawing before the mesh gave 1.75 to 4.61 mV
 ## Results
 
 Every figure comes from run D3: `signoff run` on `signoff/tg_dac.toml`, then on `signoff/texel_gain.toml`,
-at commit a717475 on 2026-12-23; both end SIGNOFF PASS. The harness's change after it (commit a730c6d)
-alters how operating points are sought, not the circuits, and gives the same gains to the last digit
-(dnl bench at ff_hot and in one mismatch sample at tt). In the macro, tg_dac is simulated from its extracted layout
+at commit a717475 on 2026-12-23; both end SIGNOFF PASS. Two bench changes after it (commits a730c6d and
+a7e017a) alter how operating points are sought, not the circuits, and give the same figures to the last digit
+(dnl bench at ff_hot and in one mismatch sample at tt; array bench in two mismatch samples). In the macro, tg_dac is simulated from its extracted layout
 (C only) and every other block from its schematic (transistors with junction areas and estimated wire
 capacitance). Corners: tt (1.8 V, 27 C), ss_cold (ss, resistors and capacitors high, 1.62 V, -40 C),
 ff_hot (ff, low, 1.98 V, 85 C), and the project's ss_hot_low and ff_hot_low (ss or ff, low, 1.62 V, 85 C).
