@@ -213,3 +213,25 @@ at the major carry (31 to 32), above the aim of 3, as at the corners. The wake t
 was 4.97 to 6.57 us in the run before the iref switch and the buffer's bias changed (``make crossings`` at
 commit 1d0a742) and 1.91 us at ss_cold_low_r with the binary trim that the unary legs replaced (commit
 0ada223).
+
+The generator's resistor
+------------------------
+
+The gain's drift compensation assumes that the chip's PTAT generator draws R_ptat as one res_high_po
+segment 1.41 um wide and 22.13 um long, as ``benches/ptat.inc`` does. With ``ptat_segments = 1`` the bench
+model takes R_ptat as two parallel chains of 21 one-micron segments instead (10.07 uA at tt, 27 C), whose
+contacts carry the same share of the resistance as the loads'. ``make ptat`` runs the trim bench at the
+five corners so (run P1, commit 820f7ac, extracted array); the one-segment figures are those of run D3.
+
+============================== ======= ======= ======= ========== ==========
+trimmed gain at code 63 (dB)   tt      ss_cold ff_hot  ss_hot_low ff_hot_low
+============================== ======= ======= ======= ========== ==========
+R_ptat one 22.13 um segment    24.15   23.84   24.17   23.84      23.83
+R_ptat 1 um segments           24.24   23.70   24.28   23.93      23.94
+trim code picked (segments)    8       7       8       8          8
+============================== ======= ======= ======= ========== ==========
+
+Every corner still meets 23.6 to 24.4 dB, but ss_cold keeps 0.10 dB instead of 0.24 dB and ff_hot 0.12 dB
+instead of 0.23 dB, so the datasheet states the one-segment resistor as part of the iref pin's requirement.
+The same run moves the PTAT current 1 % low and high (``ptat_scale``): the gain at code 63 moves 0.100 to
+0.112 dB for each per cent.
