@@ -22,7 +22,7 @@ XMp0 vpg vpg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.5
 XMp1 idac vpg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * the buffer's own cascoded diode on a third copy: the outputs' common-mode steps stay out of vbn and idac
-XMp2 vbcb vpg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XMp2 vbcb vpg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ 1:1, 10 uA like idac
 XRbb vbcb vbnb vss sky130_fd_pr__res_high_po_1p41 l=86  $ as Rb: the same cascode bias
 XMcb vbnb vbcb nxb vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XMnb nxb vbnb vss vss sky130_fd_pr__nfet_01v8 w=18 l=6 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16  $ the bias diode's size and current

@@ -266,7 +266,8 @@ straight from the pins while the complements came from a weak 0.42/0.5 inverter,
 cancelled: vgn moved 79 mV at 31 to 32. Fix: vss tracks and spines beside vgn, tail and vgc, and per bit an
 input inverter with two equal drivers, one for the select line and one for the dump line. No select line
 now couples more than 4.0 fF into vgn, a line and its complement differ by at most 1 fF, and vgn moves
-4.3 mV at 31 to 32 (C-only extraction of the new drawing; codestep at tt).
+4.3 mV at 31 to 32 (C-only extraction of the drawing of commit 5ee9e70; ``signoff sim
+signoff/texel_gain.toml codestep --corner tt --samples 0`` there).
 
 **After the shields, tail and vgc coupled into vgn over the source gates.** Symptom: tail to vgn 28 fF and
 vgc to vgn 25 fF in the extraction. Cause: in the new track order those tracks ran over the 2/6 source
@@ -275,13 +276,15 @@ two g4 tracks, which coupled 5.3 and 2.4 fF into it; the stub now runs under bot
 
 **Decoupling vgn slowed the large step.** Symptom: with the 54 dummy source gates on vgn, 0 to 63 settled in
 0.493 us at tt and 0.597 us at ss_cold, against 0.424 and 0.505 us without them, and the glitches did not
-shrink (codestep bench). Cause: once the select couplings cancel, vgn's remaining disturbance comes from the
+shrink (codestep bench at tt and ss_cold on the drawings of commits 45cd3cc, dummies on vgn, and
+5ee9e70, without). Cause: once the select couplings cancel, vgn's remaining disturbance comes from the
 units' own capacitances; the extra capacitance halves that bump but doubles vgn's recovery time (about 63
 to 130 ns with 84 uS of drive). Fix: the dummy sources stay on vss. Tried and dropped: the dummy cascode
 gates on vgc (0.415 and 0.567 us).
 
 **0 to 63 still settled in 0.505 us at ss_cold.** Symptom: codestep_settle above 0.5 us at ss_cold on the
-new drawing. Cause, from scratch runs of the codestep deck that saved the bias nodes: vgc fell 89 mV as the
+drawing of commit 5ee9e70. Cause, from scratch copies of that run's codestep deck at ss_cold that saved the
+bias nodes: vgc fell 89 mV as the
 63 cascodes turned on and came back with about 100 ns, since one unit current drove it, and it pulled vgn
 1.9 mV high through the reference's cascode. With four unit currents on vgc that went, but the step then
 settled in 0.77 us: a tail of 60 uV at 0.4 us that faded over a microsecond. The output common mode steps
@@ -343,4 +346,4 @@ tg_trim that moves with temperature. The C-only extraction does not see it. Caus
 through one metal2 spine, 58 ohm from the pin to the worst unit. Fix: a metal4 mesh of 3 um straps over the
 columns, joined by buses over the top and bottom dummy rows and over the spines, fed from both ends; a p+
 guard ring tied to it; the select drivers on their own vss rail, which meets the array's only at the vss pin
-on metal4: 0.059 to 0.072 mV at 2.8 uA (``make ir-drop``).
+on metal4: 0.059 to 0.072 mV at 2.8 uA (``make ir-drop`` on the drawing of commit 5174f8e, unchanged since).

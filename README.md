@@ -85,7 +85,8 @@ other blocks are not drawn yet, and the top keeps estimated wire capacitance for
 The C-only extraction cannot see the return path's resistance, so `tg/ir_drop.py` builds a resistor
 network of the drawn vss metal (metal1 to metal5 and their vias, the kit's typical sheet and via
 resistances) from the GDS and injects each unit's current where its source meets the vss wiring. At
-2.8 uA a unit (ff_hot) the unit sources sit 0.059 to 0.072 mV above the vss pin (`make ir-drop`), and a
+2.8 uA a unit (ff_hot) the unit sources sit 0.059 to 0.072 mV above the vss pin (`make ir-drop` on the
+drawing of commit 5174f8e, unchanged since; arithmetic on the drawn metal, no simulation), and a
 test holds the worst to 0.5 mV; the drawing before the mesh gave 1.75 to 4.61 mV.
 
 ## Results
