@@ -22,7 +22,7 @@ Vsn sn 0 dc 0.9 ac -0.5
 + @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[gmbs]
 + @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[gds] @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[vds]
-.save v(xdut.xt.rcs) @m.xdut.xs1.xms1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xs1.xms1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbuf.xmbp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbuf.xmbp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbuf.xmcp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbuf.xmcp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xt.xrs.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xt.xrs.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xt.xrc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xt.xrc.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xb.xmp1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xb.xmp1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xb.xmp2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xb.xmp2.msky130_fd_pr__pfet_01v8[vdsat]
+.save v(xdut.xt.rcs) @m.xdut.xt.xcd.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xt.xcd.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xs1.xms1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xs1.xms1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbuf.xmbp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbuf.xmbp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbuf.xmcp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbuf.xmcp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xt.xrs.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xt.xrs.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xb.xmc0.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xb.xmc0.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xb.xmn0.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xb.xmn0.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xb.xmc1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xb.xmc1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xb.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xb.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xb.xmpc1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xb.xmpc1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xb.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xb.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xb.xmpc2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xb.xmpc2.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xt.xfs2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xt.xfs2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xt.xgs2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xt.xgs2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xt.xto.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xt.xto.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xt.xpr.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xt.xpr.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xt.xcr.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xt.xcr.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xt.xrc.msky130_fd_pr__nfet_01v8[vdsat]
 .control
 set num_threads=1
 * ---- code 63 ----
@@ -49,7 +49,7 @@ echo "vo2cm63_v = $&vo2cm63"
 echo "vocm63_v = $&vocm63"
 * headroom at code 63, the lowest tail: V_DS - V_dsat of each kind of sink and cascode, in mV
 * the array's units are read from their replica in tg_trim, which keeps its names when tg_dac is extracted
-let hv = vector(8)
+let hv = vector(19)
 let hm_s1_sink = 1e3*(abs(@m.xdut.xs1.xms1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xs1.xms1.msky130_fd_pr__nfet_01v8[vdsat]))
 let hv[0] = hm_s1_sink
 echo "hm_s1_sink_mv = $&hm_s1_sink"
@@ -68,12 +68,45 @@ echo "hm_dac_cas_mv = $&hm_dac_cas"
 let hm_s2_cas = 1e3*(abs(@m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[vdsat]))
 let hv[5] = hm_s2_cas
 echo "hm_s2_cas_mv = $&hm_s2_cas"
-let hm_bias_idac = 1e3*(abs(@m.xdut.xb.xmp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xb.xmp1.msky130_fd_pr__pfet_01v8[vdsat]))
-let hv[6] = hm_bias_idac
+let hm_iref_cas = 1e3*(abs(@m.xdut.xb.xmc0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xb.xmc0.msky130_fd_pr__nfet_01v8[vdsat]))
+let hv[6] = hm_iref_cas
+echo "hm_iref_cas_mv = $&hm_iref_cas"
+let hm_iref_sink = 1e3*(abs(@m.xdut.xb.xmn0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xb.xmn0.msky130_fd_pr__nfet_01v8[vdsat]))
+let hv[7] = hm_iref_sink
+echo "hm_iref_sink_mv = $&hm_iref_sink"
+let hm_bias_copy_cas = 1e3*(abs(@m.xdut.xb.xmc1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xb.xmc1.msky130_fd_pr__nfet_01v8[vdsat]))
+let hv[8] = hm_bias_copy_cas
+echo "hm_bias_copy_cas_mv = $&hm_bias_copy_cas"
+let hm_bias_idac = 1e3*(abs(@m.xdut.xb.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xb.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let hv[9] = hm_bias_idac
 echo "hm_bias_idac_mv = $&hm_bias_idac"
-let hm_bias_buf = 1e3*(abs(@m.xdut.xb.xmp2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xb.xmp2.msky130_fd_pr__pfet_01v8[vdsat]))
-let hv[7] = hm_bias_buf
+let hm_bias_idac_cas = 1e3*(abs(@m.xdut.xb.xmpc1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xb.xmpc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let hv[10] = hm_bias_idac_cas
+echo "hm_bias_idac_cas_mv = $&hm_bias_idac_cas"
+let hm_bias_buf = 1e3*(abs(@m.xdut.xb.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xb.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let hv[11] = hm_bias_buf
 echo "hm_bias_buf_mv = $&hm_bias_buf"
+let hm_bias_buf_cas = 1e3*(abs(@m.xdut.xb.xmpc2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xb.xmpc2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let hv[12] = hm_bias_buf_cas
+echo "hm_bias_buf_cas_mv = $&hm_bias_buf_cas"
+let hm_trim_diode = 1e3*(abs(@m.xdut.xt.xfs2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xt.xfs2.msky130_fd_pr__nfet_01v8[vdsat]))
+let hv[13] = hm_trim_diode
+echo "hm_trim_diode_mv = $&hm_trim_diode"
+let hm_trim_out = 1e3*(abs(@m.xdut.xt.xgs2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xt.xgs2.msky130_fd_pr__nfet_01v8[vdsat]))
+let hv[14] = hm_trim_out
+echo "hm_trim_out_mv = $&hm_trim_out"
+let hm_trim_out_cas = 1e3*(abs(@m.xdut.xt.xto.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xt.xto.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let hv[15] = hm_trim_out_cas
+echo "hm_trim_out_cas_mv = $&hm_trim_out_cas"
+let hm_turn_diode_cas = 1e3*(abs(@m.xdut.xt.xcd.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xt.xcd.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let hv[18] = hm_turn_diode_cas
+echo "hm_turn_diode_cas_mv = $&hm_turn_diode_cas"
+let hm_turn_ref = 1e3*(abs(@m.xdut.xt.xpr.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xt.xpr.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let hv[16] = hm_turn_ref
+echo "hm_turn_ref_mv = $&hm_turn_ref"
+let hm_turn_ref_cas = 1e3*(abs(@m.xdut.xt.xcr.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xt.xcr.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let hv[17] = hm_turn_ref_cas
+echo "hm_turn_ref_cas_mv = $&hm_turn_ref_cas"
 let headroom_min_mv = vecmin(hv)
 echo "headroom_min_mv = $&headroom_min_mv"
 ac dec 20 1k 1g

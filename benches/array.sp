@@ -3,9 +3,9 @@ Texel-Gain array bench: tail current of tg_dac for all 64 codes
 .option klu
 .include benches/ptat.inc
 Vdd vdd 0 {vdd}
-Vsup vsup 0 {vdd}
+Vsup vsup 0 {vdd + ptat_dsup}
 Vpd pd 0 0
-xptat vsup 0 idac tg_ptat
+xptat vsup 0 idac 0 tg_ptat
 * default trim 8
 Vt3 t3 0 {vdd}
 Vt2 t2 0 0

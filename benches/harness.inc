@@ -5,10 +5,15 @@
 .include cells/texel_gain.spice
 .include benches/ptat.inc
 * measured supply; the PTAT model and the pin drivers have their own
-Vdd vdd 0 {vdd}
-Vsup vsup 0 {vdd}
-Vdig vdig 0 {vdd}
-xptat vsup 0 iref tg_ptat
+* powerup = 1 ramps the three supplies from 0 V in the first microsecond of a transient
+.param powerup=0
+Vdd vdd 0 dc {vdd} pwl(0 {vdd*(1 - powerup)} 1u {vdd})
+Vsup vsup 0 dc {vdd + ptat_dsup} pwl(0 {(vdd + ptat_dsup)*(1 - powerup)} 1u {vdd + ptat_dsup})
+Vptat_ideal ptat_ideal 0 {ptat_ideal}
+Vdig vdig 0 dc {vdd} pwl(0 {vdd*(1 - powerup)} 1u {vdd})
+xptat vsup 0 irefs ptat_ideal tg_ptat
+* the iref pin's current
+Viref irefs iref 0
 * digital pins through kit buffers, for real edges
 Xbpd lpd 0 0 vdig vdig pd sky130_fd_sc_hd__buf_2
 Xbg5 lg5 0 0 vdig vdig g5 sky130_fd_sc_hd__buf_2

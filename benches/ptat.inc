@@ -1,18 +1,33 @@
-* bench model of the chip's PTAT generator: dVBE = (kT/q) ln 8 across R_ptat, pushed into iout from
-* its own supply; a shared generator, it stays on while the macro is powered down
-* ptat_scale scales the current; ptat_segments = 1 takes R_ptat as two chains of 21 one-micron segments
-.param ptat_scale=1 ptat_segments=0
-.subckt tg_ptat vsup vss iout
+* bench model of the chip's PTAT generator: dVBE = (kT/q) ln 8 across R_ptat, copied out through the
+* chip's bias distribution on its own supply vsup; a shared generator, it stays on while the macro is
+* powered down
+* ptat_scale scales the current; ptat_segments = 1 takes R_ptat as two chains of 21 one-micron segments;
+* ptat_dsup is vsup - vdd in the benches; the port ideal at 1 V (ptat_ideal = 1 in the benches)
+* replaces the distribution by a current source with a 25 mV knee
+.param ptat_scale=1 ptat_segments=0 ptat_ideal=0 ptat_dsup=0
+.subckt tg_ptat vsup vss iout ideal
 Bdvbe ndv vss V = 8.617333e-5*(temper + 273.15)*ln(8)
 XRptat ndv nrp vss sky130_fd_pr__res_high_po_1p41 l=22.13  $ one segment: 10.0 uA at tt, 27 C
 Vsense nrp vss 0
 Xseg ndv nrs vss tg_ptat_segments
 Vsense_seg nrs vss 0
-* full current until iout is 0.15 V under vsup, none at vsup
-Bout vsup iout I = {ptat_scale}*((1 - {ptat_segments})*i(Vsense) + {ptat_segments}*i(Vsense_seg))
+Bcore vsup nd I = (1 - v(ideal, vss))*{ptat_scale}*((1 - {ptat_segments})*i(Vsense) + {ptat_segments}*i(Vsense_seg))
+
+* distribution: the core's NMOS diode and a copy, cascoded so that the core's own current does not move
+* with the supply, then the PMOS diode and its copy, L 2, whose output resistance, compliance and reverse
+* conduction the macro sees; W/L 20 and 40 at 80 and 160 um^2 keep each copy's mismatch near 1 %
+Bcg ncg vss V = v(nd, vss) + 0.2
+XMc0 nd ncg nx0 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMn0 nx0 nd vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMn1 nx1 nd vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMc1 pg ncg nx1 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMp0 pg pg vsup vsup sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=11.6 as=13.92 pd=82.32 ps=98.784
+XMp1 iout pg vsup vsup sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=11.6 as=13.92 pd=82.32 ps=98.784
+
+* ideal output: full current until iout is 0.15 V under vsup, none at vsup
+Bout vsup iout I = v(ideal, vss)*{ptat_scale}*((1 - {ptat_segments})*i(Vsense) + {ptat_segments}*i(Vsense_seg))
 + * (1 - exp(-max(v(vsup) - v(iout), 0)/0.025))
 .ends tg_ptat
-
 .subckt tg_ptat_segments a b vss
 XA a b vss tg_ptat_chain
 XB a b vss tg_ptat_chain

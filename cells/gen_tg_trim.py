@@ -4,8 +4,9 @@ decoder, the PMOS turn, the reference diode and the cascode bias.
 
     python3 cells/gen_tg_trim.py > cells/tg_trim.spice
 
-The mirror's ratio is (A + t)/(A + 15 - t): trim code t puts legs 1..t on the output side (vgp) and
-the others on the diode side (idac). Each leg device is its own instance, so that each draws its own
+The mirror's ratio is (A + t)/(A + 15 - t): trim code t puts legs 1..t on the output side (vgo) and
+the others on the diode side (vdi). The legs' gates (vgl) sit 0.15 V under idac, and a cascode on each
+side, gate on idac, holds vdi and vgo at one potential whatever the supply. Each leg device is its own instance, so that each draws its own
 mismatch; only the fixed A units carry m with mult.
 """
 import sys
@@ -117,22 +118,21 @@ def leg(k):
     lines = []
     for j in range(LEG_STACK):
         note = "3 x 0.5/20 in series: sigma(I) 0.6 %" if k == 1 and j == 0 else ""
-        lines.append(device(f"xl{k}s{j}", nodes[LEG_STACK - 1 - j], "idac", nodes[LEG_STACK - j],
+        lines.append(device(f"xl{k}s{j}", nodes[LEG_STACK - 1 - j], "vgl", nodes[LEG_STACK - j],
                             "vss", "nfet", LEG, note))
-    lines.append(device(f"xl{k}o", "vgp", f"th{k}", f"l{k}", "vss", "nfet", SWITCH,
+    lines.append(device(f"xl{k}o", "vgo", f"th{k}", f"l{k}", "vss", "nfet", SWITCH,
                         "minimum switch: 83 nA, V_DS of mV" if k == 1 else ""))
-    lines.append(device(f"xl{k}d", "idac", f"th{k}b", f"l{k}", "vss", "nfet", SWITCH))
+    lines.append(device(f"xl{k}d", "vdi", f"th{k}b", f"l{k}", "vss", "nfet", SWITCH))
     return lines
 
 
-def fixed(name, drain):
-    """A fixed units of the leg device, stacked like a leg."""
+def fixed(name, drain, units=A, note=""):
+    """units of the leg device in parallel, stacked like a leg."""
     nodes = [drain] + [f"{name}_{j}" for j in range(LEG_STACK - 1, 0, -1)] + ["vss"]
     lines = []
     for j in range(LEG_STACK):
-        note = f"A = {A}: 0.144 dB a step" if name == "f" and j == 0 else ""
-        lines.append(device(f"x{name}s{j}", nodes[LEG_STACK - 1 - j], "idac", nodes[LEG_STACK - j],
-                            "vss", "nfet", LEG, note, mult=A))
+        lines.append(device(f"x{name}s{j}", nodes[LEG_STACK - 1 - j], "vgl", nodes[LEG_STACK - j],
+                            "vss", "nfet", LEG, note if j == 0 else "", mult=units))
     return lines
 
 
@@ -142,23 +142,35 @@ def netlist():
     out += inverter("xipd", "pdb", "pd")
     out += [
         device("xpdt", "idac", "pd", "vss", "vss", "nfet", (0.42, 0.15), "minimum: holds nodes only"),
+        device("xpdi", "vdi", "pd", "vss", "vss", "nfet", (0.42, 0.15), "the legs' buses, else afloat"),
+        device("xpdo", "vgo", "pd", "vss", "vss", "nfet", (0.42, 0.15)),
         device("xpdn", "vgn", "pd", "vss", "vss", "nfet", (0.42, 0.15)),
         device("xpdc", "vgc", "pd", "vss", "vss", "nfet", (0.42, 0.15)),
         device("xpdp", "vgp", "pdb", "vdd", "vdd", "pfet", (0.42, 0.15)),
     ]
     out += ["", "* thermometer decoder, th k = (t >= k)"] + decoder()
     out += ["", "* ratio mirror (A + t)/(A + 15 - t), fixed units"]
-    out += fixed("f", "idac") + fixed("g", "vgp")
+    out += fixed("f", "vdi", note=f"A = {A}: 0.144 dB a step") + fixed("g", "vgo")
     for k in range(1, LEGS + 1):
         out += ["", f"* leg {k}"] + leg(k)
     out += [
-        "", "* mirror turn",
-        "xpd vgp vgp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 "
-        "mult=5 m=5  $ L 4 for output conductance",
-        "xpr vgn vgp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 "
+        "", "* cascodes of the two sides, gates on idac: vdi and vgo sit V_GS below it at any supply",
+        "xri idac vgl vss sky130_fd_pr__res_high_po_1p41 l=43  $ 0.1 V at 10 uA: the legs keep 0.1 V over vdsat",
+        "xtd vgl idac vdi vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74"
+        "  $ low threshold, W/L 20",
+        "xto vpt idac vgo vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74"
+        "  $ L 2: vgo holds while vpt follows vdd",
+        "", "* mirror turn, cascoded from vpt = vgp - 0.18 V: the reference's copy keeps its V_DS at any supply",
+        "xrv vgp vpt vss sky130_fd_pr__res_high_po_1p41 l=77  $ 0.18 V at 10 uA: xcd keeps 50 mV at ff_hot",
+        "xpd xpd_d vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 "
+        "mult=5 m=5  $ low threshold, W/L 20: vpt leaves xto room at 1.62 V",
+        "xcd vgp vpt xpd_d vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=16 ad=23.2 as=25.52 pd=164.64 ps=181.104"
+        "  $ W/L 80: xpd keeps V_DS over vdsat; L 2 for output resistance",
+        "xpr xpr_d vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 "
         "mult=5 m=5",
-        "xpb vgc vgp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 "
-        "mult=4 m=4  $ four unit currents: vgc recovers from a code step in 25 ns",
+        "xcr vgn vpt xpr_d vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=16 ad=23.2 as=25.52 pd=164.64 ps=181.104",
+        "xpb vgc vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 "
+        "mult=4 m=4  $ four unit currents: vgc recovers from a code step in 25 ns; a cascode gate, no cascode",
         "", "* reference: five units as cascoded diode, cascode bias",
         "xrs rsn vgn vss vss sky130_fd_pr__nfet_01v8 w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 "
         "mult=5 m=5  $ same unit as the array",

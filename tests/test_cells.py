@@ -81,10 +81,10 @@ def test_tg_trim_has_15_separate_legs_each_with_its_switch_pair():
         stack = [d for name, d in devices.items() if re.fullmatch(r"xl%ds\d+" % k, name)]
         assert len(stack) == 3
         for d in stack:
-            assert d[2] == "idac"
+            assert d[2] == "vgl"
             assert " m=" not in d[5] and "mult=" not in d[5], d[5]
-        assert devices["xl%do" % k][1:4] == ("vgp", "th%d" % k, "l%d" % k)
-        assert devices["xl%dd" % k][1:4] == ("idac", "th%db" % k, "l%d" % k)
+        assert devices["xl%do" % k][1:4] == ("vgo", "th%d" % k, "l%d" % k)
+        assert devices["xl%dd" % k][1:4] == ("vdi", "th%db" % k, "l%d" % k)
     assert not [n for n in devices if re.fullmatch(r"xl(0|1[6-9]|[2-9]\d)\D.*", n)]
 
 

@@ -1,4 +1,5 @@
-"""tg.ir_drop on straps drawn here with known resistances, on refused inputs, and on the built array."""
+"""tg.ir_drop on straps drawn here with known resistances, on refused inputs, on the built array and on
+the built array with its metal4 straps removed."""
 
 import os
 
@@ -194,9 +195,72 @@ def test_command_prints_name_number_lines(tmp_path, capsys):
     assert f["unit_1_rise_mv"] == f["rise_max_mv"]
 
 
-def test_built_array_rise_is_within_half_a_millivolt():
+# strap width (um), unit points along a 200 um strap, the bounds broken; one unit at the far end of a
+# 1 um strap sits 0.07 mV up
+BOUND_CASES = {
+    "one_unit_within": (1.0, [201], []),
+    "one_unit_too_high": (0.5, [201], ["worst unit"]),
+    "two_units_within": (2.0, [101, 201], []),
+    "two_units_spread": (1.0, [101, 201], ["worst unit", "spread"]),
+}
+
+
+@pytest.mark.parametrize("case", sorted(BOUND_CASES))
+def test_check_names_each_bound_broken(tmp_path, case):
+    width, xs, broken = BOUND_CASES[case]
+    boxes, pins = strap(200, width)
+    gds = write_gds(tmp_path / "strap.gds", boxes, pins)
+    sources = write_sources(tmp_path / "s.sources", [("g0", x, width / 2) for x in xs])
+    failures = ir_drop.check(ir_drop.solve(gds, ir_drop.read_sources(sources), 2.8e-6))
+    assert len(failures) == len(broken)
+    for failure, word in zip(failures, broken):
+        assert word in failure
+
+
+def test_check_refuses_another_unit_current(tmp_path):
+    boxes, pins = strap(200, 1)
+    gds = write_gds(tmp_path / "strap.gds", boxes, pins)
+    sources = write_sources(tmp_path / "s.sources", [("g0", 201, 0.5)])
+    with pytest.raises(ir_drop.IrDropError):
+        ir_drop.check(ir_drop.solve(gds, ir_drop.read_sources(sources), 2.0e-6))
+
+
+def test_built_array_meets_its_bounds():
     result = ir_drop.solve(BUILT_GDS, ir_drop.read_sources(BUILT_SOURCES), 2.8e-6)
-    worst_mv = float(result.rises.max()) * 1e3
     assert len(result.units) == 67
     assert result.rises.min() > 0
-    assert worst_mv <= 0.5, "a unit source sits %.3f mV above vss at 2.8 uA a unit" % worst_mv
+    assert ir_drop.check(result) == []
+
+
+def strapless_copy(path):
+    """Deliberate test bug (a planted fault): a copy of the built GDS without the metal4 vss straps over
+    the columns, but for the one that joins the pin's strap, and the number of straps removed."""
+    layout = db.Layout()
+    layout.read(BUILT_GDS)
+    top = layout.top_cell()
+    metal4 = layout.find_layer(71, 20)
+    shapes = top.shapes(metal4)
+    boxes = [shape.box for shape in shapes.each() if shape.is_box()]
+    assert len(boxes) == shapes.size()
+    pin = next(iter(top.shapes(layout.find_layer(71, 16)).each())).box
+
+    # the straps run between the buses, the metal4 boxes as wide as the mesh
+    mesh = db.Region(shapes).bbox()
+    buses = sorted((box for box in boxes if box.width() > 0.9 * mesh.width()), key=lambda box: box.bottom)
+    band = db.Box(mesh.left, buses[0].top, mesh.right, buses[-1].bottom)
+    pin_strap = next(box for box in boxes if box.contains(pin.center()))
+    pin_column = db.Region(db.Box(pin_strap.left, band.bottom, pin_strap.right, band.top))
+    pieces = (db.Region(shapes) & db.Region(band)).merged()
+    straps = pieces.not_interacting(pin_column)
+    kept = db.Region(shapes) - straps
+    shapes.clear()
+    shapes.insert(kept)
+    layout.write(str(path))
+    return str(path), straps.count(), pieces.count()
+
+
+def test_array_without_its_straps_breaks_the_bounds(tmp_path):
+    gds, removed, pieces = strapless_copy(tmp_path / "strapless.gds")
+    assert removed == pieces - 1 and removed > 0
+    result = ir_drop.solve(gds, ir_drop.read_sources(BUILT_SOURCES), 2.8e-6)
+    assert ir_drop.check(result) != []

@@ -192,7 +192,7 @@ class IdealRunner:
         elif name.endswith("_array"):
             values.update({"i_c%02d" % c: ideal_current(c, 8) for c in range(64)})
             values.update({"i_t%02d" % t: ideal_current(63, t) for t in range(16)})
-            values["vth_leg"] = 0.5
+            values["vth_probe"] = 0.5
         elif name.endswith("_stage1"):
             values.update(o1p_v=1.0, o1n_v=1.0, vcas_v=1.3, a1=A1)
             self._spectrum(folder, name, A1, 10e-9 * A1)
@@ -270,7 +270,7 @@ def test_bench_figures_of_the_ideal_circuit(tmp_path, capsys):
 
 @pytest.mark.parametrize("runner", [IdealRunner(garble="a1"), IdealRunner(drop="i_c17"),
                                     IdealRunner(garble="gm1_1_p004"), IdealRunner(temp_shift=5.0),
-                                    IdealRunner(drop="vth_leg")])
+                                    IdealRunner(drop="vth_probe")])
 def test_bench_refuses_missing_or_garbled_output(tmp_path, capsys, runner):
     assert model_bench.main([], bench_env(tmp_path), runner, root=str(tmp_path)) == 1
     assert capsys.readouterr().out == ""

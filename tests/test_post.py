@@ -1,4 +1,4 @@
-"""Tests of tg.post: the figures of the dnl, thd and function benches from their written data."""
+"""Tests of tg.post: the figures of the dnl, thd, function, array, codestep and startup benches from their written data."""
 
 import math
 import os
@@ -266,3 +266,46 @@ def test_post_codestep_short_record_fails(tmp_path):
 def test_post_codestep_missing_file_fails(tmp_path):
     with pytest.raises(post.PostError, match="missing"):
         post.post_codestep(str(tmp_path))
+
+
+def write_startup(folder, run, t, itail, target, vpin=0.7):
+    n = t.size
+    data = np.column_stack([t, itail, t, np.full(n, vpin), t, np.full(n, target)])
+    np.savetxt(os.path.join(folder, "startup_%s.txt" % run), data)
+
+
+def test_reach_time_known_answer():
+    # first-order rise to the target from 1 us: within 1 % after tau*ln(100)
+    tau = 0.5e-6
+    t, y = exp_settle(tau, t_start=1e-6, t_end=15e-6, final=100e-6)
+    assert post.reach_time(t, y, 100e-6, 1e-6, 0.01) == pytest.approx(tau * math.log(100), rel=0.01)
+
+
+def test_reach_time_stuck_at_zero_takes_the_whole_record():
+    # a bias resting without current never reaches the operating point's value
+    t = np.linspace(0, 15e-6, 1501)
+    assert post.reach_time(t, np.zeros_like(t), 100e-6, 1e-6, 0.01) == pytest.approx(14e-6)
+
+
+def test_reach_time_zero_target_fails():
+    t = np.linspace(0, 15e-6, 1501)
+    with pytest.raises(post.PostError):
+        post.reach_time(t, np.zeros_like(t), 0.0, 1e-6, 0.01)
+
+
+def test_post_startup_known_answer(tmp_path):
+    t, rise = exp_settle(0.5e-6, t_start=1e-6, t_end=15e-6, final=95e-6)
+    write_startup(tmp_path, "powerup", t, rise, 95e-6)
+    write_startup(tmp_path, "wake", t, np.zeros_like(t), 95e-6, vpin=1.67)
+    f = dict(post.post_startup(str(tmp_path)))
+    assert f["powerup_us"] == pytest.approx(0.5 * math.log(100), rel=0.01)
+    assert f["powerup_ratio"] == pytest.approx(1.0, abs=1e-4)
+    assert f["wake_us"] == pytest.approx(t[-1] * 1e6 - 1, rel=1e-6)
+    assert f["wake_ratio"] == 0 and f["wake_vpin_v"] == pytest.approx(1.67)
+
+
+def test_post_startup_missing_run_fails(tmp_path):
+    t, rise = exp_settle(0.5e-6, t_start=1e-6, t_end=15e-6, final=95e-6)
+    write_startup(tmp_path, "powerup", t, rise, 95e-6)
+    with pytest.raises(post.PostError):
+        post.post_startup(str(tmp_path))

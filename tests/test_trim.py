@@ -187,7 +187,7 @@ def test_main_prints_every_figure(tmp_path, capsys):
     assert f["sensitivity_s"] == pytest.approx(0.95, abs=1e-6)
     assert f["gain63_db"] == pytest.approx(24.05, abs=1e-6)
     assert f["gain63_untrimmed_db"] == pytest.approx(23.91, abs=1e-6)
-    assert f["leg_vth_v"] == pytest.approx(0.528739, abs=1e-6)
+    assert f["probe_vth_v"] == pytest.approx(0.528739, abs=1e-6)
     assert (tmp_path / ".spiceinit").read_text().count("set numdgt=10") == 1
 
 
@@ -281,7 +281,7 @@ def test_same_draws_refuses_what_is_not_a_threshold(value):
 
 
 def _with_vth(text, value):
-    return text.replace("vth_leg = 5.2873936802e-01", "vth_leg = " + value)
+    return text.replace("vth_probe = 5.2873936802e-01", "vth_probe = " + value)
 
 
 def test_main_fails_when_the_runs_drew_different_mismatch(tmp_path, capsys):
@@ -291,12 +291,12 @@ def test_main_fails_when_the_runs_drew_different_mismatch(tmp_path, capsys):
 
 
 def test_main_fails_without_the_corner_runs_threshold(tmp_path, capsys):
-    text = _case("corner_tt.log").replace("vth_leg = ", "x_leg = ")
-    assert "vth_leg" in _expect_failure(tmp_path, capsys, corner_text=text)
+    text = _case("corner_tt.log").replace("vth_probe = ", "x_leg = ")
+    assert "vth_probe" in _expect_failure(tmp_path, capsys, corner_text=text)
 
 
 def test_main_fails_on_a_garbled_threshold(tmp_path, capsys):
-    assert "vth_leg" in _expect_failure(tmp_path, capsys,
+    assert "vth_probe" in _expect_failure(tmp_path, capsys,
                                         trim_text=_with_vth(_case("trim_tt.log"), "5.28739e"))
 
 
@@ -308,4 +308,4 @@ def test_both_decks_read_the_leg_threshold_at_27_c_with_pd_high(tmp_path, capsys
         assert at > max(i for i, line in enumerate(lines) if line.startswith("ac "))
         tail = lines[at:]
         assert "alter vlpd dc = 1.8" in tail and "alter vlt3 dc = 0" in tail
-        assert "let vth_leg = " + trim.VTH_PROBE in tail
+        assert "let vth_probe = " + trim.VTH_PROBE in tail

@@ -14,6 +14,10 @@ the point on metal1 where that unit's source current enters the vss wiring. Ever
 current, since its source conducts at every code. The rise of a unit is its point's potential, and
 r_worst_ohm is the resistance from the pins to the worst unit's point with the other units idle.
 
+The array's bounds (check) apply at UNIT_CURRENT_UA. The worst unit may sit at most RISE_MAX_MV above the
+pin, and the unit rises may spread (max - min) by at most SPREAD_MAX_MV. The drawing without its metal4
+straps over the columns breaks both.
+
 A missing or unreadable GDS, no vss pin, an empty or garbled sources file, a source point off vss metal
 and a source with no metal path to a pin are refused (IrDropError).
 """
@@ -58,6 +62,8 @@ PIN_DATATYPE = 16
 CELL_MAX_UM = 1.0
 POINT_HALF_UM = 0.05               # a source or a bare label is a cell of 0.1 um about its point
 UNIT_CURRENT_UA = 2.8              # ff_hot unit current, the worst corner
+RISE_MAX_MV = 0.1
+SPREAD_MAX_MV = 0.02
 
 
 class IrDropError(ValueError):
@@ -431,12 +437,28 @@ def figures(result):
             ("pins", result.pins), ("nodes", result.nodes),
             ("rise_max_mv", result.rises[worst] * 1e3), ("rise_min_mv", result.rises[least] * 1e3),
             ("rise_mean_mv", float(np.mean(result.rises)) * 1e3),
+            ("rise_spread_mv", (result.rises[worst] - result.rises[least]) * 1e3),
             ("worst_unit", worst + 1), ("worst_x_um", result.units[worst].x),
             ("worst_y_um", result.units[worst].y),
             ("least_unit", least + 1), ("least_x_um", result.units[least].x),
             ("least_y_um", result.units[least].y),
             ("r_worst_ohm", result.r_worst)] + [
             ("unit_%d_rise_mv" % (i + 1), rise * 1e3) for i, rise in enumerate(result.rises)]
+
+
+def check(result):
+    """The array's bounds that result breaks, as sentences; empty when it meets both."""
+    if not math.isclose(result.unit_current, UNIT_CURRENT_UA * 1e-6, rel_tol=1e-9):
+        raise IrDropError("the bounds hold at %g uA a unit, not %g uA"
+                          % (UNIT_CURRENT_UA, result.unit_current * 1e6))
+    worst = float(result.rises[result.worst]) * 1e3
+    spread = worst - float(result.rises[result.least]) * 1e3
+    failures = []
+    if not worst <= RISE_MAX_MV:
+        failures.append("the worst unit sits %.4f mV above the vss pin, above %g mV" % (worst, RISE_MAX_MV))
+    if not spread <= SPREAD_MAX_MV:
+        failures.append("the unit rises spread by %.4f mV, above %g mV" % (spread, SPREAD_MAX_MV))
+    return failures
 
 
 def main(argv=None):

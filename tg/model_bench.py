@@ -54,8 +54,8 @@ def _preamble(title, header, netlist, override, klu=False):
 
 def _bias_lines(header):
     return [".include benches/ptat.inc"] + header_params(header) + [
-            "Vdd vdd 0 {vdd}", "Vsup vsup 0 {vdd}", "Vpd pd 0 0",
-            "xptat vsup 0 iref tg_ptat",
+            "Vdd vdd 0 {vdd}", "Vsup vsup 0 {vdd + ptat_dsup}", "Vpd pd 0 0",
+            "xptat vsup 0 iref 0 tg_ptat",
             "xb vdd 0 iref pd vbn vbc vbnb vbcb idac tg_bias"]
 
 
@@ -87,7 +87,7 @@ def macro_deck(header, netlist):
 
 def array_deck(header, netlist, override, v_high, vtail):
     """tg_dac on tg_trim, tail at vtail: i_cNN for codes 0..63 (trim 8), i_tNN for trims 0..15 (code 63),
-    then vth_leg as tg.trim reads it. The trim point keeps the corner macro's vtail: the array's current
+    then vth_probe as tg.trim reads it. The trim point keeps the corner macro's vtail: the array's current
     moves 0.01 % for 0.1 V."""
     lines = _preamble("the drawn array on tg_trim, tail held at the macro's code-63 voltage",
                       header, netlist, override, klu=True)
@@ -103,10 +103,10 @@ def array_deck(header, netlist, override, v_high, vtail):
         levels = dict(bits(code, GAIN_BITS), **bits(trim, TRIM_BITS))
         lines += ["alter v%s dc = %.6g" % (b, v_high * levels[b]) for b in GAIN_BITS + TRIM_BITS]
         lines += ["op"] + _print("i_" + label, "-i(vsense)") + ["destroy all"]
-    lines += ["* leg threshold at zero bias, as the trim bench reads it",
+    lines += ["* probe threshold at zero bias, as the trim bench reads it",
               "option temp=%g" % VTH_TEMP, "alter vpd dc = %.6g" % v_high]
     lines += ["alter v%s dc = 0" % b for b in GAIN_BITS + TRIM_BITS]
-    lines += ["op"] + _print("vth_leg", VTH_PROBE.replace("xdut.", ""))
+    lines += ["op"] + _print("vth_probe", VTH_PROBE.replace("xdut.", ""))
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -236,11 +236,11 @@ def run_blocks(which, env, runner, vtail):
         override, vdd, temp = (TRIM_TEMP, TRIM_VDD), TRIM_VDD, TRIM_TEMP
     labels = ["i_c%02d" % c for c in range(model.N_CODES)] + ["i_t%02d" % t for t in range(N_TRIM)]
     v = _run(runner, folder, which + "_array", array_deck(header, netlist, override, vdd, vtail),
-             labels + ["vth_leg"], vdd, temp)
+             labels + ["vth_probe"], vdd, temp)
     codes = [v["i_c%02d" % c] for c in range(model.N_CODES)]
     trims = [v["i_t%02d" % t] for t in range(N_TRIM)]
     block = {"vdd": vdd, "temp": temp, "code_currents": codes, "trim_currents": trims,
-             "vth_leg": v["vth_leg"]}
+             "vth_probe": v["vth_probe"]}
 
     name = which + "_stage1"
     v = _run(runner, folder, name, stage1_deck(header, netlist, override, name, codes[FULL_CODE]),
@@ -285,7 +285,7 @@ def simulate(env, runner=run_ngspice, root=None):
     blocks = {"corner_name": env.get("SIGNOFF_CORNER", "?"), "macro": macro}
     for which in ("corner", "trim"):
         blocks[which] = run_blocks(which, e, runner, macro["vtail63"])
-    same_draws(blocks["trim"]["vth_leg"], blocks["corner"]["vth_leg"])
+    same_draws(blocks["trim"]["vth_probe"], blocks["corner"]["vth_probe"])
     return blocks
 
 

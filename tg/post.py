@@ -38,6 +38,11 @@ CODESTEP_EDGES = ((31, 32, 1e-6), (32, 31, 3e-6), (31, 62, 5e-6), (62, 63, 7e-6)
 CODESTEP_WINDOW = 2e-6
 CODESTEP_SETUP = ((31, 62),)
 CODESTEP_TOL = 1e-3       # settled within 0.1 % of the code-63 output
+
+# startup bench timeline (benches/startup.sp): both runs start at 1 us (supply ramp end, pd edge)
+STARTUP_BEGIN = 1e-6
+STARTUP_END = 15e-6
+STARTUP_TOL = 0.01        # tail current within 1 % of the operating point's
 CODESTEP_TAIL = 0.25      # the last quarter of a window must already lie within half the band
 
 
@@ -160,6 +165,32 @@ def post_thd(folder):
             ("vout_mvpp", worse_vpp), ("vout_t8_mvpp", vpp8), ("vout_t0_mvpp", vpp0)]
 
 
+def reach_time(t, y, target, t_start, tol):
+    """Time from t_start until y stays within tol*|target| of target to the record's end; the whole
+    record after t_start when its last sample is still outside."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.size < 2 or t.size != y.size or not (t[0] <= t_start < t[-1]):
+        raise PostError("start %g not inside the record" % t_start)
+    if not (math.isfinite(target) and target != 0):
+        raise PostError("target %r has no band" % target)
+    out = (t > t_start) & (np.abs(y - target) > tol * abs(target))
+    if not np.any(out):
+        return 0.0
+    return float(t[np.nonzero(out)[0][-1]] - t_start)
+
+
+def post_startup(folder):
+    figures = []
+    for run in ("powerup", "wake"):
+        t, itail, vpin, iop = read_columns(os.path.join(folder, "startup_%s.txt" % run), 3)
+        target = float(iop[-1])
+        figures += [("%s_us" % run, 1e6 * reach_time(t, itail, target, STARTUP_BEGIN, STARTUP_TOL)),
+                    ("%s_ratio" % run, float(itail[-1]) / target),
+                    ("%s_vpin_v" % run, float(vpin[-1]))]
+    return figures
+
+
 def post_function(folder):
     t, out, inp = read_columns(os.path.join(folder, "function.txt"), 2)
     wake = settle_time(t, out, WAKE_PD_FALL, WAKE_END, WAKE_TOL)
@@ -231,7 +262,7 @@ def post_codestep(folder):
     return figures
 
 
-POSTS = {"array": post_array, "dnl": post_dnl, "thd": post_thd, "function": post_function,
+POSTS = {"startup": post_startup, "array": post_array, "dnl": post_dnl, "thd": post_thd, "function": post_function,
          "codestep": post_codestep}
 
 

@@ -41,7 +41,7 @@ _FAILURE_MARKS = (
 
 
 # the bench model's parameters (benches/ptat.inc), which a run may set with signoff's `at`
-PTAT_PARAMS = ("ptat_scale", "ptat_segments")
+PTAT_PARAMS = ("ptat_scale", "ptat_segments", "ptat_ideal", "ptat_dsup")
 _PARAM = re.compile(r"^\s*\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.I)
 
 

@@ -14,7 +14,7 @@ simulations of the macro.
 The bench makes two ngspice runs at the corner's process and seed: trim.sp at 1.8 V and 27 C (code 32,
 the 16 trim codes) and corner.sp at the corner's own supply and temperature (code 63 at the picked and
 at the default trim). It stops unless each run reports the supply and temperature asked for, and unless
-both read the same threshold of one trim-leg device, so that a mismatch sample sees one set of draws.
+both read the same threshold of one device, so that a mismatch sample sees one set of draws.
 """
 
 import math
@@ -44,16 +44,17 @@ GAIN_FREQ_HZ = 10e3         # gain is taken at 10 kHz (locked limits file, heade
 I_TAIL_PROBE = ("@m.xdut.xs2.xm1.msky130_fd_pr__nfet_01v8[id]"
                 " + @m.xdut.xs2.xm2.msky130_fd_pr__nfet_01v8[id]")
 
-# One device of trim leg 1 (the one at vss). With pd high and trim 0 every node of the leg sits at vss,
-# so its threshold depends only on the temperature and its own mismatch draw.
-VTH_PROBE = "@m.xdut.xt.xl1s0.msky130_fd_pr__nfet_01v8[vth]"
+# tg_trim's power-down device on idac. With pd high it conducts and holds idac at vss, so all its
+# terminals sit at vss and its threshold depends only on the temperature and its own mismatch draw. (A
+# leg device's inner nodes float in power-down, and their few millivolts moved its threshold by microvolts.)
+VTH_PROBE = "@m.xdut.xt.xpdt.msky130_fd_pr__nfet_01v8[vth]"
 VTH_TEMP = 27.0
 VTH_TOL_V = 1e-6            # one draw's sigma is about 1.5 mV
 
 GAIN_BITS = ("g5", "g4", "g3", "g2", "g1", "g0")
 TRIM_BITS = ("t3", "t2", "t1", "t0")
 FIGURES = ("gain63_db", "gain63_untrimmed_db", "step_max_db", "down_pct", "up_pct",
-           "trim_code", "sensitivity_s", "g32_target_db", "leg_vth_v")
+           "trim_code", "sensitivity_s", "g32_target_db", "probe_vth_v")
 
 
 # ---- the trim arithmetic ------------------------------------------------------------------------
@@ -143,7 +144,7 @@ def deck_text(title, header, netlist, v_high, points, override=None):
     g_LABEL (linear gain) and it_LABEL (stage-2 tail current, A). override: (temp, vdd) written
     after the header. v_high: the level of a 1 on the code pins (the supply the run is at).
     Before the points the run prints vdd_chk and temp_chk from an operating point; after them,
-    vth_leg (VTH_PROBE at VTH_TEMP, pd high, every code and trim bit 0).
+    vth_probe (VTH_PROBE at VTH_TEMP, pd high, every code and trim bit 0).
     """
     lines = ["* Texel-Gain trim bench: " + title, ".include %s" % header, ".option klu"]
     if override is not None:
@@ -166,11 +167,11 @@ def deck_text(title, header, netlist, v_high, points, override=None):
                   "let it_%s = %s" % (label, I_TAIL_PROBE),
                   "print g_%s" % label, "print it_%s" % label,
                   "destroy all"]
-    lines.append("* leg threshold at zero bias, the same in both runs")
+    lines.append("* probe threshold at zero bias, the same in both runs")
     lines.append("option temp=%g" % VTH_TEMP)
     lines.append("alter vlpd dc = %.6g" % v_high)
     lines += ["alter vl%s dc = 0" % b for b in GAIN_BITS + TRIM_BITS]
-    lines += ["op", "let vth_leg = %s" % VTH_PROBE, "print vth_leg", "destroy all"]
+    lines += ["op", "let vth_probe = %s" % VTH_PROBE, "print vth_probe", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -183,7 +184,7 @@ def check_conditions(values, vdd, temp, run):
 
 def _run(runner, folder, name, text, labels, vdd, temp):
     out = runner(text, folder, name)
-    names = (["vdd_chk", "temp_chk", "vth_leg"] + ["g_" + s for s in labels]
+    names = (["vdd_chk", "temp_chk", "vth_probe"] + ["g_" + s for s in labels]
              + ["it_" + s for s in labels])
     values = read_values(out, names)
     check_conditions(values, vdd, temp, name)
@@ -191,12 +192,12 @@ def _run(runner, folder, name, text, labels, vdd, temp):
 
 
 def same_draws(vth_trim, vth_corner, tol=VTH_TOL_V):
-    """Raises SimulationError unless the two runs' leg thresholds (V) agree within tol."""
+    """Raises SimulationError unless the two runs' probe thresholds (V) agree within tol."""
     for value in (vth_trim, vth_corner):
         if not math.isfinite(value) or not 0.1 < value < 1.5:
-            raise SimulationError("leg threshold %r V is not a threshold" % value)
+            raise SimulationError("probe threshold %r V is not a threshold" % value)
     if abs(vth_trim - vth_corner) > tol:
-        raise SimulationError("the two runs drew different mismatch: leg threshold %.7f V in the "
+        raise SimulationError("the two runs drew different mismatch: probe threshold %.7f V in the "
                               "trim run, %.7f V in the corner run" % (vth_trim, vth_corner))
 
 
@@ -217,7 +218,7 @@ def trim_bench(env, runner=run_ngspice, root=None):
     text = deck_text("code 32, trim codes 0..15, at 1.8 V and 27 C", header, netlist,
                      TRIM_VDD, points, override=(TRIM_TEMP, TRIM_VDD))
     v = _run(runner, folder, "trim", text, labels, TRIM_VDD, TRIM_TEMP)
-    vth_trim = v["vth_leg"]
+    vth_trim = v["vth_probe"]
     g32 = np.array([v["g_" + s] for s in labels])
     i_tail = np.array([v["it_" + s] for s in labels])
     if np.any(g32 <= 0):
@@ -235,8 +236,8 @@ def trim_bench(env, runner=run_ngspice, root=None):
     text = deck_text("code 63, picked and default trim, at the corner", header, netlist,
                      vdd, points)
     v = _run(runner, folder, "corner", text, ["pick", "default"], vdd, temp)
-    same_draws(vth_trim, v["vth_leg"])
-    figures["leg_vth_v"] = vth_trim
+    same_draws(vth_trim, v["vth_probe"])
+    figures["probe_vth_v"] = vth_trim
     for key in ("g_pick", "g_default"):
         if v[key] <= 0:
             raise SimulationError("corner run: %s is not positive" % key)

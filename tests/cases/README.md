@@ -8,8 +8,8 @@ numdgt=10), with values typed in so that each figure has a known answer. No simu
   G32* = 18.6046 dB with c = 0), step_max_db 0.14, down_pct 100*(1 - 10^(-1.12/20)) = 12.098,
   up_pct 100*(10^(0.98/20) - 1) = 11.943, sensitivity_s 0.95.
 - `corner_tt.log`: the corner run at tt (1.8 V, 27 C): g_pick 24.05 dB, g_default 23.91 dB.
-- Both runs end with the threshold of trim leg 1's device at zero bias, vth_leg = 0.52873936802 V, the
-  same in both (one sample's draws). Known answer: leg_vth_v 0.528739.
+- Both runs end with a probe device's threshold at zero bias, vth_probe = 0.52873936802 V (recorded when
+  the probe was trim leg 1's device), the same in both (one sample's draws). Known answer: probe_vth_v 0.528739.
 - `ngspice_error.log`: the error lines ngspice printed when a probe named a device that does not
   exist (taken from a run of the trim deck with a wrong device name).
 
