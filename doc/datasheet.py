@@ -132,12 +132,13 @@ def read_figures(path, names):
 
 
 _WHERE_SAMPLE = re.compile(r"^(\w+) sample (\d+)$")
+_WHERE_AT = re.compile(r"^(\w+)((?: \w+=[-+\w.]+)+)$")      # a row's at values: "ff_hot ptat_dsup=-0.05"
 _WHERE_STATISTIC = re.compile(r"^(\w+), (.+)$")
 
 
 def read_values_csv(path):
     """Rows of spec/values.csv as dicts: row, where, kind (corner, sample or statistic), corner,
-    sample, value, unit, netlist."""
+    sample, at (the run folder's suffix of a row's at values, or ""), value, unit, netlist."""
     _need_file(path)
     with open(path) as f:
         lines = f.read().splitlines()
@@ -158,7 +159,12 @@ def read_values_csv(path):
             raise DatasheetError("%s line %d: value is not finite" % (path, number))
         m = _WHERE_SAMPLE.match(where)
         s = _WHERE_STATISTIC.match(where)
-        if m:
+        a = _WHERE_AT.match(where)
+        at = ""
+        if a:
+            kind, corner, sample = "corner", a.group(1), None
+            at = "".join("_%s_%s" % tuple(pair.split("=")) for pair in a.group(2).split())
+        elif m:
             kind, corner, sample = "sample", m.group(1), int(m.group(2))
         elif s:
             kind, corner, sample = "statistic", s.group(1), None
@@ -166,7 +172,7 @@ def read_values_csv(path):
             kind, corner, sample = "corner", where, None
         else:
             raise DatasheetError("%s line %d: can't read where %r" % (path, number, where))
-        rows.append(dict(row=name, where=where, kind=kind, corner=corner, sample=sample,
+        rows.append(dict(row=name, where=where, kind=kind, corner=corner, sample=sample, at=at,
                          value=value, unit=unit, netlist=netlist))
     if not rows:
         raise DatasheetError("%s: no rows" % path)
@@ -920,7 +926,7 @@ def netlist_word(inp, bench, rows):
         return "model"
     words = set()
     for r in rows:
-        folder = r["corner"] if r["kind"] != "sample" else "%s_sample_%d" % (r["corner"], r["sample"])
+        folder = r["corner"] + r.get("at", "") if r["kind"] != "sample" else "%s_sample_%d" % (r["corner"], r["sample"])
         if r["kind"] == "statistic":
             folder = "%s_sample_1" % r["corner"]
         folder = os.path.join(inp.run, "spec", bench, folder)

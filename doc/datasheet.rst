@@ -29,41 +29,62 @@ outp, outn     analog   output     2 pF a side (the ADC's sampling capacitor); c
                                    code and supply, see `Output common mode`_
 iref           analog   input      PTAT current into the pin from the chip's bias generator, 10 uA
                                    at 27 C, made as ΔVBE across a res_high_po resistor 1.41 um wide
-                                   drawn as one segment of 22.13 um (see `The bias current`_); the
-                                   source must hold its current with the pin at least 0.3 V under vdd
-pd             digital  input      static CMOS level from vdd; 1 powers the macro down and parks iref
-                                   at vdd
+                                   drawn as one segment of 22.13 um; the pin sits at 0.69 to 0.74 V,
+                                   at least 0.88 V under vdd (see `The bias current`_)
+pd             digital  input      static CMOS level from vdd; 1 powers the macro down and opens
+                                   the iref path
 g5 .. g0       digital  input      static CMOS levels from vdd, gain code 0 to 63, g5 the MSB
 t3 .. t0       digital  input      static CMOS levels from vdd, trim code 0 to 15, t3 the MSB;
                                    default 8 (1000)
 ============== ======== ========== ===================================================================
 
 With pd high, tg_bias and tg_trim pull every gate line of the sinks to vss, so the whole macro draws
-only leakage, and tg_bias parks iref at vdd. A generator shared with other blocks may stay on: fed from
-the supply, it then sits at its compliance and gives no current into the pin (row ``iref_powerdown``).
+only leakage, and tg_bias opens iref's path. A generator shared with other blocks may stay on: its output
+then rises to its own supply, and with that supply 50 mV below or above vdd at most 0.94 nA flows into the
+pin at ff_hot (row ``iref_powerdown``, run D4, extracted array).
 The code and trim pins feed transistor-level inverters and drivers inside the macro and draw no static
 current.
 
 The bias current
 ----------------
 
+iref enters through a low-drop switch into a wide-swing cascoded diode, so the pin sits at V_GS of the
+L 6 mirror device, 0.69 to 0.74 V over the corners. The generator must meet these requirements, which keep
+the gain at code 63 within 0.1 dB of its trim point:
+
+===================== ================================================================================
+requirement           value
+===================== ================================================================================
+current               10 uA at 27 C, PTAT, from a res_high_po resistor as described below
+compliance            full current with its output at vdd - 0.88 V
+output resistance     at least 23 V divided by the current: 3.3 MΩ at 7 uA (ss, -40 C), 1.7 MΩ at 13.5 uA
+                      (ff, 85 C); from the trim point to a corner its output moves by up to 0.21 V
+                      against its own supply, and 1 % of iref moves the gain by 0.112 dB
+supply                within 50 mV of vdd; it may stay on while pd is high
+===================== ================================================================================
+
+The bench model ``benches/ptat.inc`` ends in an NMOS diode and cascoded copy and a PMOS diode and copy of
+L 2; against an ideal source it moves the gain's drift from the trim point by -0.062 to +0.047 dB (row
+``iref_source_shift``, run D4, extracted array).
+
 The gain's temperature behaviour assumes the generator of the bench model ``benches/ptat.inc``: ΔVBE =
 (kT/q)·ln 8 across a res_high_po resistor 1.41 um wide, drawn as one segment of 22.13 um. The loads are
 chains of 1 um segments, whose contacts carry about half of each segment's resistance with a smaller
 temperature coefficient, and that difference offsets the weak-inversion pair's loss of gain at cold. The
-gain at code 63 moves by 0.100 to 0.112 dB for each per cent of error in iref at the five corners (ac
-bench with the PTAT current 1 % low and high, run P1: ``make ptat`` at commit 820f7ac, extracted); the
+gain at code 63 moves by 0.1115 to 0.1119 dB for each per cent of error in iref at the five corners (ac
+bench with the PTAT current 1 % low and high, run P2: the commands of ``make ptat`` on commit fc5afda,
+extracted); the
 trim removes an error that holds at 27 C and 1.8 V, not one that drifts. A generator whose resistor is
 built from 1 um segments (two parallel chains of 21, 10.07 uA at 27 C) loses the offset:
 
 ============================== ======= ======= ======= ========== ==========
 trimmed gain at code 63 (dB)   tt      ss_cold ff_hot  ss_hot_low ff_hot_low
 ============================== ======= ======= ======= ========== ==========
-R_ptat one 22.13 um segment    24.15   23.84   24.17   23.84      23.83
-R_ptat 1 um segments           24.24   23.70   24.28   23.93      23.94
+R_ptat one 22.13 um segment    24.23   23.91   24.28   23.96      24.00
+R_ptat 1 um segments           24.17   23.77   24.40   24.07      24.12
 ============================== ======= ======= ======= ========== ==========
 
-Trim bench, run P1 for the segments and |run| for one segment, extracted; the limits are 23.6 to
+Trim bench, run P2 for the segments and |run| for one segment, extracted; the limits are 23.6 to
 24.4 dB.
 
 Default conditions
@@ -83,8 +104,9 @@ load                  2 pF a side, the kit's MIM capacitor, 31.47 um square
 trim code             8 (1000)
 gain code             63 where a figure states no code
 bias                  ``benches/ptat.inc``: ΔVBE = (kT/q)·ln 8 across a res_high_po resistor 1.41 um
-                      wide and 22.13 um long, pushed into iref from its own supply; it stays on
-                      while pd is high, as a shared generator would
+                      wide and 22.13 um long, copied into iref through an NMOS diode and cascoded
+                      copy and a PMOS diode and copy of L 2 on its own supply; it stays on while pd
+                      is high, as a shared generator would
 digital pins          driven from vdd through ``sky130_fd_sc_hd__buf_2`` cells, for real edges
 gain                  (outp - outn)/(inp - inn) at 10 kHz
 ===================== ================================================================================
@@ -251,9 +273,10 @@ Power
 .. figure:: ds_power.png
    :width: 100%
 
-   Supply power at code 63, and with pd high the current drawn from vdd and the current that the PTAT
-   generator, left on, pushes into iref, from the power bench of |run| (extracted) at the corners at which
-   the rows set them.
+   Supply power at code 63, and with pd high the settled current drawn from vdd and the current that the
+   PTAT generator, left on with its supply at vdd, pushes into iref, from the power bench of |run|
+   (extracted) at the corners at which the rows set them. Row ``iref_powerdown`` itself is judged with the
+   generator's supply 50 mV below and above vdd; its figures are in the characteristics table.
 
 Gain-code changes
 -----------------
@@ -267,8 +290,9 @@ Gain-code changes
 
 The codes may change while a signal is present. Every step settles within 0.1 % of full scale in the time
 of row ``codestep_settle``. The steps of one LSB at the major carry (31 to 32 and back) first err by
-several times their own size (row ``codestep_glitch``, reported): a unit that turns on first discharges
-its cascode's floating source, so the tail is short of current for 5 to 10 ns.
+several times their own size (row ``codestep_glitch``, reported, above its aim of 3): each bit's dump
+line switches one inverter delay after its select line, and a unit's internal node swings about 0.8 V
+between the two states, so the tail is short of current for 5 to 10 ns.
 
 Offset
 ------

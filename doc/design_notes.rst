@@ -5,7 +5,12 @@ Texel-Gain: design notes
 Each design failure met while building the macro: symptom, cause, fix. Figures name the run that gave them.
 
 Runs named here: C1 is ``make check`` in a fresh clone of commit 6163920 on 2026-12-22, on the schematic
-with estimated wire capacitance.
+with estimated wire capacitance. D4 is ``signoff run`` on both configurations at commit fc5afda on
+2026-12-23. B0 is the trim bench at the five corners on the circuit of commit 70f9bcd with the first
+transistor generator model (below); B1 is the trim, source and power benches at the five corners on the
+circuit of commit 70f9bcd with the generator model and benches of commit fc5afda. T3 is the command of
+``make trim-mismatch`` (30 samples at ss_cold and ff_hot) on the cells and benches of commit fc5afda. All of
+them simulate tg_dac from its extraction and the other blocks from their schematics.
 
 Block figures of the first cut
 ------------------------------
@@ -297,6 +302,96 @@ unit currents. A wider diode (2/6 at four units) had lowered vgc by 28 mV and le
 under vdsat at ss_hot_low; four copies of the old device keep every headroom figure where it was. The worst
 step now settles in 0.233 us (63 to 0 at ss_cold); the supply power at tt rose from 0.780 to 0.809 mW
 (codestep, ac and power benches at the five corners, commit 838d278).
+
+Bias input and supply term
+--------------------------
+
+**A generator built of transistors took the trimmed gain out of the band.**
+Symptom: with the bench's generator ending in kit transistors (first model: an NMOS diode and copy W/L
+10/2 and a PMOS diode and copy 20/2, none cascoded), the trimmed gain at code 63 on the earlier circuit read
+24.17, 23.40, 24.43, 23.72 and 23.76 dB at tt, ss_cold, ff_hot, ss_hot_low and ff_hot_low (run B0) against
+24.15, 23.84, 24.17, 23.84 and 23.83 dB with the ideal source (run D3): two corners outside 23.6 to 24.4 dB.
+Cause: two parts. The pin sat at 1.156 V at ss_cold, 0.46 V under vdd, so the generator's PMOS copy had
+little V_DS to spare. And the generator's own NMOS copy, whose drain sits at its PMOS diode (0.36 V at
+ss_cold against 0.61 V at the trim point), lost 3.3 % by itself: an L 2 NMOS gains 4.0 % from 0.36 to 0.7 V
+of V_DS at ss_cold (one-device sweep). With the new input alone that model still gave iref 4.2 % under the
+ideal source at ss_cold and moved the gain 0.41 dB from its trim point (source bench).
+Fix: the macro's input was lowered (next note), and the model's NMOS copy is cascoded, as a reference
+distribution that has to hold its current over the supply would be drawn; the PMOS diode and copy of L 2
+keep the output resistance, compliance and reverse conduction that the pin sees. The README states what a
+generator must hold. With the final model (NMOS 40/2 with a cascode, PMOS 80/2) the earlier circuit reads
+24.24, 23.68, 24.32, 23.77 and 23.91 dB, iref 0.52 % to 1.41 % under the ideal source, and the generator's
+share of the drift is -0.095 dB at ss_cold and +0.063 dB at ff_hot (run B1).
+
+**iref's pin sat 0.46 V under vdd at ss_cold.**
+Cause: iref entered at vbc = vbn + 0.2 V through a PMOS-only switch that dropped 286 mV at ss_cold.
+Fix: iref enters an NMOS switch (10/0.15, gate on pdb) into a wide-swing cascoded diode, so the pin sits at
+V_GS of the L 6 mirror device; the switch drops 20 mV at ss_cold with 8 uA and leaks 27 pA off at ff_hot
+(one-device operating points). The cascode gate vbc comes from its own branch, fed by an uncascoded copy of
+the input device. vdd - V(iref) went from 0.727, 0.464, 0.965, 0.608 and 0.645 V (run B1) to 1.103, 0.895,
+1.289, 0.886 and 0.926 V (run D4) at the five corners. A switch in the gate line instead of the current path
+would carry no current, but with vbn's 13 pF of sink gates behind it its resistance puts a second pole in
+the diode's loop; it was not used.
+
+**Fed from a copy that its own line cascodes, the bias rested without current.**
+Symptom: with the cascode-bias branch fed from a copy cascoded by vbc, the tail current stayed at zero for
+the whole 14 us after a supply ramp and after pd fell at ss_cold, the generator's supply 50 mV above or
+below vdd, while an operating point of the same circuit found the normal state (startup bench, the planted
+fault bias_branch_cascoded, run D4). Cause: with vbc at vss the input cascode and the branch's copy are
+both off, and iref only rises to the generator's supply. Fix: the branch is fed by an uncascoded copy of
+the input device; power-up and wake take 6.2 and 6.5 us at ss_cold (run D4).
+
+**With the generator's supply off vdd by 50 mV, iref carried 2.3 uA in power-down.**
+Symptom: iref parked at vdd by a PMOS took +2.30 uA from a generator 50 mV above vdd and gave -2.31 uA to
+one 50 mV below, at ff_hot (power bench, run B1). Fix: in power-down the iref switch opens and nothing holds
+the pin; 0.86 and 0.94 nA flow at ff_hot (run D4).
+
+**The DAC current moved -0.85 % and +0.48 % with the supply.**
+Symptom: the tail current at code 63 moved -0.854 % from 1.8 to 1.62 V and +0.480 % to 1.98 V at tt (source
+bench, run B1). Cause: copies whose drains follow vdd: tg_bias's PMOS copy (-0.31 %), the trim mirror's
+output legs, whose drains sat on the mirror turn's diode (0.36 V at 1.62 V) at the edge of saturation
+(-0.40 %), and the mirror turn (-0.13 %; scratch supply scans of the macro at tt, ideal source).
+Fix, in steps measured by the same scans at five corners:
+
+- A regular PMOS of W/L 10 needs V_SG = 1.29 V at 10 uA at ss_cold and leaves 0.33 V for the NMOS stack
+  under it, so no cascode fits; the low-threshold PMOS needs 0.85 V. tg_bias's distribution and the mirror
+  turn are low-threshold devices with cascodes whose gates sit a resistor's drop under the diode's.
+- The turn uncascoded moved the current -0.37 %: the low-threshold device's output conductance.
+- With the trim mirror's cascode gates on idac the legs' top devices kept 2 to 31 mV over V_dsat hot and at
+  tt. The legs' gates now sit 0.1 V under idac (xri), which lifts their drains to 0.34 to 0.52 V, 106 to
+  122 mV over V_dsat.
+- A wide-swing turn whose cascode gate came from a weak diode left its cascode 190 mV under V_dsat at
+  ff_hot: a low-threshold V_SG of 0.45 V cannot hold a diode and its cascode. The turn's cascode gate sits
+  0.18 V under the diode's instead, which keeps both at least 68 mV over V_dsat.
+- With idac 0.1 V higher, tg_bias's output cascode fell 6 mV under V_dsat at ss_hot_low; the copies are
+  W/L 20 and their cascodes W/L 40 with a 0.25 V offset.
+
+The tail current now moves -0.139 % and +0.123 % at tt (run D4), and every headroom item keeps at least
+65.7 mV.
+
+**The trim bench's probe device read two thresholds in one sample.**
+Symptom: in 2 of 30 samples at ss_cold the probe's threshold differed by 5.2 mV between the bench's two runs
+(by 1.1 uV in one sample with the ideal source), and the bench stopped. Cause: in power-down the legs'
+buses and inner nodes floated; the operating point fell back to a transient one and left millivolts on
+them, which moved the probe's threshold through DIBL. Fix: vdi and vgo are pulled to vss in power-down, and
+the probe is the power-down device on idac, whose terminals all sit at vss.
+
+**The generator's own mismatch widened the trimmed spread.**
+Symptom: over 30 samples at ss_cold the trimmed gain read 23.615 to 24.047 dB with the generator's devices
+of 10/2 and 20/2 (untrimmed sigma 0.41 dB), against 23.807 to 24.060 dB (0.22 dB) with the ideal source.
+Cause: the copies' mismatch is a ratio error in proportion to gm/ID, which grows at cold, so the trim at
+27 C leaves part of it. Fix: the model's devices are 40/2 and 80/2 (80 and 160 um²), which keep each copy
+near 1 %: 23.683 to 24.010 dB at ss_cold and 24.130 to 24.346 dB at ff_hot (untrimmed sigma 0.33 and
+0.21 dB, run T3). The aim of 0.2 dB inside the band is not met (``signoff/pending``, trim_margin).
+
+**The power-down current read 1.1 uA at single points and 36 nA as an average.**
+Symptom: i(Vdd) found at single points after pd at ff_hot read 1.0 to 1.1 uA from 25 us to 2.5 ms, while the
+power-down operating point gave 36 nA. Cause: single points of the supply current in a quiet transient
+with long steps; averaged over 300 to 400 us it read 36.4 nA. At tt the average falls slowly: 45, 11, 4.3
+and 3.0 nA over 30 to 40, 60 to 80, 120 to 170 and 170 to 220 us, against 0.52 nA at the operating point.
+Fix: the power bench averages 40 us from the power-down operating point and prints the change between the
+window's halves. The low-threshold copies leak 6.7 to 10 nA each at ff_hot, so the macro draws 36 nA there
+against 5.1 nA before (runs D4, B1).
 
 Model
 -----

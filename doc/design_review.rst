@@ -6,13 +6,17 @@ Each fault that the reviews of the plan found, with its failing case, its severi
 for none), the test or run that covers it and its latest figure. DR-1 to DR-10 come from the first review
 of the plan, cases 1 and 2 from the second, DR-11 to DR-16 from the review of the changed plan (the trim
 under mismatch, the array split out and drawn, the model), DR-17 to DR-31 from the review of the built
-macro and of the plan's later parts. DR-22 to DR-31 concern parts not built yet; each stands in
-``signoff/pending`` until it is. Severity: high where a binding row or a check
-fails, medium where a figure is misread or a margin is gone, low where the fault is one of form.
+macro and of the plan's later parts, DR-32 to DR-44 from the fourth review (the bias input, the supply
+term, the drawing's own checks) and from its reading of the later work. DR-22 to DR-31, DR-40 to DR-42 and
+DR-44 concern parts not built yet; each stands in ``signoff/pending`` until it is. Severity: high where a
+binding row or a check fails, medium where a figure is misread or a margin is gone, low where the fault is
+one of form.
 
-Figures come from run D3, ``signoff run`` on both configurations at commit a717475 on 2026-12-23, unless
-a row names another run (runs K1, P1 and T2 are described in ``doc/design_notes.rst`` and the README). The macro is simulated with tg_dac extracted from its layout (C only) and every other
-block from its schematic (transistors with junction areas and estimated wire capacitance). Corners: tt,
+Figures come from run D4, ``signoff run`` on both configurations at commit fc5afda on 2026-12-23, unless a
+row names another run (runs B1, K1, P2, T2 and T3 are described in ``doc/design_notes.rst`` and the
+README); rows DR-1 to DR-31 kept their run D3 figures where D4 does not judge them. The macro is simulated
+with tg_dac extracted from its layout (C only), every other block from its schematic (transistors with
+junction areas and estimated wire capacitance) and iref from the transistor generator model. Corners: tt,
 ss_cold, ff_hot and the project's ss_hot_low and ff_hot_low (ss or ff, resistors low, 1.62 V, 85 C).
 Figures that no row judges are read from that run's bench logs.
 
@@ -137,26 +141,26 @@ Figures that no row judges are read from that run's bench logs.
    * - DR-17
      - ff_hot, pd high, the PTAT generator left on: 13.45 uA flows into iref and through the park device to vss
      - high
-     - iref parked at vdd by a PMOS, the iref switch a PMOS alone (its NMOS half leaked 0.62 uA from iref at vdd); the bench model stays on in pd
-     - power (iref_pd_ua), row iref_powerdown at ff_hot, fault iref_park_to_vss
-     - 2.4e-05 uA at ff_hot (13.45 uA before the repair); fault caught in run D3
+     - the bench model stays on in pd; iref's path opens in pd (the park at vdd of run D3 gave way to it, see DR-33)
+     - power (iref_pd_ua), row iref_powerdown at ff_hot with the generator's supply 50 mV below and above vdd, fault iref_switch_always_on
+     - 0.86 and 0.94 nA at ff_hot (13.45 uA before the first repair); fault caught in run D4
    * - DR-18
      - the drift compensation needs R_ptat of one 22 um segment, and no pin requirement says so
      - medium
      - the iref pin requirement names the resistor and the gain's sensitivity to iref; R_ptat of 1 um segments recorded at every corner; 30-sample trim runs at ss_cold and ff_hot
-     - ``make ptat`` (run P1), ``make trim-mismatch`` (run T2), README and datasheet
-     - 0.100 to 0.112 dB per % of iref; trimmed gain with 1 um segments 23.70 (ss_cold) to 24.28 dB (ff_hot); 30 samples: 23.758 to 23.975 dB at ss_cold, 24.122 to 24.271 dB at ff_hot (aim of 0.2 dB inside the band not met: pending row trim_margin)
+     - ``make ptat`` (run P2), ``make trim-mismatch`` (run T3), README and datasheet
+     - 0.1115 to 0.1119 dB per % of iref; trimmed gain with 1 um segments 23.77 (ss_cold) to 24.40 dB (ff_hot); 30 samples: 23.683 to 24.010 dB at ss_cold, 24.130 to 24.346 dB at ff_hot (aim of 0.2 dB inside the band not met: pending row trim_margin)
    * - DR-19
      - tt, extracted array, 3 mV in: 31 to 32 steps the output 0.72 mV and errs first by 19.1 mV; 0 to 63 settles in up to 0.64 us
      - high
      - vss shields beside vgn, tail and vgc; equal select and dump drivers per bit; vgc from four unit currents; the buffer biased from its own diode, so the outputs' common-mode steps stay out of vbn and idac; vgn not decoupled (it slowed the large step)
      - codestep bench, rows codestep_settle (at most 0.5 us) and codestep_glitch (reported, aim 3)
-     - worst settling 0.173 to 0.233 us over the five corners (0.41 to 0.64 us on the old drawing, run K1); worst error 4.8 to 9.3 times the step (25.7 to 28.9 before), above the aim of 3
+     - worst settling 0.173 to 0.233 us over the five corners (0.41 to 0.64 us on the old drawing, run K1); worst error 4.3 to 9.1 times the step (25.7 to 28.9 before), above the aim of 3 (DR-36)
    * - DR-20
      - the array's 134.7 uA returns through one 0.4 um metal2 spine: unit sources 1.25 to 3.30 mV above the pin
      - medium
      - metal4 mesh of 3 um straps fed from both ends, p+ guard ring, the drivers on their own vss joining at the pin
-     - tests/test_ir_drop.py (worst rise at most 0.5 mV from the built GDS), ``make ir-drop``
+     - tests/test_ir_drop.py (worst rise at most 0.1 mV and spread at most 0.02 mV from the built GDS, DR-37), ``make ir-drop``
      - 0.059 to 0.072 mV at 2.8 uA a unit (1.75 to 4.61 mV on the old drawing)
    * - DR-21
      - a linear gradient gives 0 LSB for any exact-centroid table; g1's quadratic term unseen
@@ -222,5 +226,83 @@ Figures that no row judges are read from that run's bench logs.
      - one channel's pd cannot turn it off on a shared bias
      - high
      - not built: each channel with its own bias diode and idac copy
+     - pending row linearizer_second_channel
+     - not built
+   * - DR-32
+     - iref's pin 0.464 V under vdd at ss_cold; a transistor generator falls 5.7 % there and the trimmed gain leaves 23.6 dB
+     - high
+     - iref through a low-drop NMOS switch into a wide-swing cascoded diode (pin at V_GS of the L 6 device), cascode bias from its own branch; generator model ends in kit transistor copies; the README states the compliance and the least output resistance
+     - ac (iref_margin_v, row iref_margin), source (shift_db, row iref_source_shift), trim (gain63_db with the transistor generator)
+     - vdd - V(iref) 0.886 to 1.289 V (was 0.464 to 0.965, run B1); generator's share of the drift -0.062 to +0.047 dB (was -0.095 to +0.063 with the final model); trimmed gain 23.91 to 24.28 dB
+   * - DR-33
+     - iref_powerdown met by construction: the model gave no current at its supply and none backwards
+     - medium
+     - the iref path opens in pd; the row is judged with the generator's supply 50 mV below and above vdd
+     - power (iref_pd_ua), row iref_powerdown at ptat_dsup -0.05 and +0.05 V; fault iref_switch_always_on
+     - 0.86 and 0.94 nA at ff_hot (the earlier park gave -2.31 and +2.30 uA, run B1); the fault reads 13.6 uA
+   * - DR-34
+     - the power-down current was read while the outputs still settled
+     - low
+     - averaged over 40 us from the power-down operating point, which the transient reaches (36.4 nA at 300 to 400 us against 36.1 nA at ff_hot); the change over the window is printed
+     - power (ipd_ua, ipd_change_pct), row powerdown_current
+     - 0.52 nA at tt, 36 nA at ff_hot; change under 0.3 %
+   * - DR-35
+     - the DAC current moved -0.85 % from 1.8 to 1.62 V; trimmed gain 0.129 dB inside the band at best
+     - medium
+     - tg_bias's PMOS copies, the trim mirror (both sides) and the mirror turn cascoded; aim of 0.2 dB margin over 30 dies
+     - source (itail_low_pct, itail_high_pct), rows itail_supply_low and itail_supply_high; run T3; pending row trim_margin
+     - -0.139 % and +0.123 % at tt; 30 dies 23.683 to 24.010 dB (ss_cold) and 24.130 to 24.346 dB (ff_hot), least margin 0.054 dB: aim not met, pending with its attempts
+   * - DR-36
+     - a code change glitches 4.8 to 9.3 times the step and no pending row says so
+     - low
+     - not built: equal select and dump stages and a dump path that holds the unit's node, with the array's next redraw
+     - codestep (glitch_x, stretch row codestep_glitch); pending row codestep_glitch_aim
+     - 4.3 to 9.1 times the step
+   * - DR-37
+     - the IR-drop test passed with the mesh gone
+     - medium
+     - the test bounds the drawn figure (0.1 mV, spread 0.02 mV) and sees a copy of the GDS with 10 of 11 metal4 straps removed fail
+     - tests/test_ir_drop.py
+     - drawn 0.059 to 0.072 mV (spread 0.014 mV); planted 0.107 to 0.264 mV, both bounds broken
+   * - DR-38
+     - nothing checked the drawing against the placement table
+     - medium
+     - tg/taps.py reads each site's select and dump taps from the GDS; the layout map is coloured from it
+     - tests/test_taps.py, layout/render_png.py
+     - every site matches the table; a copy with a g5 and a g1 unit's taps exchanged fails at exactly those two sites
+   * - DR-39
+     - the README's main command needed a system numpy
+     - low
+     - make venv builds build/venv; demo, sim, check and every Python target use it; .ci/run calls it
+     - make venv, .ci/run
+     - the CI run of the closing note installs and uses build/venv
+   * - DR-40
+     - lin mode would run the DAC out of headroom when hot
+     - high
+     - not built: R_L1 switched to hold o1's common mode; headroom in lin mode at every corner
+     - pending row linearizer_second_channel
+     - not built
+   * - DR-41
+     - -40 dBc at 600 mVpp cannot close with the diodes' share alone
+     - high
+     - not built: stage 1's linear range raised in lin mode, sized by a block transient at ss_cold first
+     - pending row linearizer_second_channel
+     - not built
+   * - DR-42
+     - a diode current that follows the trim cancels lin mode's trim
+     - high
+     - not built: I_d from tg_bias's untrimmed reference
+     - pending row linearizer_second_channel
+     - not built
+   * - DR-43
+     - a cascode bias fed through its own cascode has a zero-current state
+     - high
+     - the cascode-bias branch is fed by an uncascoded copy of the input device
+     - startup (powerup_us, wake_us), rows powerup and wake_generator at ss_cold with the generator's supply 50 mV below and above vdd; fault bias_branch_cascoded
+     - power-up 6.16 to 6.22 us, wake 6.47 to 6.48 us; the fault rests without current for the whole 14 us
+   * - DR-44
+     - the crosstalk row cannot fail on ideal supplies
+     - high
+     - not built: the second channel's crosstalk judged with stated supply impedance and in a mismatch run, with a planted shared-vbn fault
      - pending row linearizer_second_channel
      - not built

@@ -14,8 +14,8 @@ file with the reason for each size beside the device. `tg_dac` and `tg_trim` are
 `cells/gen_tg_dac.py` and `cells/gen_tg_trim.py`, and a test holds each committed netlist to its
 generator's output. The array is drawn by `layout/tg_dac.tcl` (Magic, the kit's device generators) from
 the placement table `layout/tg_dac_placement.txt`. The benches are plain ngspice decks in `benches/`, and
-the production trim, the measurements, the placement figure and the model of errors and noise are Python
-in `tg/`. The datasheet is `doc/datasheet.rst`.
+the production trim, the measurements, the placement figure, the drawing's own checks and the model of
+errors and noise are Python in `tg/`. The datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -25,14 +25,14 @@ in `tg/`. The datasheet is `doc/datasheet.rst`.
                             ^ vbn               ^ tail
                             |                   |
     iref (PTAT, 10 uA) -->[tg_bias]--idac-->[tg_trim]--vgn/vgc-->[tg_dac]<-- g5..g0
-                          cascoded mirror,   unary ratio mirror,  67 unit cells, common
-                          distribution, pd   reference, pd        centroid (drawn), inverters
+                          low-voltage input, unary ratio mirror,  67 unit cells, common
+                          cascoded copies    cascoded, reference  centroid (drawn), inverters
                                                ^ t3..t0
     pd ---> tg_bias, tg_trim (every gate line off)
 
 The macro has no feedback amplifier and no self-biased block: tg_bias is driven by iref, and every other
-bias follows from it. The specification's stability and start-up rows therefore do not apply. Start-up from
-power-down is the wake row.
+bias follows from it. The specification's stability rows therefore do not apply. Start-up from power-down
+is the wake row, and the startup bench shows power-up and wake with no state left without current.
 
 ## Pins
 
@@ -41,34 +41,53 @@ power-down is the wake row.
 | vdd, vss | supply | - | 1.62 to 1.98 V |
 | inp, inn | analog | input | common mode 0.9 V, through 50 ohm a side |
 | outp, outn | analog | output | 2 pF a side; common mode 0.70 to 1.39 V, with code and supply |
-| iref | analog | input, sunk | 10 uA PTAT at 27 C, V(iref) at least 0.3 V under vdd; see below |
-| pd | digital | input | static CMOS level; 1 powers down, and iref is then parked at vdd |
+| iref | analog | input, sunk | 10 uA PTAT at 27 C; the pin sits at 0.69 to 0.74 V, at least 0.88 V under vdd; see below |
+| pd | digital | input | static CMOS level; 1 powers down and opens the iref path |
 | g5 .. g0 | digital | input | static CMOS levels, gain code (g5 MSB) |
 | t3 .. t0 | digital | input | static CMOS levels, trim code, default 8 (1000) |
 
 The ports of `texel_gain` (`cells/texel_gain.spice`) are `vdd vss inp inn outp outn iref pd g5 g4 g3 g2
 g1 g0 t3 t2 t1 t0`.
 
+iref enters through a low-drop switch (20 mV at ss_cold) into a wide-swing cascoded diode, so the pin sits
+at V_GS of the L 6 mirror device: 0.69 to 0.74 V, which leaves 0.886 to 1.29 V under vdd over the corners
+(row iref_margin, at least 0.8 V). The cascode gates come from their own branch, fed by an uncascoded copy
+of the input device, so that the bias has no state without current. The generator that feeds iref must:
+
+| requirement | value |
+|---|---|
+| current | 10 uA at 27 C, PTAT (ΔVBE across res_high_po, see below) |
+| compliance | full current with its output at vdd - 0.88 V (at 0.74 V when vdd is 1.62 V) |
+| output resistance | at least 23 V / I_ref: 3.3 MΩ at 7 uA (ss, -40 C), 1.7 MΩ at 13.5 uA (ff, 85 C) |
+| supply | within 50 mV of vdd; with pd high it may stay on |
+
+The output resistance follows from the pin's swing: from the trim point (1.8 V, 27 C) to a corner, the
+generator's output moves by at most 0.21 V against its own supply (source bench, run D4), and the gain at
+code 63 moves by 0.1115 to 0.1119 dB for each per cent of iref at the five corners (the ac bench with the
+PTAT current 1 % low and 1 % high; run P2, the commands of `make ptat` on commit fc5afda, schematic with the
+extracted array), so a current that changes by less than 0.9 % over that swing keeps the gain within 0.1 dB
+of its trim point. The bench model's distribution
+(`benches/ptat.inc`: an NMOS diode and cascoded copy, then a PMOS diode and copy of L 2) moves the gain by
+-0.062 to +0.047 dB against an ideal source (row iref_source_shift, at most 0.1 dB).
+
 The gain's temperature behaviour assumes that the chip's generator makes its PTAT current as ΔVBE across a
-res_high_po resistor 1.41 um wide drawn as one segment of 22.13 um, as the bench model `benches/ptat.inc`
-does. The loads are chains of 1 um segments, whose contacts carry about half of each segment's resistance
-with a smaller temperature coefficient, and that difference offsets the weak-inversion pair's loss of gain
-at cold. The gain at code 63 moves by 0.100 to 0.112 dB for each per cent of error in iref (the ac bench
-with the PTAT current 1 % low and 1 % high at the five corners; run P1, `make ptat` at commit 820f7ac,
-schematic with the extracted array); the trim removes an error that holds at 27 C and 1.8 V. A generator
-whose resistor is itself built from 1 um segments (two parallel chains of 21, 10.07 uA at 27 C) loses the
-offset, and the trimmed gain at code 63 then reads:
+res_high_po resistor 1.41 um wide drawn as one segment of 22.13 um, as the bench model does. The loads are
+chains of 1 um segments, whose contacts carry about half of each segment's resistance with a smaller
+temperature coefficient, and that difference offsets the weak-inversion pair's loss of gain at cold. The
+trim removes an error that holds at 27 C and 1.8 V. A generator whose resistor is itself built from 1 um
+segments (two parallel chains of 21, 10.07 uA at 27 C) loses the offset:
 
 | corner | tt | ss_cold | ff_hot | ss_hot_low | ff_hot_low |
 |---|---|---|---|---|---|
-| one segment of 22.13 um (dB) | 24.15 | 23.84 | 24.17 | 23.84 | 23.83 |
-| 1 um segments (dB) | 24.24 | 23.70 | 24.28 | 23.93 | 23.94 |
+| one segment of 22.13 um (dB) | 24.23 | 23.91 | 24.28 | 23.96 | 24.00 |
+| 1 um segments (dB) | 24.17 | 23.77 | 24.40 | 24.07 | 24.12 |
 
-(trim bench, run P1 for the segments and run D3 for one segment; the row's limits are 23.6 to 24.4 dB).
+(trim bench, run P2 for the segments and run D4 for one segment; the row's limits are 23.6 to 24.4 dB, so a
+generator of 1 um segments leaves no margin at ff_hot).
 
-With pd high the macro draws no current from iref. A shared generator may stay on: iref is parked at vdd,
-where a source fed from the supply sits at its compliance and gives no current (project row
-iref_powerdown, at most 1 uA at ff_hot; see Results).
+With pd high the iref path opens and the macro draws no current from iref: a generator that stays on rises
+to its own supply. With the generator's supply 50 mV below and above vdd, 0.86 and 0.94 nA flow into the
+pin at ff_hot (row iref_powerdown, at most 1 uA; run D4).
 
 ## Layout
 
@@ -86,72 +105,101 @@ The C-only extraction cannot see the return path's resistance, so `tg/ir_drop.py
 network of the drawn vss metal (metal1 to metal5 and their vias, the kit's typical sheet and via
 resistances) from the GDS and injects each unit's current where its source meets the vss wiring. At
 2.8 uA a unit (ff_hot) the unit sources sit 0.059 to 0.072 mV above the vss pin (`make ir-drop` on the
-drawing of commit 5174f8e, unchanged since; arithmetic on the drawn metal, no simulation), and a
-test holds the worst to 0.5 mV; the drawing before the mesh gave 1.75 to 4.61 mV.
+drawing of commit 5174f8e, unchanged since; arithmetic on the drawn metal, no simulation). A test holds
+the worst rise to 0.1 mV and the spread of the rises to 0.02 mV, and sees both fail on a copy of the GDS
+with 10 of the 11 metal4 straps removed (0.107 to 0.264 mV); the drawing before the mesh gave 1.75 to
+4.61 mV.
+
+LVS does not see where a unit sits, so `tg/taps.py` reads each site's select and dump taps from the GDS
+alone (its switch gates followed through the drawn metal to the row tracks and back through the drivers to
+the pins g5..g0). A test compares every site with the placement table and sees the comparison fail, naming
+both sites, on a copy of the GDS in which a g5 and a g1 unit exchange their taps. The layout map is
+coloured from what the GDS holds, and marks any site where it differs from the table.
 
 ## Results
 
-Every figure comes from run D3: `signoff run` on `signoff/tg_dac.toml`, then on `signoff/texel_gain.toml`,
-at commit a717475 on 2026-12-23; both end SIGNOFF PASS. Two bench changes after it (commits a730c6d and
-a7e017a) alter how operating points are sought, not the circuits, and give the same figures to the last digit
-(dnl bench at ff_hot and in one mismatch sample at tt; array bench in two mismatch samples). In the macro, tg_dac is simulated from its extracted layout
-(C only) and every other block from its schematic (transistors with junction areas and estimated wire
-capacitance). Corners: tt (1.8 V, 27 C), ss_cold (ss, resistors and capacitors high, 1.62 V, -40 C),
-ff_hot (ff, low, 1.98 V, 85 C), and the project's ss_hot_low and ff_hot_low (ss or ff, low, 1.62 V, 85 C).
-The trim is picked at 1.8 V and 27 C on each corner's process, then the gain is measured at the corner.
-The datasheet (`doc/datasheet.rst`) gives the same run's figures with their plots.
+Every figure comes from run D4: `signoff run` on `signoff/tg_dac.toml`, then on `signoff/texel_gain.toml`,
+at commit fc5afda on 2026-12-23; both end SIGNOFF PASS once the stretch row codestep_glitch stands in
+`signoff/pending` under a project key. In the macro, tg_dac is simulated from its extracted layout (C only)
+and every other block from its schematic (transistors with junction areas and estimated wire capacitance).
+iref comes from the transistor generator model. Corners: tt (1.8 V, 27 C), ss_cold (ss, resistors and
+capacitors high, 1.62 V, -40 C), ff_hot (ff, low, 1.98 V, 85 C), and the project's ss_hot_low and
+ff_hot_low (ss or ff, low, 1.62 V, 85 C). The trim is picked at 1.8 V and 27 C on each corner's process,
+then the gain is measured at the corner.
 
 | row | limit | tt | ss_cold | ff_hot | ss_hot_low | ff_hot_low | bench |
 |---|---|---|---|---|---|---|---|
-| gain at code 63 after trim | 23.6 to 24.4 dB | 24.15 | 23.84 | 24.17 | 23.84 | 23.83 | trim |
-| gain at code 63 before trim (reported) | - | 24.15 | 23.84 | 24.17 | 23.84 | 23.83 | trim |
-| gain range, code 0 to 63 | >= 22 dB | 23.87 | 23.73 | 23.89 | 23.87 | 23.87 | ac |
-| DNL | <= 0.5 LSB | 0.063 | 0.077 | 0.062 | 0.063 | 0.063 | dnl |
-| input noise, 1 kHz to 1 MHz, code 63 | <= 20 uVrms | 13.77 | 12.76 | 14.19 | 14.07 | 14.24 | noise |
-| THD, code 63, 200 mVpp, 100 kHz (worse of trim 8 and 0) | <= -40 dBc | -49.02 | -44.75 | -52.06 | -51.70 | -51.83 | thd |
-| -3 dB bandwidth, code 63, 2 pF | >= 5 MHz | 12.60 | 11.14 | 14.43 | 14.20 | 14.19 | ac |
-| supply power, code 63 | <= 1.6 mW (tt) | 0.809 | | | | | power |
-| gm/ID at code 63 over code 0 | >= 0.9 | 0.941 | 0.927 | 0.944 | 0.940 | 0.944 | ac |
-| the same at trim 15 (project row) | >= 0.9 | 0.939 | 0.923 | 0.942 | 0.938 | 0.941 | ac |
-| largest trim step at code 32 | <= 0.15 dB | 0.1444 | 0.1444 | 0.1442 | 0.1439 | 0.1442 | trim |
-| trim down, code 0 against 8 | >= 12 % | 12.41 | 12.42 | 12.40 | 12.36 | 12.40 | trim |
-| trim up, code 15 against 8 | >= 12 % | 12.26 | 12.27 | 12.24 | 12.20 | 12.24 | trim |
-| whole macro, gain at code 63 (transient) | 23 to 25 dB (tt) | 24.08 | | | | | function |
-| whole macro, worst law error, codes 0/21/42/63 | <= 1.0 dB | 0.59 | 0.72 | 0.58 | 0.60 | 0.60 | function |
-| wake from power-down | <= 10 us | 5.03 | 6.24 | 4.26 | 4.83 | 4.36 | function |
-| power-down current (stretch) | <= 1 uA (ff_hot) | | | 0.033 | | | power |
-| current into iref with pd high, generator on (project row) | <= 1 uA (ff_hot) | | | 2.4e-05 | | | power |
-| least V_DS - V_dsat of sinks and cascodes (project row) | >= 50 mV | 80.7 | 65.5 | 89.0 | 80.4 | 85.1 | ac |
-| V_DS of a stage-2 pair device, code 63 (project row) | >= 0.12 V | 0.203 | 0.165 | 0.237 | 0.230 | 0.232 | ac |
-| worst settling of five code steps to 0.1 % (project row) | <= 0.5 us | 0.194 | 0.233 | 0.173 | 0.181 | 0.173 | codestep |
-| worst error during a code step over the step (stretch, aim 3) | - | 8.8 | 6.4 | 9.3 | 4.8 | 6.7 | codestep |
+| gain at code 63 after trim | 23.6 to 24.4 dB | 24.23 | 23.91 | 24.28 | 23.96 | 24.00 | trim |
+| gain at code 63 before trim (reported) | - | 24.23 | 23.91 | 24.28 | 24.10 | 24.00 | trim |
+| gain range, code 0 to 63 | >= 22 dB | 23.87 | 23.73 | 23.89 | 23.86 | 23.87 | ac |
+| DNL | <= 0.5 LSB | 0.063 | 0.078 | 0.063 | 0.064 | 0.064 | dnl |
+| input noise, 1 kHz to 1 MHz, code 63 | <= 20 uVrms | 13.76 | 12.76 | 14.19 | 14.06 | 14.23 | noise |
+| THD, code 63, 200 mVpp, 100 kHz (worse of trim 8 and 0) | <= -40 dBc | -49.18 | -44.92 | -52.29 | -52.09 | -52.15 | thd |
+| -3 dB bandwidth, code 63, 2 pF | >= 5 MHz | 12.60 | 11.13 | 14.42 | 14.18 | 14.17 | ac |
+| supply power, code 63 | <= 1.6 mW (tt) | 0.850 | | | | | power |
+| gm/ID at code 63 over code 0 | >= 0.9 | 0.941 | 0.926 | 0.944 | 0.939 | 0.943 | ac |
+| the same at trim 15 (project row) | >= 0.9 | 0.938 | 0.923 | 0.942 | 0.937 | 0.941 | ac |
+| largest trim step at code 32 | <= 0.15 dB | 0.1442 | 0.1443 | 0.1439 | 0.1439 | 0.1439 | trim |
+| trim down, code 0 against 8 | >= 12 % | 12.40 | 12.41 | 12.38 | 12.37 | 12.38 | trim |
+| trim up, code 15 against 8 | >= 12 % | 12.26 | 12.27 | 12.23 | 12.23 | 12.23 | trim |
+| whole macro, gain at code 63 (transient) | 23 to 25 dB (tt) | 24.16 | | | | | function |
+| whole macro, worst law error, codes 0/21/42/63 | <= 1.0 dB | 0.59 | 0.72 | 0.58 | 0.61 | 0.60 | function |
+| wake from power-down | <= 10 us | 5.17 | 6.44 | 4.36 | 4.81 | 4.36 | function |
+| power-down current, settled (stretch) | <= 1 uA (ff_hot) | | | 0.036 | | | power |
+| least V_DS - V_dsat of sinks and cascodes (project row) | >= 50 mV | 81.4 | 65.7 | 67.7 | 73.7 | 68.7 | ac |
+| V_DS of a stage-2 pair device, code 63 (project row) | >= 0.12 V | 0.203 | 0.164 | 0.238 | 0.229 | 0.231 | ac |
+| vdd - V(iref) (project row iref_margin) | >= 0.8 V | 1.103 | 0.895 | 1.289 | 0.886 | 0.926 | ac |
+| the generator's share of the gain's drift from the trim point (project row iref_source_shift) | -0.1 to 0.1 dB | 0 | -0.062 | 0.047 | -0.019 | -0.017 | source |
+| tail current at code 63, 1.62 V against 1.8 V (project row) | -0.2 to 0.2 % (tt) | -0.139 | | | | | source |
+| tail current at code 63, 1.98 V against 1.8 V (project row) | -0.2 to 0.2 % (tt) | 0.123 | | | | | source |
+| worst settling of five code steps to 0.1 % (project row) | <= 0.5 us | 0.195 | 0.233 | 0.194 | 0.176 | 0.173 | codestep |
+| worst error during a code step over the step (stretch, aim 3) | - | 8.6 | 6.1 | 9.1 | 4.3 | 6.3 | codestep |
 | model against transistors, gain at code 63 | <= 0.25 dB | 0.0007 | 0.0006 | 0.0008 | 0.0008 | 0.0008 | model |
-| model's DNL (project row) | <= 0.5 LSB | 0.063 | 0.077 | 0.062 | 0.062 | 0.063 | model |
-| INL against the best line (stretch, model) | <= 1 LSB | 0.571 | 0.692 | 0.572 | 0.558 | 0.579 | model |
+| model's DNL (project row) | <= 0.5 LSB | 0.063 | 0.078 | 0.062 | 0.064 | 0.064 | model |
+| INL against the best line (stretch, model) | <= 1 LSB | 0.574 | 0.697 | 0.577 | 0.568 | 0.587 | model |
+
+Rows judged with the generator's supply 50 mV below and above vdd (ptat_dsup -0.05 and +0.05 V):
+
+| row | limit | corner | -50 mV | +50 mV | bench |
+|---|---|---|---|---|---|
+| current into iref with pd high (iref_powerdown) | <= 1 uA | ff_hot | 0.00086 | 0.00094 | power |
+| power-up: tail current within 1 % of its operating point after a 1 us supply ramp (powerup) | <= 10 us | ss_cold | 6.22 | 6.16 | startup |
+| wake: the same after pd falls (wake_generator) | <= 10 us | ss_cold | 6.48 | 6.47 | startup |
+
+The power-down current is averaged over 40 us from the power-down operating point, which the transient
+after a pd edge reaches within about 0.3 ms (at ff_hot 36.4 nA averaged over 300 to 400 us after the edge
+against 36.1 nA at the operating point, design notes); it reads 0.52 nA at tt and 36 nA at ff_hot, and
+moves by less than 0.3 % over the window.
+
+The supply term of the DAC current is -0.139 % at 1.62 V and +0.123 % at 1.98 V at tt (-0.13 to -0.20 %
+and +0.10 to +0.18 % at the other corners' processes and temperatures), against -0.85 % and +0.48 % before
+the copies were cascoded.
 
 The code steps are 31 to 32, 32 to 31, 62 to 63, 63 to 0 and 0 to 63 with 3 mV DC at the input. The large
-steps settle without overshoot; the steps of one LSB at the major carry first err by 4.8 to 9.3 times
-their size, above the aim of 3, because a unit that turns on first discharges its cascode's floating
-source. Before the array was redrawn (run K1 in `doc/design_notes.rst`) the worst settling was 0.41 to
+steps settle without overshoot; the steps of one LSB at the major carry first err by 4.3 to 9.1 times
+their size, above the aim of 3 (listed in `signoff/pending`), because each bit's dump line switches one
+inverter delay after its select line and a unit's internal node swings about 0.8 V between the two states. Before the array was redrawn (run K1 in `doc/design_notes.rst`) the worst settling was 0.41 to
 0.64 us and the worst error 25.7 to 28.9 times the step.
 
 Fixed-seed mismatch runs at tt, same run:
 
 | row | limit | samples | figure | bench |
 |---|---|---|---|---|
-| array_dnl, extracted array alone (tg_dac.toml) | <= 0.5 LSB | 30 | worst 0.203 | array |
-| DNL of the macro (dnl_mismatch) | <= 0.5 LSB | 30 | worst 0.151 | dnl |
-| largest trim step (trim_step_mismatch, project row) | <= 0.15 dB | 30 | 0.14391 to 0.14640 dB, mean + 3σ 0.14745 | trim |
-| gain at code 63 after trim (gain63_trimmed_mismatch, project row) | 23.6 to 24.4 dB | 30 | 24.11 to 24.26 dB (σ 0.045) | trim |
-| gain at code 63 before trim (reported) | - | 30 | 23.84 to 24.53 dB (σ 0.18); trim codes 6 to 11 | trim |
-| THD at code 63 (thd_mismatch, project row) | <= -40 dBc | 10 | worst -45.00 dBc | thd |
-| input-referred offset at code 63 (offset_mismatch, reported) | - | 30 | σ 0.75 mV; mean ± 3σ -2.16 to +2.34 mV | offset |
+| array_dnl, extracted array alone (tg_dac.toml) | <= 0.5 LSB | 30 | worst 0.168 | array |
+| DNL of the macro (dnl_mismatch) | <= 0.5 LSB | 30 | worst 0.164 | dnl |
+| largest trim step (trim_step_mismatch, project row) | <= 0.15 dB | 30 | 0.14336 to 0.14753 dB, mean + 3σ 0.14773 | trim |
+| gain at code 63 after trim (gain63_trimmed_mismatch, project row) | 23.6 to 24.4 dB | 30 | 24.11 to 24.26 dB (σ 0.043) | trim |
+| gain at code 63 before trim (reported) | - | 30 | 23.50 to 24.74 dB (σ 0.25); trim codes 4 to 13 | trim |
+| THD at code 63 (thd_mismatch, project row) | <= -40 dBc | 10 | worst -46.77 dBc | thd |
+| input-referred offset at code 63 (offset_mismatch, reported) | - | 30 | σ 0.77 mV; mean ± 3σ -2.44 to +2.28 mV | offset |
 | model yield on DNL and trimmed gain, 2000 dies a sample (model_yield, stretch) | - | 2 at each of tt, ss_cold, ff_hot | 100 % | model |
 
-The trim's mismatch run at ss_cold and ff_hot (run T2, `make trim-mismatch` at commit 820f7ac, 30 samples
-each) gives a trimmed gain of 23.758 to 23.975 dB at ss_cold and 24.122 to 24.271 dB at ff_hot, with the
-largest step 0.1437 to 0.1465 dB. Every die meets the row, but not the aim of 0.2 dB inside the band
-(least margin 0.129 dB, listed in `signoff/pending` with its cause).
+The mismatch samples draw the generator model's transistors too, so the untrimmed spread includes the
+generator's own mismatch (σ 0.25 dB against 0.18 dB with the ideal source in run D3). The trim's mismatch
+run at ss_cold and ff_hot (run T3: the command of `make trim-mismatch` on the cells and benches of commit
+fc5afda, 30 samples each) gives a trimmed gain of 23.683 to 24.010 dB at ss_cold and 24.130 to 24.346 dB
+at ff_hot, with the largest step 0.1431 to 0.1477 dB. Every die meets the row, but not the aim of 0.2 dB
+inside the band (least margin 0.054 dB, listed in `signoff/pending` with its attempts and cause).
 
 With tg_dac simulated from its schematic instead, the bandwidth and the DNL at the five corners equalled
 the extracted figures within 0.001 MHz and 1e-6 LSB in run D2 (`signoff sim signoff/texel_gain.toml ac
@@ -168,27 +216,29 @@ gradients of 1 mV at 100 um from the centre give 0.0020 LSB (x², code 2), 0.002
 are recorded in `doc/crossings.rst` (run X3, every row met there). `doc/design_review.rst` holds the review
 table and `doc/design_notes.rst` each design failure met, with its cause and fix.
 
-Five planted faults are caught in run D3: the stage-2 pair's W and L exchanged (fails weak_inversion), the
+Six planted faults are caught in run D4: the stage-2 pair's W and L exchanged (fails weak_inversion), the
 32-unit group built from 31 units (two entries: it fails dnl on the transistors and model_dnl_lsb in the
-model), iref parked to vss in power-down (fails iref_powerdown), and one unit's switch gate tapped from the
-neighbouring select line (fails lvs of tg_dac).
+model), the iref switch's gate tied to vdd so that it never opens (fails iref_powerdown: 13.6 uA), the
+cascode-bias branch fed from a copy that its own line cascodes (fails wake_generator: the bias rests
+without current for the whole 14 us record), and one unit's switch gate tapped from the neighbouring
+select line (fails lvs of tg_dac).
 
 ## Model
 
 `tg/model.py` gives the gain of every code as A1·A2(I)·A_buf(I), where I is the tail current that the
 drawn array gives at that code and trim, and A2(I) = gm1·R_L2·α/(1 + g_out·R_L2) is read from a sweep of
 the cascoded stage-2 pair over the tail current (α the cascode's current division, 0.950 to 0.956, and
-g_out·R_L2 0.012 to 0.018 over the corners, from the schematic's sweep in run D3). Its command bench
+g_out·R_L2 0.013 to 0.019 over the corners, from the schematic's sweep in run D4). Its command bench
 `model` (`tg/model_bench.py`) simulates stage 1 alone, the stage-2 pair, the buffer alone and the
 extracted tg_dac on tg_trim at the corner and at the trim point, and the whole macro at code 63 for the
-comparison. In run D3 the model agrees with the transistors (tg_dac extracted, the rest schematic) within
+comparison. In run D4 the model agrees with the transistors (tg_dac extracted, the rest schematic) within
 0.0008 dB at code 63 at every corner, and its DNL equals the dnl bench's within 0.0002 LSB. It also gives
-the input noise (model 13.77 uVrms at tt, against 13.77 from the noise bench), the trimmed gain and a
+the input noise (model 13.77 uVrms at tt, against 13.76 from the noise bench), the trimmed gain and a
 seeded Monte Carlo yield whose unit sigma is estimated from each sample's simulated array.
-`make model-yield` draws 100000 dies on each of 10 mismatch samples at tt, ss_cold and ff_hot (run M2, commit
-820f7ac, model on the samples' extracted arrays): least yield 100.000, 99.991 and 100.000 %.
+`make model-yield` draws 100000 dies on each of 10 mismatch samples at tt, ss_cold and ff_hot (run M3, commit
+fc5afda, model on the samples' extracted arrays): least yield 99.999, 99.893 and 100.000 %.
 
-The datasheet records the long sweeps too (run E4, `make long` at commit 820f7ac, tt, extracted): with the
+The datasheet records the long sweeps too (run E6, `make long` at commit fc5afda, tt, extracted): with the
 output set for 200 mVpp, THD is above -40 dBc at codes 0 to 30, and the input noise is above 20 uVrms at
 codes 0 to 3. The specification sets both at code 63.
 
@@ -198,7 +248,8 @@ codes and trims, the datasheet's signal range and PGA characteristics, one self-
 
 ## Commands
 
-    make demo       # the whole macro at tt: gain for every code as a table (about 30 s)
+    make venv       # build/venv with the project's Python packages (numpy, scipy, matplotlib, klayout, pytest)
+    make demo       # the whole macro at tt: gain for every code as a table (about 45 s)
     make sim BENCH=ac CORNER=ss_cold   # one bench at one corner while designing (10 to 40 s)
     make check      # the test command: the layout, Python tests, signoff run on tg_dac.toml and texel_gain.toml, the pending list
     make test       # the Python tests (about 1.5 minutes)
@@ -214,9 +265,10 @@ codes and trims, the datasheet's signal range and PGA characteristics, one self-
     make model-yield   # the model's yield on 100000 dies a sample (outside CI)
     make datasheet RUN_NAME=... CHAR_NAME=... LONG_NAME=... YIELD_NAME=...  # doc/ds_*.png and doc/datasheet_tables.rst
 
-`make demo` and `make sim` run their one corner without mismatch samples; `SAMPLES=30` adds a fixed-seed
-mismatch run. `.ci/run` installs what the checks use (Python packages into a virtual environment of its
-own, `build/venv`) and calls `make check`.
+Every target that runs Python makes `build/venv` first and puts it ahead on PATH, so the benches' scripts
+and the tests never use the system's python, which may lack numpy. `make demo` and `make sim` run their
+one corner without mismatch samples; `SAMPLES=30` adds a fixed-seed mismatch run. `.ci/run` installs what
+the checks use (make and python3-venv from Debian where missing) and calls `make venv` and `make check`.
 
 ## Tools
 
@@ -226,5 +278,5 @@ fault), and `signoff run signoff/texel_gain.toml` runs every bench at every corn
 mismatch runs, holds each figure to the specification and plants the circuit faults of `tests/faults/`. Its
 last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that failed is
 on the pending list. The project also needs ngspice (45), Magic, netgen, KLayout, the sky130A kit under
-`$PDK_ROOT`, GNU make, and Python 3 with numpy, scipy, matplotlib (the datasheet's plots), klayout (the
-return-path check reads the GDS) and pytest.
+`$PDK_ROOT`, GNU make, and Python 3 with its venv module; `make venv` installs numpy, scipy, matplotlib
+(the datasheet's plots), klayout (the return-path and tap checks read the GDS) and pytest.
