@@ -400,6 +400,20 @@ def test_values_csv_header_and_where(tmp_path):
         datasheet.read_values_csv(str(path))
 
 
+def test_values_csv_row_at_values(tmp_path):
+    # a row with at = {...} names its corner and values; the run folder carries them as a suffix
+    path = tmp_path / "values.csv"
+    path.write_text('row,where,value,unit,netlist\n'
+                    'iref_powerdown,ff_hot ptat_dsup=-0.05,0.00086,uA,schematic\n'
+                    'iref_powerdown,ff_hot ptat_dsup=0.05,0.00094,uA,schematic\n')
+    rows = datasheet.read_values_csv(str(path))
+    assert [(r["kind"], r["corner"], r["at"]) for r in rows] == [
+        ("corner", "ff_hot", "_ptat_dsup_-0.05"), ("corner", "ff_hot", "_ptat_dsup_0.05")]
+    path.write_text('row,where,value,unit,netlist\niref_powerdown,ff_hot ptat_dsup,0.1,uA,schematic\n')
+    with pytest.raises(datasheet.DatasheetError, match="where"):
+        datasheet.read_values_csv(str(path))
+
+
 # measures
 def test_input_cm_range_known_answer():
     d = datasheet.read_columns(case("ds_input_cm.txt"), 2)
