@@ -28,7 +28,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from tg import placement
+from tg import ir_drop, placement
 
 UNIT_CELL = "tg_dac_unit"
 SWITCH_CELL = "tg_dac_sw"
@@ -104,18 +104,11 @@ class Mismatch:
 
 
 def read_layout(path):
-    """(layout, top cell) of a GDS file with one top cell."""
-    if not os.path.isfile(path):
-        raise TapError("missing GDS %s" % path)
-    layout = db.Layout()
+    """(layout, top cell) of a GDS file with one top cell, as tg.ir_drop reads it."""
     try:
-        layout.read(path)
-    except RuntimeError as e:
-        raise TapError("unreadable GDS %s: %s" % (path, str(e).splitlines()[0]))
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise TapError("%s: %d top cells, one expected" % (path, len(tops)))
-    return layout, tops[0]
+        return ir_drop.read_layout(path)
+    except ir_drop.IrDropError as e:
+        raise TapError(str(e)) from None
 
 
 class _Nets:
