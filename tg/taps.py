@@ -22,7 +22,6 @@ reaches no net, and a gate on a net that is neither a rail nor a select or dump 
 """
 
 import argparse
-import os
 import sys
 from dataclasses import dataclass
 
