@@ -10,6 +10,7 @@
 #   make ir-drop     the rise of every unit source above the vss pin in the built GDS, at 2.8 uA a unit
 #   make crossings   the short benches once at each crossing of crossings/texel_gain.toml (outside CI)
 #   make trim-mismatch  the trim bench on 30 mismatch samples at ss_cold and at ff_hot (outside CI)
+#   make trim-mismatch-lin  the same in lin mode, with its own trim (outside CI)
 #   make ptat    trimmed gain with R_ptat of 1 um segments at every corner, and the gain's sensitivity to iref (outside CI)
 #   make characterise  the datasheet's curves at tt, ss_cold and ff_hot into build/characterise (outside CI)
 #   make long    THD and input noise at every code at tt into build/long (outside CI, about 35 minutes)
@@ -29,7 +30,7 @@ CORNERS := tt,ss_cold,ff_hot,ss_hot_low,ff_hot_low
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CROSSINGS := ss_cold_high_vdd,ss_cold_low_r,ff_hot_low_high_r,ff_cold,ff_cold_low_high_r
 
-.PHONY: venv demo check test sim pending placement ir-drop crossings trim-mismatch ptat characterise long model-yield datasheet clean layout layout-png
+.PHONY: venv demo check test sim pending placement ir-drop crossings trim-mismatch trim-mismatch-lin ptat characterise long model-yield datasheet clean layout layout-png
 
 venv: $(VENV)/ready
 
@@ -82,6 +83,9 @@ crossings: venv layout
 
 trim-mismatch: venv layout
 	signoff sim -j 2 $(CONFIG) trim --corner ss_cold,ff_hot --samples 30 --out build/trim_mismatch
+
+trim-mismatch-lin: venv layout
+	signoff sim -j 2 $(CONFIG) trim --corner ss_cold,ff_hot --samples 30 --at lin=1 --out build/trim_mismatch_lin
 
 # the generator's resistor as two chains of 21 one-micron segments; iref 1 % low and high
 ptat: venv layout

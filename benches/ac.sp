@@ -1,4 +1,4 @@
-Texel-Gain ac bench: gain at codes 0, 32, 63 (default trim), bandwidth, weak inversion, headroom
+Texel-Gain ac bench: gain at codes 0, 32, 63 (default trim), bandwidth, weak inversion, headroom, in the mode the run sets
 .include benches/harness.inc
 .option klu
 .param c5=1 c4=1 c3=1 c2=1 c1=1 c0=1 k2=0 k1=0 k0=0
@@ -16,13 +16,14 @@ Vlt1 lt1 0 {vdd*k1}
 Vlt0 lt0 0 {vdd*k0}
 Vsp sp 0 dc 0.9 ac 0.5
 Vsn sn 0 dc 0.9 ac -0.5
-.save v(outp) v(outn) v(inp) v(inn) v(sp) v(sn) v(vdd) v(iref) v(xdut.tail) v(xdut.o2p) v(xdut.o2n)
+.save v(outp) v(outn) v(inp) v(inn) v(sp) v(sn) v(vdd) v(iref) v(lin) v(xdut.tail) v(xdut.o2p) v(xdut.o2n)
 .save @m.xdut.xs2.xm1.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xs2.xm1.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xs2.xm1.msky130_fd_pr__nfet_01v8[gds] @m.xdut.xs2.xm1.msky130_fd_pr__nfet_01v8[vds]
 + @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[gmbs]
 + @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[gds] @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[vds]
 .save v(xdut.xt.rcs) @m.xdut.xt.xcd.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xt.xcd.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xs1.xms1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xs1.xms1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbuf.xmbp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbuf.xmbp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbuf.xmcp.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xbuf.xmcp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xt.xrs.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xt.xrs.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xb.xmc0.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xb.xmc0.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xb.xmn0.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xb.xmn0.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xb.xmc1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xb.xmc1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xb.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xb.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xb.xmpc1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xb.xmpc1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xb.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xb.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xb.xmpc2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xb.xmpc2.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xt.xfs2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xt.xfs2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xt.xgs2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xt.xgs2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xt.xto.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xt.xto.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xt.xpr.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xt.xpr.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xt.xcr.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xt.xcr.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xt.xrc.msky130_fd_pr__nfet_01v8[vdsat]
+.save @m.xdut.xl.xmt.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xl.xmt.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xl.xmc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xl.xmc.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xs1.xms1x.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xs1.xms1x.msky130_fd_pr__nfet_01v8[vdsat]
 .control
 set num_threads=1
 * ---- code 63 ----
@@ -49,7 +50,7 @@ echo "vo2cm63_v = $&vo2cm63"
 echo "vocm63_v = $&vocm63"
 * headroom at code 63, the lowest tail: V_DS - V_dsat of each kind of sink and cascode, in mV
 * the array's units are read from their replica in tg_trim, which keeps its names when tg_dac is extracted
-let hv = vector(19)
+let hv = vector(22)
 let hm_s1_sink = 1e3*(abs(@m.xdut.xs1.xms1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xs1.xms1.msky130_fd_pr__nfet_01v8[vdsat]))
 let hv[0] = hm_s1_sink
 echo "hm_s1_sink_mv = $&hm_s1_sink"
@@ -107,6 +108,23 @@ echo "hm_turn_ref_mv = $&hm_turn_ref"
 let hm_turn_ref_cas = 1e3*(abs(@m.xdut.xt.xcr.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xt.xcr.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let hv[17] = hm_turn_ref_cas
 echo "hm_turn_ref_cas_mv = $&hm_turn_ref_cas"
+* lin mode's own sinks, which carry no current in normal mode
+let lin_level = v(lin)/v(vdd)
+echo "lin_level = $&lin_level"
+let hv[19] = 1e4
+let hv[20] = 1e4
+let hv[21] = 1e4
+if lin_level > 0.5
+  let hm_lin_tail = 1e3*(abs(@m.xdut.xl.xmt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xl.xmt.msky130_fd_pr__nfet_01v8[vdsat]))
+  let hv[19] = hm_lin_tail
+  echo "hm_lin_tail_mv = $&hm_lin_tail"
+  let hm_lin_cas = 1e3*(abs(@m.xdut.xl.xmc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xl.xmc.msky130_fd_pr__nfet_01v8[vdsat]))
+  let hv[20] = hm_lin_cas
+  echo "hm_lin_cas_mv = $&hm_lin_cas"
+  let hm_s1_lin_sink = 1e3*(abs(@m.xdut.xs1.xms1x.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xs1.xms1x.msky130_fd_pr__nfet_01v8[vdsat]))
+  let hv[21] = hm_s1_lin_sink
+  echo "hm_s1_lin_sink_mv = $&hm_s1_lin_sink"
+end
 let headroom_min_mv = vecmin(hv)
 echo "headroom_min_mv = $&headroom_min_mv"
 ac dec 20 1k 1g

@@ -1,9 +1,10 @@
 * Texel-Gain, 6-bit programmable-gain amplifier for an ADC input
-.subckt texel_gain vdd vss inp inn outp outn iref pd g5 g4 g3 g2 g1 g0 t3 t2 t1 t0
+.subckt texel_gain vdd vss inp inn outp outn iref pd g5 g4 g3 g2 g1 g0 t3 t2 t1 t0 lin
 xb vdd vss iref pd vbn vbc vbnb vbcb idac tg_bias
 xt vdd vss idac pd t3 t2 t1 t0 vgn vgc tg_trim
 xd vdd vss vgn vgc tail g5 g4 g3 g2 g1 g0 tg_dac
-xs1 vdd vss inp inn o1p o1n vbn vcas tg_stage1
+xs1 vdd vss inp inn o1p o1n vbn vcas lin tg_stage1
+xl vdd vss o1p o1n vbn vbc lin tg_lin
 xs2 vdd vss o1p o1n tail vcas o2p o2n tg_stage2
 xbuf vdd vss o2p o2n outp outn vbnb vbcb tg_buffer
 

@@ -309,3 +309,72 @@ def test_post_startup_missing_run_fails(tmp_path):
     write_startup(tmp_path, "powerup", t, rise, 95e-6)
     with pytest.raises(post.PostError):
         post.post_startup(str(tmp_path))
+
+
+def write_mode_run(folder, run, amp_before, amp_after, tau, offset_step=0.0, n=8001):
+    # a 500 kHz sine whose amplitude and offset move exponentially after lin changes at 10 us
+    t = np.linspace(5e-6, 35e-6, n)
+    after = t > post.MODE_EDGE
+    k = np.where(after, 1 - np.exp(-(t - post.MODE_EDGE) / tau), 0.0)
+    amp = amp_before + (amp_after - amp_before) * k
+    y = amp * np.sin(2 * np.pi * post.MODE_FREQ * t) + offset_step * k
+    lin = np.where(after, 1.8, 0.0) if run == "up" else np.where(after, 0.0, 1.8)
+    np.savetxt(os.path.join(folder, "modechange_%s.txt" % run), np.column_stack([t, y, t, lin]))
+
+
+def test_post_modechange_known_settling(tmp_path):
+    # amplitude from 0.1 to 0.034 V with tau 0.5 us: within 1 % of the final one about 4.3 tau later,
+    # read at the end of the first whole period that stays inside, so up to one period (2 us) more
+    write_mode_run(tmp_path, "up", 0.1, 0.034, 0.5e-6)
+    write_mode_run(tmp_path, "down", 0.034, 0.1, 2e-6)
+    f = dict(post.post_modechange(str(tmp_path)))
+    assert 0.5e-6 * math.log(66 / 0.34) * 1e6 <= f["settle_up_us"] <= 0.5e-6 * math.log(66 / 0.34) * 1e6 + 2.05
+    assert 2e-6 * math.log(66 / 1.0) * 1e6 <= f["settle_down_us"] <= 2e-6 * math.log(66 / 1.0) * 1e6 + 2.05
+    assert f["settle_us"] == max(f["settle_up_us"], f["settle_down_us"])
+    assert f["vout_up_mvpp"] == pytest.approx(68, rel=1e-3)
+
+
+def test_post_modechange_offset_step_counts(tmp_path):
+    # an amplitude that does not move, an offset of 10 % of it that settles with tau 2 us
+    write_mode_run(tmp_path, "up", 0.05, 0.05, 2e-6, offset_step=0.005)
+    write_mode_run(tmp_path, "down", 0.05, 0.05, 0.1e-6)
+    f = dict(post.post_modechange(str(tmp_path)))
+    assert f["settle_up_us"] >= 2e-6 * math.log(10) * 1e6
+
+
+def test_post_modechange_unsettled_record_fails(tmp_path):
+    write_mode_run(tmp_path, "up", 0.1, 0.034, 20e-6)
+    write_mode_run(tmp_path, "down", 0.034, 0.1, 0.5e-6)
+    with pytest.raises(post.PostError):
+        post.post_modechange(str(tmp_path))
+
+
+def test_post_modechange_lin_must_change_as_named(tmp_path):
+    write_mode_run(tmp_path, "down", 0.1, 0.034, 0.5e-6)
+    os.rename(os.path.join(tmp_path, "modechange_down.txt"), os.path.join(tmp_path, "modechange_up.txt"))
+    write_mode_run(tmp_path, "down", 0.034, 0.1, 0.5e-6)
+    with pytest.raises(post.PostError):
+        post.post_modechange(str(tmp_path))
+
+
+def write_swing(folder, vpp, h3):
+    t = np.linspace(9.5e-6, 30e-6, 4101)
+    w = 2 * np.pi * post.THD_FREQ * t
+    a = vpp / 2e3
+    y = a * np.sin(w) + h3 * a * np.sin(3 * w)
+    np.savetxt(os.path.join(folder, "swing_%d.txt" % vpp), np.column_stack([t, y, t, 0.01 * np.sin(w)]))
+
+
+def test_post_swing_known_third_harmonic(tmp_path):
+    write_swing(tmp_path, 400, 0.01)
+    write_swing(tmp_path, 600, 0.0316)
+    f = dict(post.post_swing(str(tmp_path)))
+    assert f["thd400_dbc"] == pytest.approx(-40.0, abs=0.05)
+    assert f["thd600_dbc"] == pytest.approx(-30.0, abs=0.05)
+    assert f["vout400_mvpp"] == pytest.approx(400, rel=1e-3)
+
+
+def test_post_swing_needs_both_levels(tmp_path):
+    write_swing(tmp_path, 400, 0.01)
+    with pytest.raises(post.PostError):
+        post.post_swing(str(tmp_path))

@@ -309,3 +309,25 @@ def test_both_decks_read_the_leg_threshold_at_27_c_with_pd_high(tmp_path, capsys
         tail = lines[at:]
         assert "alter vlpd dc = 1.8" in tail and "alter vlt3 dc = 0" in tail
         assert "let vth_probe = " + trim.VTH_PROBE in tail
+
+
+def test_lin_mode_target_is_its_own(tmp_path):
+    # lin mode aims at its own code-63 gain with its own constants
+    assert trim.g32_target_db(lin=True) == pytest.approx(
+        trim.LIN_GAIN63_TARGET_DB + trim.LIN_TRIM_CENTRE_DB + 20 * math.log10(36 / 67) - trim.LIN_C_DB, abs=1e-12)
+    assert trim.g32_target_db(lin=True) != pytest.approx(trim.g32_target_db())
+
+
+@pytest.mark.parametrize("text, expected", [("", False), (".param lin=0\n", False), (".param lin=1\n", True),
+                                            (".param lin=0\n.param lin=1\n", True)])
+def test_lin_mode_read_from_the_header(tmp_path, text, expected):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n.param vdd=1.8\n" + text)
+    assert trim.lin_mode(str(header)) is expected
+
+
+def test_lin_mode_refuses_another_level(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param lin=0.5\n")
+    with pytest.raises(ValueError):
+        trim.lin_mode(str(header))

@@ -117,7 +117,9 @@ def stage1_deck(header, netlist, override, name, itail):
     lines = _preamble("stage 1 alone, loaded by stage 2", header, netlist, override)
     lines += _bias_lines(header)
     lines += ["Vsp sp 0 dc 0.9 ac 1", "Vsn sn 0 dc 0.9", "Rsp sp inp 50", "Rsn sn inn 50",
-              "xs1 vdd 0 inp inn o1p o1n vbn vcas tg_stage1",
+              "xs1 vdd 0 inp inn o1p o1n vbn vcas 0 tg_stage1",
+              "* the linearizer, off in normal mode, loads o1",
+              "xl vdd 0 o1p o1n vbn vbc 0 tg_lin",
               "* the next stage, on an ideal tail at the array's code-63 current",
               "xs2 vdd 0 o1p o1n tail vcas o2p o2n tg_stage2",
               "Itail tail 0 dc %.9g" % itail]

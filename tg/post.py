@@ -4,6 +4,10 @@ prints the figures that the locked rows name, as `name = number` lines.
     python3 -m tg.post dnl        dnl_gain.txt  -> dnl_abs_lsb, inl_lsb, dnl_worst_code
     python3 -m tg.post thd        thd_t8.txt, thd_t0.txt -> thd_dbc (the worse), thd_t8_dbc, thd_t0_dbc,
                                   vout_mvpp (at the worse trim)
+    python3 -m tg.post swing      swing_400.txt, swing_600.txt -> thd400_dbc, thd600_dbc, vout400_mvpp,
+                                  vout600_mvpp
+    python3 -m tg.post modechange modechange_up.txt, modechange_down.txt -> settle_us (the slower),
+                                  settle_up_us, settle_down_us, vout_up_mvpp, vout_down_mvpp
     python3 -m tg.post function   function.txt -> gain63_db, law_err_db, wake_us, gain_CODE_db
     python3 -m tg.post array      array_itail.txt (code, tail current) -> dnl_lsb, lsb_ua, itail63_ua
     python3 -m tg.post codestep   codestep.txt -> settle_us, glitch_x, glitch_mv, cm_move_mv, and each
@@ -22,6 +26,10 @@ import numpy as np
 from tg import measure
 
 THD_FREQ = 100e3          # thd bench: 100 kHz
+MODE_EDGE = 10e-6         # modechange bench: lin changes at 10 us
+MODE_FREQ = 500e3
+MODE_STEP = 0.1e-6        # the sliding fit's step
+MODE_TOL = 0.01           # settled within 1 % of the final amplitude
 THD_PERIODS = 2           # the last 2 whole periods of the transient are analysed
 
 # function bench timeline (benches/function.sp): seconds
@@ -165,6 +173,66 @@ def post_thd(folder):
             ("vout_mvpp", worse_vpp), ("vout_t8_mvpp", vpp8), ("vout_t0_mvpp", vpp0)]
 
 
+def sliding_sine(t, y, freq, t_from, step):
+    """(window ends, amplitudes, offsets) of a least-squares sine fit over each whole period that
+    starts at t_from, t_from + step, ... and ends inside the record."""
+    period = 1 / freq
+    ends, amps, offsets = [], [], []
+    start = t_from
+    while start + period <= t[-1] + 1e-12:
+        sel = (t >= start - 1e-12) & (t <= start + period + 1e-12)
+        if np.count_nonzero(sel) < 20:
+            raise PostError("too few samples in the period from %g s" % start)
+        ph = 2 * np.pi * freq * t[sel]
+        m = np.column_stack([np.sin(ph), np.cos(ph), np.ones(ph.size)])
+        (a, b, c), *_ = np.linalg.lstsq(m, y[sel], rcond=None)
+        ends.append(start + period)
+        amps.append(math.hypot(a, b))
+        offsets.append(c)
+        start += step
+    return np.array(ends), np.array(amps), np.array(offsets)
+
+
+def mode_settle(t, y, edge, freq, tol):
+    """Time from the edge until the output's amplitude and offset over each later whole period stay
+    within tol of the final period's amplitude; the final two periods must agree within tol/2."""
+    ends, amps, offsets = sliding_sine(t, y, freq, edge, MODE_STEP)
+    if ends.size < 4:
+        raise PostError("the record after the edge holds too few periods")
+    final_amp, final_off = amps[-1], offsets[-1]
+    band = tol * final_amp
+    last_periods = ends >= ends[-1] - 1 / freq - 1e-12
+    if (np.max(np.abs(amps[last_periods] - final_amp)) > band / 2
+            or np.max(np.abs(offsets[last_periods] - final_off)) > band / 2):
+        raise PostError("the output still moves in the record's last two periods")
+    out = (np.abs(amps - final_amp) > band) | (np.abs(offsets - final_off) > band)
+    if not np.any(out):
+        return 0.0, final_amp
+    return float(ends[np.nonzero(out)[0][-1]] - edge), final_amp
+
+
+def post_modechange(folder):
+    figures = []
+    settle = []
+    for run in ("up", "down"):
+        t, vout, lin = read_columns(os.path.join(folder, "modechange_%s.txt" % run), 2)
+        rising = run == "up"
+        if (lin[0] > lin[-1]) == rising or abs(lin[0] - lin[-1]) < 0.5 * max(abs(lin[0]), abs(lin[-1])):
+            raise PostError("modechange_%s.txt: lin does not change as the run says" % run)
+        s, amp = mode_settle(t, vout, MODE_EDGE, MODE_FREQ, MODE_TOL)
+        settle.append(s)
+        figures += [("settle_%s_us" % run, 1e6 * s), ("vout_%s_mvpp" % run, 2e3 * amp)]
+    return [("settle_us", 1e6 * max(settle))] + figures
+
+
+def post_swing(folder):
+    figures = []
+    for vpp in (400, 600):
+        thd, amp = thd_of(os.path.join(folder, "swing_%d.txt" % vpp))
+        figures += [("thd%d_dbc" % vpp, thd), ("vout%d_mvpp" % vpp, amp)]
+    return figures
+
+
 def reach_time(t, y, target, t_start, tol):
     """Time from t_start until y stays within tol*|target| of target to the record's end; the whole
     record after t_start when its last sample is still outside."""
@@ -262,7 +330,7 @@ def post_codestep(folder):
     return figures
 
 
-POSTS = {"startup": post_startup, "array": post_array, "dnl": post_dnl, "thd": post_thd, "function": post_function,
+POSTS = {"startup": post_startup, "array": post_array, "dnl": post_dnl, "thd": post_thd, "swing": post_swing, "modechange": post_modechange, "function": post_function,
          "codestep": post_codestep}
 
 

@@ -40,8 +40,9 @@ _FAILURE_MARKS = (
 )
 
 
-# the bench model's parameters (benches/ptat.inc), which a run may set with signoff's `at`
-PTAT_PARAMS = ("ptat_scale", "ptat_segments", "ptat_ideal", "ptat_dsup")
+# the bench model's parameters (benches/ptat.inc) and the mode (benches/harness.inc), which a run may
+# set with signoff's `at`
+BENCH_PARAMS = ("ptat_scale", "ptat_segments", "ptat_ideal", "ptat_dsup", "lin")
 _PARAM = re.compile(r"^\s*\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.I)
 
 
@@ -57,7 +58,7 @@ def write_spiceinit(folder, project_root):
         f.write("\n".join(lines) + "\n")
 
 
-def header_params(header, names=PTAT_PARAMS):
+def header_params(header, names=BENCH_PARAMS):
     """The `.param NAME=VALUE` lines of the header file for the given names, the last of each, to
     write after benches/ptat.inc, whose defaults would otherwise win."""
     found = {}

@@ -32,6 +32,10 @@ GAIN63_TARGET_DB = 24.0     # specification: gain at code 63 after trim
 TRIM_CENTRE_DB = 0.19
 # negative: the law compresses at the top codes (doc/design_notes.rst)
 C_DB = -0.218
+# lin mode (pin lin high) has its own gain at code 63 and its own trim code, from the same procedure
+LIN_GAIN63_TARGET_DB = 14.8
+LIN_TRIM_CENTRE_DB = 0.0
+LIN_C_DB = -0.218
 N_TRIM = 16                 # 4-bit trim, codes 0 .. 15
 TRIM_DEFAULT = 8            # trim code 1000 at reset
 TRIM_GAIN_CODE = 32         # gain code at which the trim is measured
@@ -58,14 +62,26 @@ FIGURES = ("gain63_db", "gain63_untrimmed_db", "step_max_db", "down_pct", "up_pc
 
 
 # ---- the trim arithmetic ------------------------------------------------------------------------
-def g32_target_db(c_db=None, centre_db=None):
-    """G32* in dB: the code-32 gain that puts code 63 at 24 dB + centre_db at the trim point, given the
-    design's c (defaults: C_DB and TRIM_CENTRE_DB)."""
+def g32_target_db(c_db=None, centre_db=None, lin=False):
+    """G32* in dB: the code-32 gain that puts code 63 at its target + centre_db at the trim point, given
+    the design's c (defaults: the mode's constants)."""
     if c_db is None:
-        c_db = C_DB
+        c_db = LIN_C_DB if lin else C_DB
     if centre_db is None:
-        centre_db = TRIM_CENTRE_DB
-    return GAIN63_TARGET_DB + centre_db + 20 * math.log10(36 / 67) - c_db
+        centre_db = LIN_TRIM_CENTRE_DB if lin else TRIM_CENTRE_DB
+    target = LIN_GAIN63_TARGET_DB if lin else GAIN63_TARGET_DB
+    return target + centre_db + 20 * math.log10(36 / 67) - c_db
+
+
+def lin_mode(header):
+    """True when the run's header sets lin = 1, False for 0 or no setting."""
+    lines = header_params(header, ("lin",))
+    if not lines:
+        return False
+    value = float(lines[-1].split("=", 1)[1])
+    if value not in (0.0, 1.0):
+        raise ValueError("lin = %g: the mode is 0 or 1" % value)
+    return value == 1.0
 
 
 def c_from_run_db(gain63_db, gain32_db):
@@ -167,9 +183,10 @@ def deck_text(title, header, netlist, v_high, points, override=None):
                   "let it_%s = %s" % (label, I_TAIL_PROBE),
                   "print g_%s" % label, "print it_%s" % label,
                   "destroy all"]
-    lines.append("* probe threshold at zero bias, the same in both runs")
+    lines.append("* probe threshold at zero bias, the same in both runs, in normal mode")
     lines.append("option temp=%g" % VTH_TEMP)
     lines.append("alter vlpd dc = %.6g" % v_high)
+    lines.append("alter vllin dc = 0")
     lines += ["alter vl%s dc = 0" % b for b in GAIN_BITS + TRIM_BITS]
     lines += ["op", "let vth_probe = %s" % VTH_PROBE, "print vth_probe", "destroy all"]
     lines += [".endc", ".end", ""]
@@ -225,7 +242,7 @@ def trim_bench(env, runner=run_ngspice, root=None):
         raise SimulationError("trim run: a gain at code 32 is not positive")
     g32_db = 20 * np.log10(g32)
 
-    target = g32_target_db()
+    target = g32_target_db(lin=lin_mode(header))
     pick = pick_trim(trims, g32_db, target)
     down, up = trim_range_pct(trims, g32)
     figures = {"trim_code": pick, "g32_target_db": target,
