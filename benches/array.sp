@@ -1,6 +1,7 @@
 Texel-Gain array bench: tail current of tg_dac for all 64 codes
 .include cells/tg_trim.spice
-.option klu
+* direct Newton fails at every code and costs 100 iterations before gmin stepping
+.option klu noopiter
 .include benches/ptat.inc
 Vdd vdd 0 {vdd}
 Vsup vsup 0 {vdd + ptat_dsup}

@@ -9,8 +9,12 @@ with estimated wire capacitance. D4 is ``signoff run`` on both configurations at
 2026-12-23. B0 is the trim bench at the five corners on the circuit of commit 70f9bcd with the first
 transistor generator model (below); B1 is the trim, source and power benches at the five corners on the
 circuit of commit 70f9bcd with the generator model and benches of commit fc5afda. T3 is the command of
-``make trim-mismatch`` (30 samples at ss_cold and ff_hot) on the cells and benches of commit fc5afda. All of
-them simulate tg_dac from its extraction and the other blocks from their schematics.
+``make trim-mismatch`` (30 samples at ss_cold and ff_hot) on the cells and benches of commit fc5afda. L1 is
+the set of design runs of the linearizer mode on 2026-12-23: plain ngspice decks around the benches'
+harness at tt, ss_cold and ff_hot (.noise from 1 kHz to 1 MHz with each device's share, and a transient at
+code 63 whose input is set from the ac gain alone, so its output falls 2 to 5 % short of 400 and 600 mVpp),
+one per cell variant named below. D5 is ``make check`` in a fresh clone of commit 5ab2e70. T4 is the command
+of ``make trim-mismatch-lin`` on the cells and benches of commit 5ab2e70. All of them simulate tg_dac from its extraction and the other blocks from their schematics.
 
 Block figures of the first cut
 ------------------------------
@@ -392,6 +396,53 @@ and 3.0 nA over 30 to 40, 60 to 80, 120 to 170 and 170 to 220 us, against 0.52 n
 Fix: the power bench averages 40 us from the power-down operating point and prints the change between the
 window's halves. The low-threshold copies leak 6.7 to 10 nA each at ff_hot, so the macro draws 36 nA there
 against 5.1 nA before (runs D4, B1).
+
+Linearizer mode
+---------------
+
+**The first linearizer missed the noise row in lin mode.** Symptom: 23.5, 21.8 and 24.3 uVrms at tt,
+ss_cold and ff_hot (run L1, limit 20) with diodes of 810/0.18 on a tail of 12 units (30 uA a diode), R_L1'
+8 of 14 segments and stage 1 at 20 units. Cause: the diodes' share costs A1 about 12 dB, so the stage-2
+pair's noise (9.4 uV a device at tt, 7.1 of it flicker of its L 0.18) and the followers' (3.7 uV, mostly
+flicker) weigh four times more at the input, and the diodes add their own (8.2 uV each, 6.1 of it flicker).
+Fix: a diode current of 17.5 uA (a tail of 7 units), R_L1' 9 of 14 segments, diodes of 2430/0.18 (W·L 437
+um² for flicker): 18.85, 17.55 and 19.47 uVrms, 19.41 and 19.51 at ss_hot_low and ff_hot_low (run D5).
+Doubling the diodes' width alone gave 22.9 to 23.7 uVrms (run L1).
+
+**Lin mode misses -40 dBc at 600 mVpp at ss_cold, and -45 dBc at 400 mVpp there.** Symptom: -33.84 and
+-43.27 dBc at ss_cold, -39.61 dBc at 600 mVpp at tt (run D5); the hot corners give -43.3 to -43.8 and -51.3
+to -51.8 dBc. Cause: holding o1's common mode fixes (I1' + I_d)·R_L1' = I1·R_L1 = V1, 0.21 V at ss_cold. The
+resistor's share s = 1/(1 + gm_d·R_L1') and stage 1's relative current swing x = v_o1/(s·R_L1'·I1') then
+obey s·x >= v_o1/V1, 0.11 at 600 mVpp out; stage 2's residual third order goes as s and stage 1's as x², and
+the noise row bounds gm_d. The variants of run L1 at ss_cold (400 / 600 mVpp, noise at ff_hot): a tail of
+12 units and diodes 810/0.18, -43.8 / -35.3 dBc, 24.3 uVrms; the same with 1620/0.18, -44.9 / -36.0 dBc,
+23.7 uVrms; a tail of 8 units, R_L1' 9 of 14, 1620/0.18, -44.0 / -35.3 dBc, 20.2 uVrms; a tail of 6 units
+with stage 1 at 23 units and diodes 2430/0.18, -42.9 / -34.4 dBc, 18.7 uVrms. Raising stage 1's current helps both figures a
+little; the resistor's share decides. Not fixed: both rows stand in ``signoff/pending`` with these
+attempts. A larger o1 drop in lin mode would buy linearity with the DAC cascodes' headroom, which is 67.9 mV
+at ss_hot_low in lin mode (row headroom_lin, at least 50).
+
+**The diodes load o1 in normal mode.** Symptom: normal mode's bandwidth fell from 12.60 MHz at tt and 11.13
+MHz at ss_cold (run D4) to 8.51 and 7.49 MHz (run D5); with the first diodes of 810/0.18 it was 10.89 and
+9.61 MHz (run L1). Cause: the off diodes' gate and junction capacitance on o1, three times larger once their
+width was set for flicker. Not fixed: the row's limit is 5 MHz.
+
+**A floating joined source left the operating point to ngspice's transient fallback.** Symptom: signoff
+noted that an operating point of the source and startup benches at ss_cold converged only by the transient
+fallback, after dynamic and true gmin stepping and source stepping failed. Cause: in normal mode the diodes'
+joined source was held only by leakage; the fallback stopped when the diodes were left out. Fix: a PMOS
+switch (20/0.15, gate on lin) holds the joined source at vdd in normal mode, so the diodes rest at V_GS = 0;
+a 1/0.15 switch still left two fallbacks in the source bench.
+
+**The trim's threshold probe did not converge in lin mode.** Symptom: one of 30 mismatch samples at ss_cold
+(sample 26) failed the trim bench in lin mode. Cause: the probe's operating point, with pd high and every
+code bit low, failed every continuation with lin high. Fix: the probe runs with lin low in both of the
+bench's runs; its threshold depends only on temperature and its own draw.
+
+**The swing bench first drove twice the input.** Symptom: 431 and 715 mVpp out for 400 and 600. Cause: the
+sine's parameter is the differential peak, and the deck divided the peak-to-peak level by the gain. Fix:
+half the level; the bench corrects the input by the fundamental of a short first transient, and prints
+the output's level beside each THD (399.7 and 596.5 mVpp at ss_cold in lin mode).
 
 Model
 -----

@@ -7,14 +7,14 @@ for none), the test or run that covers it and its latest figure. DR-1 to DR-10 c
 of the plan, cases 1 and 2 from the second, DR-11 to DR-16 from the review of the changed plan (the trim
 under mismatch, the array split out and drawn, the model), DR-17 to DR-31 from the review of the built
 macro and of the plan's later parts, DR-32 to DR-44 from the fourth review (the bias input, the supply
-term, the drawing's own checks) and from its reading of the later work. DR-22 to DR-31, DR-40 to DR-42 and
-DR-44 concern parts not built yet; each stands in ``signoff/pending`` until it is. Severity: high where a
+term, the drawing's own checks) and from its reading of the later work. DR-22 to DR-26, DR-31 and DR-44 concern
+parts not built yet; each stands in ``signoff/pending`` until it is. Severity: high where a
 binding row or a check fails, medium where a figure is misread or a margin is gone, low where the fault is
 one of form.
 
 Figures come from run D4, ``signoff run`` on both configurations at commit fc5afda on 2026-12-23, unless a
-row names another run (runs B1, K1, P2, T2 and T3 are described in ``doc/design_notes.rst`` and the
-README); rows DR-1 to DR-31 kept their run D3 figures where D4 does not judge them. The macro is simulated
+row names another run (run D5 is ``make check`` in a fresh clone of commit 5ab2e70, the linearizer mode;
+runs B1, K1, L1, P2, T2, T3 and T4 are described in ``doc/design_notes.rst`` and the README); rows DR-1 to DR-31 kept their run D3 figures where D4 does not judge them. The macro is simulated
 with tg_dac extracted from its layout (C only), every other block from its schematic (transistors with
 junction areas and estimated wire capacitance) and iref from the transistor generator model. Corners: tt,
 ss_cold, ff_hot and the project's ss_hot_low and ff_hot_low (ss or ff, resistors low, 1.62 V, 85 C).
@@ -183,8 +183,8 @@ Figures that no row judges are read from that run's bench logs.
    * - DR-24
      - the datasheet gives no signal range by code
      - high
-     - not built: a signal-range table at six codes and three corners, and the linearizer mode
-     - pending rows datasheet_signal_range and linearizer_second_channel
+     - not built: a signal-range table at six codes and three corners (the linearizer mode is built: its THD at 400 and 600 mVpp are rows)
+     - pending row datasheet_signal_range
      - not built
    * - DR-25
      - no PSRR, CMRR, gain table, kick-back, input capacitance or output impedance in the datasheet
@@ -201,32 +201,32 @@ Figures that no row judges are read from that run's bench logs.
    * - DR-27
      - a diode beside R_L1 on a forced total carries an exponential remainder
      - high
-     - not built: the linearizer's diodes as a pair on a forced 2·I_d
-     - pending row linearizer_second_channel
-     - not built
+     - tg_lin: the diodes are a pair with joined sources on a forced 2·I_d (a cascoded mirror of 7 units on vbn); R_L1 carries I1' + I_d
+     - rows headroom_lin, input_noise_lin, thd_lin and gain63_trimmed_lin (run D5)
+     - lin mode's trimmed gain 14.53 to 14.81 dB over the corners; headroom 65.7 mV at least
    * - DR-28
      - diodes from vdd drop o1 and starve the DAC at ss_cold
      - high
-     - not built: the forced pair moves o1 by I_d·R_L1 only; a headroom row in lin mode
-     - pending row linearizer_second_channel
-     - not built
+     - the forced pair moves o1 by I_d·R_L1 only, and lin mode switches R_L1 so that o1 stays (next rows); headroom row in lin mode at every corner
+     - row headroom_lin (run D5); fault lin_load_switch_open
+     - 65.7 mV at ss_cold, 67.9 mV at ss_hot_low (at least 50)
    * - DR-29
      - lin mode cannot keep 24 dB within the trim's range
      - high
-     - not built: lin mode's gain is its own figure with its own trim code
-     - pending row linearizer_second_channel
-     - not built
+     - lin mode's gain is its own figure with its own trim code: target 14.8 dB at code 63 at the trim point
+     - rows trim_step_lin, trim_down_lin, trim_up_lin, gain63_trimmed_lin (run D5); 30-sample lin trim (run T4)
+     - steps 0.1439 to 0.1443 dB, down 12.38 to 12.41 %, up 12.23 to 12.27 %; trimmed 14.53 to 14.81 dB
    * - DR-30
      - a body-on-source diode does not have the pair's n
      - medium
-     - not built: the diodes drawn like the pair, body at vss
-     - pending row linearizer_second_channel
-     - not built
+     - the diodes are nfet_01v8 of the pair's L (0.18), body at vss, in weak inversion like the pair (gm/I_D 27.0 against 26.3 /V at tt); their current density is a fifth of the pair's, since W·L 437 um² is set for flicker
+     - rows thd_lin, thd400_lin, thd600_lin (run D5)
+     - thd_lin -53.98 dBc worst (ss_cold)
    * - DR-31
      - one channel's pd cannot turn it off on a shared bias
      - high
      - not built: each channel with its own bias diode and idac copy
-     - pending row linearizer_second_channel
+     - pending row second_channel
      - not built
    * - DR-32
      - iref's pin 0.464 V under vdd at ss_cold; a transistor generator falls 5.7 % there and the trimmed gain leaves 23.6 dB
@@ -279,21 +279,21 @@ Figures that no row judges are read from that run's bench logs.
    * - DR-40
      - lin mode would run the DAC out of headroom when hot
      - high
-     - not built: R_L1 switched to hold o1's common mode; headroom in lin mode at every corner
-     - pending row linearizer_second_channel
-     - not built
+     - lin mode shorts the top 5 of R_L1's 14 segments (PMOS 60/0.15 on linb): (I1' + I_d)·R_L1' = I1·R_L1 within 1 %; headroom in lin mode at every corner
+     - row headroom_lin (run D5); fault lin_load_switch_open fails it
+     - hm_dac_cas 67.9 mV at ss_hot_low in lin mode against 73.7 mV in normal mode
    * - DR-41
      - -40 dBc at 600 mVpp cannot close with the diodes' share alone
      - high
-     - not built: stage 1's linear range raised in lin mode, sized by a block transient at ss_cold first
-     - pending row linearizer_second_channel
-     - not built
+     - stage 1 raised from 15 to 20 units in lin mode (5 switched units a side), no R_s win-back, sized in block transients at ss_cold, tt and ff_hot (run L1); the row is still missed at ss_cold and stands in signoff/pending with three attempts: with o1 held, s·x >= v_o1/V1, and the noise row keeps I_d down
+     - rows thd400_lin, thd600_lin (run D5); pending rows texel_gain:spec:thd400_lin and thd600_lin
+     - 600 mVpp: -33.84 dBc at ss_cold, -39.61 at tt, -43.33 to -43.77 hot (at most -40); 400 mVpp: -43.27 at ss_cold (at most -45)
    * - DR-42
      - a diode current that follows the trim cancels lin mode's trim
      - high
-     - not built: I_d from tg_bias's untrimmed reference
-     - pending row linearizer_second_channel
-     - not built
+     - I_d from vbn, tg_bias's untrimmed PTAT reference, never from idac
+     - rows trim_up_lin, trim_down_lin (run D5)
+     - trim up 12.23 to 12.27 %, down 12.38 to 12.41 % in lin mode
    * - DR-43
      - a cascode bias fed through its own cascode has a zero-current state
      - high
@@ -304,5 +304,5 @@ Figures that no row judges are read from that run's bench logs.
      - the crosstalk row cannot fail on ideal supplies
      - high
      - not built: the second channel's crosstalk judged with stated supply impedance and in a mismatch run, with a planted shared-vbn fault
-     - pending row linearizer_second_channel
+     - pending row second_channel
      - not built

@@ -20,8 +20,9 @@ errors and noise are Python in `tg/`. The datasheet is `doc/datasheet.rst`.
 ## Block diagram
 
     inp/inn --50R-->[tg_stage1]--o1p/o1n-->[tg_stage2]--o2p/o2n-->[tg_buffer]--> outp/outn (2 pF each)
-                     degenerated  --vcas-->  WI pair + cascode,        source followers,
-                     NMOS pair, res loads    res loads                 body at source
+                     degenerated  |  --vcas-->  WI pair + cascode,     source followers,
+                     NMOS pair,   |             res loads              body at source
+                     res loads [tg_lin] diode pair on 2·I_d (lin = 1)
                             ^ vbn               ^ tail
                             |                   |
     iref (PTAT, 10 uA) -->[tg_bias]--idac-->[tg_trim]--vgn/vgc-->[tg_dac]<-- g5..g0
@@ -45,9 +46,24 @@ is the wake row, and the startup bench shows power-up and wake with no state lef
 | pd | digital | input | static CMOS level; 1 powers down and opens the iref path |
 | g5 .. g0 | digital | input | static CMOS levels, gain code (g5 MSB) |
 | t3 .. t0 | digital | input | static CMOS levels, trim code, default 8 (1000) |
+| lin | digital | input | static CMOS level; 1 selects the linearizer mode |
 
 The ports of `texel_gain` (`cells/texel_gain.spice`) are `vdd vss inp inn outp outn iref pd g5 g4 g3 g2
-g1 g0 t3 t2 t1 t0`.
+g1 g0 t3 t2 t1 t0 lin`.
+
+## Modes
+
+With lin = 0 the macro is the amplifier described above. With lin = 1, tg_lin puts a diode-connected NMOS
+pair on stage 1's outputs o1p and o1n, their sources joined on a cascoded copy of 7 units (2·I_d, 35 uA at
+27 C) of tg_bias's untrimmed PTAT reference. The pair is drawn like the stage-2 pair (L 0.18, body at vss,
+weak inversion), so its 2·n·U_T·atanh predistorts the pair's tanh: stage 2's output follows the diodes'
+current, and the resistor's share of stage 1's signal current keeps part of the third order. To hold o1's
+common mode, and with it the tail's and the DAC's headroom, lin mode shorts 5 of R_L1's 14 segments, and
+stage 1 runs on 20 units instead of 15 for its own linear range: (I1' + I_d)·R_L1' = I1·R_L1 within 1 %.
+The gain at code 63 is lower, 14.5 to 14.8 dB, and lin mode has its own production trim code (target 14.8
+dB at 1.8 V and 27 C); the microcontroller stores one code per mode. The gain law, (code + 4)/67, is the same.
+A mode change settles to 1 % within 2.6 to 2.8 us. Lin mode draws 1.00 mW at tt against 0.85 mW.
+
 
 iref enters through a low-drop switch (20 mV at ss_cold) into a wide-swing cascoded diode, so the pin sits
 at V_GS of the L 6 mirror device: 0.69 to 0.74 V, which leaves 0.886 to 1.29 V under vdd over the corners
@@ -118,9 +134,10 @@ coloured from what the GDS holds, and marks any site where it differs from the t
 
 ## Results
 
-Every figure comes from run D4: `signoff run` on `signoff/tg_dac.toml`, then on `signoff/texel_gain.toml`,
-at commit fc5afda on 2026-12-23; both end SIGNOFF PASS once the stretch row codestep_glitch stands in
-`signoff/pending` under a project key. In the macro, tg_dac is simulated from its extracted layout (C only)
+Every figure comes from run D5: `make check` in a fresh clone of commit 5ab2e70 on 2026-12-23, unless a
+line names another run. tg_dac.toml ends SIGNOFF PASS; texel_gain.toml ends SIGNOFF OPEN, its only
+failures the lin-mode rows thd400_lin and thd600_lin, which stand in `signoff/pending` with their attempts
+(as does the stretch row codestep_glitch's aim). In the macro, tg_dac is simulated from its extracted layout (C only)
 and every other block from its schematic (transistors with junction areas and estimated wire capacitance).
 iref comes from the transistor generator model. Corners: tt (1.8 V, 27 C), ss_cold (ss, resistors and
 capacitors high, 1.62 V, -40 C), ff_hot (ff, low, 1.98 V, 85 C), and the project's ss_hot_low and
@@ -133,9 +150,9 @@ then the gain is measured at the corner.
 | gain at code 63 before trim (reported) | - | 24.23 | 23.91 | 24.28 | 24.10 | 24.00 | trim |
 | gain range, code 0 to 63 | >= 22 dB | 23.87 | 23.73 | 23.89 | 23.86 | 23.87 | ac |
 | DNL | <= 0.5 LSB | 0.063 | 0.078 | 0.063 | 0.064 | 0.064 | dnl |
-| input noise, 1 kHz to 1 MHz, code 63 | <= 20 uVrms | 13.76 | 12.76 | 14.19 | 14.06 | 14.23 | noise |
+| input noise, 1 kHz to 1 MHz, code 63 | <= 20 uVrms | 13.76 | 12.76 | 14.19 | 14.07 | 14.23 | noise |
 | THD, code 63, 200 mVpp, 100 kHz (worse of trim 8 and 0) | <= -40 dBc | -49.18 | -44.92 | -52.29 | -52.09 | -52.15 | thd |
-| -3 dB bandwidth, code 63, 2 pF | >= 5 MHz | 12.60 | 11.13 | 14.42 | 14.18 | 14.17 | ac |
+| -3 dB bandwidth, code 63, 2 pF | >= 5 MHz | 8.51 | 7.49 | 9.84 | 9.46 | 9.58 | ac |
 | supply power, code 63 | <= 1.6 mW (tt) | 0.850 | | | | | power |
 | gm/ID at code 63 over code 0 | >= 0.9 | 0.941 | 0.926 | 0.944 | 0.939 | 0.943 | ac |
 | the same at trim 15 (project row) | >= 0.9 | 0.938 | 0.923 | 0.942 | 0.937 | 0.941 | ac |
@@ -144,16 +161,16 @@ then the gain is measured at the corner.
 | trim up, code 15 against 8 | >= 12 % | 12.26 | 12.27 | 12.23 | 12.23 | 12.23 | trim |
 | whole macro, gain at code 63 (transient) | 23 to 25 dB (tt) | 24.16 | | | | | function |
 | whole macro, worst law error, codes 0/21/42/63 | <= 1.0 dB | 0.59 | 0.72 | 0.58 | 0.61 | 0.60 | function |
-| wake from power-down | <= 10 us | 5.17 | 6.44 | 4.36 | 4.81 | 4.36 | function |
-| power-down current, settled (stretch) | <= 1 uA (ff_hot) | | | 0.036 | | | power |
+| wake from power-down | <= 10 us | 5.45 | 6.80 | 4.60 | 5.03 | 4.60 | function |
+| power-down current, settled (stretch) | <= 1 uA (ff_hot) | | | 0.038 | | | power |
 | least V_DS - V_dsat of sinks and cascodes (project row) | >= 50 mV | 81.4 | 65.7 | 67.7 | 73.7 | 68.7 | ac |
 | V_DS of a stage-2 pair device, code 63 (project row) | >= 0.12 V | 0.203 | 0.164 | 0.238 | 0.229 | 0.231 | ac |
 | vdd - V(iref) (project row iref_margin) | >= 0.8 V | 1.103 | 0.895 | 1.289 | 0.886 | 0.926 | ac |
 | the generator's share of the gain's drift from the trim point (project row iref_source_shift) | -0.1 to 0.1 dB | 0 | -0.062 | 0.047 | -0.019 | -0.017 | source |
 | tail current at code 63, 1.62 V against 1.8 V (project row) | -0.2 to 0.2 % (tt) | -0.139 | | | | | source |
 | tail current at code 63, 1.98 V against 1.8 V (project row) | -0.2 to 0.2 % (tt) | 0.123 | | | | | source |
-| worst settling of five code steps to 0.1 % (project row) | <= 0.5 us | 0.195 | 0.233 | 0.194 | 0.176 | 0.173 | codestep |
-| worst error during a code step over the step (stretch, aim 3) | - | 8.6 | 6.1 | 9.1 | 4.3 | 6.3 | codestep |
+| worst settling of five code steps to 0.1 % (project row) | <= 0.5 us | 0.195 | 0.233 | 0.193 | 0.176 | 0.172 | codestep |
+| worst error during a code step over the step (stretch, aim 3) | - | 8.8 | 6.2 | 9.3 | 4.4 | 6.5 | codestep |
 | model against transistors, gain at code 63 | <= 0.25 dB | 0.0007 | 0.0006 | 0.0008 | 0.0008 | 0.0008 | model |
 | model's DNL (project row) | <= 0.5 LSB | 0.063 | 0.078 | 0.062 | 0.064 | 0.064 | model |
 | INL against the best line (stretch, model) | <= 1 LSB | 0.574 | 0.697 | 0.577 | 0.568 | 0.587 | model |
@@ -163,8 +180,8 @@ Rows judged with the generator's supply 50 mV below and above vdd (ptat_dsup -0.
 | row | limit | corner | -50 mV | +50 mV | bench |
 |---|---|---|---|---|---|
 | current into iref with pd high (iref_powerdown) | <= 1 uA | ff_hot | 0.00086 | 0.00094 | power |
-| power-up: tail current within 1 % of its operating point after a 1 us supply ramp (powerup) | <= 10 us | ss_cold | 6.22 | 6.16 | startup |
-| wake: the same after pd falls (wake_generator) | <= 10 us | ss_cold | 6.48 | 6.47 | startup |
+| power-up: tail current within 1 % of its operating point after a 1 us supply ramp (powerup) | <= 10 us | ss_cold | 6.57 | 6.51 | startup |
+| wake: the same after pd falls (wake_generator) | <= 10 us | ss_cold | 6.84 | 6.82 | startup |
 
 The power-down current is averaged over 40 us from the power-down operating point, which the transient
 after a pd edge reaches within about 0.3 ms (at ff_hot 36.4 nA averaged over 300 to 400 us after the edge
@@ -181,20 +198,57 @@ their size, above the aim of 3 (listed in `signoff/pending`), because each bit's
 inverter delay after its select line and a unit's internal node swings about 0.8 V between the two states. Before the array was redrawn (run K1 in `doc/design_notes.rst`) the worst settling was 0.41 to
 0.64 us and the worst error 25.7 to 28.9 times the step.
 
+Lin mode (lin = 1), same run. Its gain law rows use the same benches as normal mode; THD at 400 and 600
+mVpp comes from the swing bench, which corrects its input by the fundamental of a first transient and
+prints the output's level (399.7 and 596.5 mVpp at ss_cold). The normal-mode figures at 400 and 600 mVpp are
+reported beside them.
+
+| row (lin mode unless named) | limit | tt | ss_cold | ff_hot | ss_hot_low | ff_hot_low | bench |
+|---|---|---|---|---|---|---|---|
+| gain at code 63 after lin mode's trim (reported) | - | 14.79 | 14.53 | 14.82 | 14.73 | 14.66 | trim |
+| gain range, code 0 to 63 | >= 22 dB | 23.87 | 23.73 | 23.89 | 23.86 | 23.87 | ac |
+| DNL | <= 0.5 LSB | 0.063 | 0.078 | 0.062 | 0.064 | 0.064 | dnl |
+| input noise, 1 kHz to 1 MHz, code 63 | <= 20 uVrms | 18.85 | 17.55 | 19.46 | 19.41 | 19.50 | noise |
+| THD, code 63, 200 mVpp (worse of trim 8 and 0) | <= -40 dBc | -58.17 | -53.98 | -61.71 | -61.30 | -61.49 | thd |
+| THD, code 63, 400 mVpp | <= -45 dBc | -48.01 | -43.27 | -51.78 | -51.35 | -51.55 | swing |
+| THD, code 63, 400 mVpp, normal mode (reported) | - | -39.19 | -34.71 | -42.39 | -42.19 | -42.25 | swing |
+| THD, code 63, 600 mVpp | <= -40 dBc | -39.61 | -33.84 | -43.76 | -43.33 | -43.51 | swing |
+| THD, code 63, 600 mVpp, normal mode (reported) | - | -31.85 | -27.25 | -35.13 | -34.92 | -34.98 | swing |
+| -3 dB bandwidth, code 63, 2 pF | >= 5 MHz | 19.91 | 17.03 | 23.50 | 21.81 | 22.62 | ac |
+| least V_DS - V_dsat of sinks and cascodes | >= 50 mV | 81.4 | 65.7 | 67.7 | 68.0 | 68.7 | ac |
+| supply power, code 63 | <= 1.6 mW (tt) | 1.004 |  |  |  |  | power |
+| largest trim step at code 32 | <= 0.15 dB | 0.1442 | 0.1443 | 0.1439 | 0.1439 | 0.1439 | trim |
+| trim down, code 0 against 8 | >= 12 % | 12.40 | 12.41 | 12.38 | 12.38 | 12.38 | trim |
+| trim up, code 15 against 8 | >= 12 % | 12.26 | 12.27 | 12.23 | 12.23 | 12.23 | trim |
+| mode change settled to 1 % (both directions, lin = 0 and 1) | <= 10 us | 2.7 | 2.8 | 2.6 | 2.6 | 2.6 | modechange |
+
+Lin mode misses -45 dBc at 400 mVpp at ss_cold and -40 dBc at 600 mVpp at tt and ss_cold; both rows stand in
+`signoff/pending` with three attempts and the reason (`doc/design_notes.rst`): with o1's common mode held,
+the resistor's share of stage 1's current and stage 1's own swing cannot both be small at ss_cold, and the
+noise row bounds the diodes' current. Against normal mode, lin mode gains 8.6 to 9.4 dB of THD at 400 mVpp
+and 6.6 to 8.6 dB at 600 mVpp.
+
+The 30-sample trim in lin mode (run T4: the command of `make trim-mismatch-lin` on commit 5ab2e70, lin
+mode's own trim, schematic with tg_dac extracted): trimmed gain at code 63 14.404 to 14.681 dB at ss_cold
+(σ 0.072) and 14.773 to 14.899 dB at ff_hot (σ 0.036), from 13.986 to 15.129 and 14.491 to 15.213 dB
+untrimmed; trim codes 4 to 11 and 5 to 10; largest step 0.1428 to 0.1472 dB; down 12.24 to 12.51 %, up
+12.10 to 12.39 %.
+
 Fixed-seed mismatch runs at tt, same run:
 
 | row | limit | samples | figure | bench |
 |---|---|---|---|---|
 | array_dnl, extracted array alone (tg_dac.toml) | <= 0.5 LSB | 30 | worst 0.168 | array |
-| DNL of the macro (dnl_mismatch) | <= 0.5 LSB | 30 | worst 0.164 | dnl |
-| largest trim step (trim_step_mismatch, project row) | <= 0.15 dB | 30 | 0.14336 to 0.14753 dB, mean + 3σ 0.14773 | trim |
-| gain at code 63 after trim (gain63_trimmed_mismatch, project row) | 23.6 to 24.4 dB | 30 | 24.11 to 24.26 dB (σ 0.043) | trim |
-| gain at code 63 before trim (reported) | - | 30 | 23.50 to 24.74 dB (σ 0.25); trim codes 4 to 13 | trim |
-| THD at code 63 (thd_mismatch, project row) | <= -40 dBc | 10 | worst -46.77 dBc | thd |
-| input-referred offset at code 63 (offset_mismatch, reported) | - | 30 | σ 0.77 mV; mean ± 3σ -2.44 to +2.28 mV | offset |
+| DNL of the macro (dnl_mismatch) | <= 0.5 LSB | 30 | worst 0.208 | dnl |
+| largest trim step (trim_step_mismatch, project row) | <= 0.15 dB | 30 | 0.14299 to 0.14705 dB | trim |
+| gain at code 63 after trim (gain63_trimmed_mismatch, project row) | 23.6 to 24.4 dB | 30 | 24.11 to 24.25 dB (σ 0.042) | trim |
+| gain at code 63 before trim (reported) | - | 30 | 23.73 to 24.84 dB (σ 0.26); trim codes 3 to 11 | trim |
+| THD at code 63 (thd_mismatch, project row) | <= -40 dBc | 10 | worst -43.93 dBc | thd |
+| input-referred offset at code 63 (offset_mismatch, reported) | - | 30 | σ 0.92 mV; mean ± 3σ -3.17 to +2.37 mV | offset |
 | model yield on DNL and trimmed gain, 2000 dies a sample (model_yield, stretch) | - | 2 at each of tt, ss_cold, ff_hot | 100 % | model |
 
-The mismatch samples draw the generator model's transistors too, so the untrimmed spread includes the
+The linearizer's devices take their own draws, so every sample's draws differ from run D4's (there: DNL
+worst 0.164, THD worst -46.77 dBc, offset σ 0.77 mV). The mismatch samples draw the generator model's transistors too, so the untrimmed spread includes the
 generator's own mismatch (σ 0.25 dB against 0.18 dB with the ideal source in run D3). The trim's mismatch
 run at ss_cold and ff_hot (run T3: the command of `make trim-mismatch` on the cells and benches of commit
 fc5afda, 30 samples each) gives a trimmed gain of 23.683 to 24.010 dB at ss_cold and 24.130 to 24.346 dB
@@ -242,8 +296,7 @@ The datasheet records the long sweeps too (run E6, `make long` at commit fc5afda
 output set for 200 mVpp, THD is above -40 dBc at codes 0 to 30, and the input noise is above 20 uVrms at
 codes 0 to 3. The specification sets both at code 63.
 
-Not built, and listed in `signoff/pending`: the specification's later work (a shunt-diode linearizer and
-a second channel) and the later parts of the third review (the model's load spread and its agreement over
+Not built, and listed in `signoff/pending`: the second channel, the model of lin mode, and the later parts of the third review (the model's load spread and its agreement over
 codes and trims, the datasheet's signal range and PGA characteristics, one self-contained datasheet).
 
 ## Commands
@@ -259,6 +312,7 @@ codes and trims, the datasheet's signal range and PGA characteristics, one self-
     make ir-drop    # each unit source's rise above the vss pin in the built GDS
     make crossings  # the benches once at each crossing of crossings/texel_gain.toml (outside CI)
     make trim-mismatch # the trim bench on 30 mismatch samples at ss_cold and at ff_hot (outside CI)
+    make trim-mismatch-lin # the same in lin mode, with its own trim (outside CI)
     make ptat       # trimmed gain with R_ptat of 1 um segments, and the gain with iref 1 % off (outside CI)
     make characterise  # the datasheet's curves at tt, ss_cold and ff_hot (outside CI)
     make long       # THD and input noise at every code at tt (outside CI)
