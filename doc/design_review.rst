@@ -203,7 +203,7 @@ Figures that no row judges are read from that run's bench logs.
      - high
      - tg_lin: the diodes are a pair with joined sources on a forced 2·I_d (a cascoded mirror of 7 units on vbn); R_L1 carries I1' + I_d
      - rows headroom_lin, input_noise_lin, thd_lin and gain63_trimmed_lin (run D5)
-     - lin mode's trimmed gain 14.53 to 14.81 dB over the corners; headroom 65.7 mV at least
+     - lin mode's trimmed gain 14.53 to 14.82 dB over the corners; headroom 65.7 mV at least
    * - DR-28
      - diodes from vdd drop o1 and starve the DAC at ss_cold
      - high
@@ -215,7 +215,7 @@ Figures that no row judges are read from that run's bench logs.
      - high
      - lin mode's gain is its own figure with its own trim code: target 14.8 dB at code 63 at the trim point
      - rows trim_step_lin, trim_down_lin, trim_up_lin, gain63_trimmed_lin (run D5); 30-sample lin trim (run T4)
-     - steps 0.1439 to 0.1443 dB, down 12.38 to 12.41 %, up 12.23 to 12.27 %; trimmed 14.53 to 14.81 dB
+     - steps 0.1439 to 0.1443 dB, down 12.38 to 12.41 %, up 12.23 to 12.27 %; trimmed 14.53 to 14.82 dB
    * - DR-30
      - a body-on-source diode does not have the pair's n
      - medium

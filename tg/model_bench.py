@@ -41,10 +41,13 @@ INTEGERS = ("dnl_code", "inl_code", "units_g5", "trim_code", "yield_dies")
 
 
 # ---- the decks ----------------------------------------------------------------------------------
-def _preamble(title, header, netlist, override, klu=False):
+def _preamble(title, header, netlist, override, klu=False, noopiter=False):
     lines = ["* Texel-Gain model bench: " + title, ".include %s" % header]
     if klu:
         lines += ["* KLU solves faster; the noise decks keep the default, which .noise needs", ".option klu"]
+    if noopiter:
+        lines += ["* direct Newton fails at every point and costs 100 iterations before gmin stepping",
+                  ".option noopiter"]
     if override is not None:
         lines += ["* the trim point, after the corner's header: these lines win",
                   ".temp %g" % override[0], ".param vdd=%g" % override[1]]
@@ -90,7 +93,7 @@ def array_deck(header, netlist, override, v_high, vtail):
     then vth_probe as tg.trim reads it. The trim point keeps the corner macro's vtail: the array's current
     moves 0.01 % for 0.1 V."""
     lines = _preamble("the drawn array on tg_trim, tail held at the macro's code-63 voltage",
-                      header, netlist, override, klu=True)
+                      header, netlist, override, klu=True, noopiter=True)
     lines += _bias_lines(header)
     lines += ["xt vdd 0 idac pd t3 t2 t1 t0 vgn vgc tg_trim",
               "xd vdd 0 vgn vgc tail g5 g4 g3 g2 g1 g0 tg_dac",
