@@ -60,9 +60,10 @@ weak inversion), so its 2·n·U_T·atanh predistorts the pair's tanh: stage 2's 
 current, and the resistor's share of stage 1's signal current keeps part of the third order. To hold o1's
 common mode, and with it the tail's and the DAC's headroom, lin mode shorts 5 of R_L1's 14 segments, and
 stage 1 runs on 20 units instead of 15 for its own linear range: (I1' + I_d)·R_L1' = I1·R_L1 within 1 %.
-The gain at code 63 is lower, 14.5 to 14.8 dB, and lin mode has its own production trim code (target 14.8
+In run D5 (the Results below; schematic with tg_dac extracted) the gain at code 63 is lower, 14.53 to 14.82
+dB over the corners, and lin mode has its own production trim code (target 14.8
 dB at 1.8 V and 27 C); the microcontroller stores one code per mode. The gain law, (code + 4)/67, is the same.
-A mode change settles to 1 % within 2.6 to 2.8 us. Lin mode draws 1.00 mW at tt against 0.85 mW.
+A mode change settles to 1 % within 2.6 to 2.8 us, and lin mode draws 1.00 mW at tt against 0.85 mW (same run).
 
 
 iref enters through a low-drop switch (20 mV at ss_cold) into a wide-swing cascoded diode, so the pin sits
