@@ -186,15 +186,15 @@ Rows judged with the generator's supply 50 mV below and above vdd (ptat_dsup -0.
 
 The power-down current is averaged over 40 us from the power-down operating point, which the transient
 after a pd edge reaches within about 0.3 ms (at ff_hot 36.4 nA averaged over 300 to 400 us after the edge
-against 36.1 nA at the operating point, design notes); it reads 0.52 nA at tt and 36 nA at ff_hot, and
-moves by less than 0.3 % over the window.
+against 36.1 nA at the operating point, design notes, before the linearizer); it reads 0.56 nA at tt and
+38 nA at ff_hot, and moves by less than 0.01 % over the window.
 
 The supply term of the DAC current is -0.139 % at 1.62 V and +0.123 % at 1.98 V at tt (-0.13 to -0.20 %
 and +0.10 to +0.18 % at the other corners' processes and temperatures), against -0.85 % and +0.48 % before
 the copies were cascoded.
 
 The code steps are 31 to 32, 32 to 31, 62 to 63, 63 to 0 and 0 to 63 with 3 mV DC at the input. The large
-steps settle without overshoot; the steps of one LSB at the major carry first err by 4.3 to 9.1 times
+steps settle without overshoot; the steps of one LSB at the major carry first err by 4.4 to 9.3 times
 their size, above the aim of 3 (listed in `signoff/pending`), because each bit's dump line switches one
 inverter delay after its select line and a unit's internal node swings about 0.8 V between the two states. Before the array was redrawn (run K1 in `doc/design_notes.rst`) the worst settling was 0.41 to
 0.64 us and the worst error 25.7 to 28.9 times the step.
@@ -271,12 +271,13 @@ gradients of 1 mV at 100 um from the centre give 0.0020 LSB (x², code 2), 0.002
 are recorded in `doc/crossings.rst` (run X3, every row met there). `doc/design_review.rst` holds the review
 table and `doc/design_notes.rst` each design failure met, with its cause and fix.
 
-Six planted faults are caught in run D4: the stage-2 pair's W and L exchanged (fails weak_inversion), the
+Seven planted faults are caught in run D5: the stage-2 pair's W and L exchanged (fails weak_inversion), the
 32-unit group built from 31 units (two entries: it fails dnl on the transistors and model_dnl_lsb in the
 model), the iref switch's gate tied to vdd so that it never opens (fails iref_powerdown: 13.6 uA), the
 cascode-bias branch fed from a copy that its own line cascodes (fails wake_generator: the bias rests
-without current for the whole 14 us record), and one unit's switch gate tapped from the neighbouring
-select line (fails lvs of tg_dac).
+without current for the whole 14 us record), lin mode's load switches tied off so that R_L1 is never
+shortened (fails headroom_lin: -74.6 mV at ss_hot_low; normal mode is unchanged), and one unit's switch gate tapped from the
+neighbouring select line (fails lvs of tg_dac).
 
 ## Model
 
