@@ -268,6 +268,26 @@ def test_bench_figures_of_the_ideal_circuit(tmp_path, capsys):
     assert set(blocks) >= {"macro", "corner", "trim"}
 
 
+def test_a_corner_at_the_trim_point_runs_its_blocks_once(tmp_path, capsys):
+    class TrimPointRunner(IdealRunner):
+        def __init__(self):
+            super().__init__()
+            self.names = []
+
+        def __call__(self, text, folder, name):
+            self.names.append(name)
+            out = super().__call__(text, folder, name)
+            return out.replace("vdd_chk = 1.6200000000e+00", "vdd_chk = 1.8000000000e+00").replace(
+                "temp_chk = -4.0000000000e+01", "temp_chk = 2.7000000000e+01")
+
+    env = dict(bench_env(tmp_path), SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27", SIGNOFF_CORNER="tt")
+    runner = TrimPointRunner()
+    assert model_bench.main([], env, runner, root=str(tmp_path)) == 0
+    assert not any(name.startswith("trim") for name in runner.names)
+    blocks = json.loads((tmp_path / "model_blocks.json").read_text())
+    assert blocks["trim"] == blocks["corner"]
+
+
 @pytest.mark.parametrize("runner", [IdealRunner(garble="a1"), IdealRunner(drop="i_c17"),
                                     IdealRunner(garble="gm1_1_p004"), IdealRunner(temp_shift=5.0),
                                     IdealRunner(drop="vth_probe")])

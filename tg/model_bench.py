@@ -6,6 +6,7 @@ figures stay in model_blocks.json in the run folder, from which the yield can be
 """
 
 import argparse
+import copy
 import json
 import math
 import os
@@ -41,13 +42,12 @@ INTEGERS = ("dnl_code", "inl_code", "units_g5", "trim_code", "yield_dies")
 
 
 # ---- the decks ----------------------------------------------------------------------------------
-def _preamble(title, header, netlist, override, klu=False, noopiter=False):
-    lines = ["* Texel-Gain model bench: " + title, ".include %s" % header]
+def _preamble(title, header, netlist, override, klu=False):
+    lines = ["* Texel-Gain model bench: " + title, ".include %s" % header,
+             "* direct Newton fails at nearly every operating point of these decks after 100 iterations",
+             ".option noopiter"]
     if klu:
         lines += ["* KLU solves faster; the noise decks keep the default, which .noise needs", ".option klu"]
-    if noopiter:
-        lines += ["* direct Newton fails at every point and costs 100 iterations before gmin stepping",
-                  ".option noopiter"]
     if override is not None:
         lines += ["* the trim point, after the corner's header: these lines win",
                   ".temp %g" % override[0], ".param vdd=%g" % override[1]]
@@ -93,7 +93,7 @@ def array_deck(header, netlist, override, v_high, vtail):
     then vth_probe as tg.trim reads it. The trim point keeps the corner macro's vtail: the array's current
     moves 0.01 % for 0.1 V."""
     lines = _preamble("the drawn array on tg_trim, tail held at the macro's code-63 voltage",
-                      header, netlist, override, klu=True, noopiter=True)
+                      header, netlist, override, klu=True)
     lines += _bias_lines(header)
     lines += ["xt vdd 0 idac pd t3 t2 t1 t0 vgn vgc tg_trim",
               "xd vdd 0 vgn vgc tail g5 g4 g3 g2 g1 g0 tg_dac",
@@ -288,8 +288,12 @@ def simulate(env, runner=run_ngspice, root=None):
     macro = _run(runner, e["folder"], "macro", macro_deck(e["header"], e["netlist"]),
                  ["it63", "vtail63", "g63"], e["vdd"], e["temp"])
     blocks = {"corner_name": env.get("SIGNOFF_CORNER", "?"), "macro": macro}
-    for which in ("corner", "trim"):
-        blocks[which] = run_blocks(which, e, runner, macro["vtail63"])
+    blocks["corner"] = run_blocks("corner", e, runner, macro["vtail63"])
+    # a corner at the trim point would run the same decks again
+    if e["vdd"] == TRIM_VDD and e["temp"] == TRIM_TEMP:
+        blocks["trim"] = copy.deepcopy(blocks["corner"])
+    else:
+        blocks["trim"] = run_blocks("trim", e, runner, macro["vtail63"])
     same_draws(blocks["trim"]["vth_probe"], blocks["corner"]["vth_probe"])
     return blocks
 
