@@ -1,19 +1,18 @@
 Texel-Gain ac bench: gain at codes 0, 32, 63 (default trim), bandwidth, weak inversion, headroom, in the mode the run sets
 .include benches/harness.inc
 .option klu
-.param c5=1 c4=1 c3=1 c2=1 c1=1 c0=1 k2=0 k1=0 k0=0
 Vlpd lpd 0 0
-Vlg5 lg5 0 {vdd*c5}
-Vlg4 lg4 0 {vdd*c4}
-Vlg3 lg3 0 {vdd*c3}
-Vlg2 lg2 0 {vdd*c2}
-Vlg1 lg1 0 {vdd*c1}
-Vlg0 lg0 0 {vdd*c0}
+Vlg5 lg5 0 {vdd}
+Vlg4 lg4 0 {vdd}
+Vlg3 lg3 0 {vdd}
+Vlg2 lg2 0 {vdd}
+Vlg1 lg1 0 {vdd}
+Vlg0 lg0 0 {vdd}
 * default trim 8 = 1000
 Vlt3 lt3 0 {vdd}
-Vlt2 lt2 0 {vdd*k2}
-Vlt1 lt1 0 {vdd*k1}
-Vlt0 lt0 0 {vdd*k0}
+Vlt2 lt2 0 0
+Vlt1 lt1 0 0
+Vlt0 lt0 0 0
 Vsp sp 0 dc 0.9 ac 0.5
 Vsn sn 0 dc 0.9 ac -0.5
 .save v(outp) v(outn) v(inp) v(inn) v(sp) v(sn) v(vdd) v(iref) v(lin) v(xdut.tail) v(xdut.o2p) v(xdut.o2n)
@@ -27,7 +26,12 @@ Vsn sn 0 dc 0.9 ac -0.5
 .control
 set num_threads=1
 * ---- code 63 ----
-op
+* each ac keeps its operating point as a plot of its own (op1, op2, ...), so no op goes before it
+option keepopinfo
+ac dec 20 1k 1g
+setplot op1
+let vsupply = v(vdd)
+set vhigh = "$&vsupply"
 let gmid63 = @m.xdut.xs2.xm1.msky130_fd_pr__nfet_01v8[gm]/@m.xdut.xs2.xm1.msky130_fd_pr__nfet_01v8[id]
 let gds1 = @m.xdut.xs2.xm1.msky130_fd_pr__nfet_01v8[gds]
 let gm3 = @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xs2.xm3.msky130_fd_pr__nfet_01v8[gmbs]
@@ -127,7 +131,7 @@ if lin_level > 0.5
 end
 let headroom_min_mv = vecmin(hv)
 echo "headroom_min_mv = $&headroom_min_mv"
-ac dec 20 1k 1g
+setplot ac1
 let gout = db(v(outp) - v(outn))
 let gpin = db(v(inp) - v(inn))
 let gsrc = gout - db(v(sp) - v(sn))
@@ -141,20 +145,18 @@ let bw_mhz = bw63/1e6
 echo "gain63_db = $&gain63_db"
 echo "bw_mhz = $&bw_mhz"
 * ---- code 32 ----
-alterparam c4=0
-alterparam c3=0
-alterparam c2=0
-alterparam c1=0
-alterparam c0=0
-reset
-op
+alter vlg4 dc = 0
+alter vlg3 dc = 0
+alter vlg2 dc = 0
+alter vlg1 dc = 0
+alter vlg0 dc = 0
 ac lin 1 10k 10k
 let gain32_db = db(v(outp) - v(outn)) - db(v(inp) - v(inn))
 echo "gain32_db = $&gain32_db"
 * ---- code 0 ----
-alterparam c5=0
-reset
-op
+alter vlg5 dc = 0
+ac lin 1 10k 10k
+setplot op3
 let gmid0 = @m.xdut.xs2.xm1.msky130_fd_pr__nfet_01v8[gm]/@m.xdut.xs2.xm1.msky130_fd_pr__nfet_01v8[id]
 let gmid_ratio = op1.gmid63/gmid0
 let vtail0 = v(xdut.tail)
@@ -163,25 +165,23 @@ echo "gmid0 = $&gmid0"
 echo "gmid_ratio = $&gmid_ratio"
 echo "vtail0_v = $&vtail0"
 echo "vocm0_v = $&vocm0"
-ac lin 1 10k 10k
+setplot ac3
 let gain0_db = db(v(outp) - v(outn)) - db(v(inp) - v(inn))
 let range_db = ac1.gain63_db - gain0_db
 echo "gain0_db = $&gain0_db"
 echo "range_db = $&range_db"
 * ---- trim 15, the highest tail current: gm/ID ratio at code 63 over code 0 ----
-alterparam k2=1
-alterparam k1=1
-alterparam k0=1
-reset
+alter vlt2 dc = $vhigh
+alter vlt1 dc = $vhigh
+alter vlt0 dc = $vhigh
 op
 let gmid0_t15 = @m.xdut.xs2.xm1.msky130_fd_pr__nfet_01v8[gm]/@m.xdut.xs2.xm1.msky130_fd_pr__nfet_01v8[id]
-alterparam c5=1
-alterparam c4=1
-alterparam c3=1
-alterparam c2=1
-alterparam c1=1
-alterparam c0=1
-reset
+alter vlg5 dc = $vhigh
+alter vlg4 dc = $vhigh
+alter vlg3 dc = $vhigh
+alter vlg2 dc = $vhigh
+alter vlg1 dc = $vhigh
+alter vlg0 dc = $vhigh
 op
 let gmid63_t15 = @m.xdut.xs2.xm1.msky130_fd_pr__nfet_01v8[gm]/@m.xdut.xs2.xm1.msky130_fd_pr__nfet_01v8[id]
 let gmid_ratio_t15 = gmid63_t15/op4.gmid0_t15
