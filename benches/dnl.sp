@@ -20,9 +20,8 @@ set num_threads=1
 * one line per code appended to dnl_gain.txt; the first write starts the file
 unset appendwrite
 * the code counter is a control variable (global); vectors live in each analysis' plot
-* the level of a 1, read from the supply
-op
-let vsupply = v(vdd)
+* the level of a 1, read from the supply source
+let vsupply = @vdd[dc]
 set vhigh = "$&vsupply"
 set kk = 0
 repeat 64
