@@ -31,8 +31,8 @@ Vsense tail tailv 0
 * one line per code appended to array_itail.txt; a sweep of the code source would fall back to gmin
 * stepping at most code changes, so each code takes its own operating point
 unset appendwrite
-op
-let vsupply = v(vdd)
+* the level of a 1, read from the supply source
+let vsupply = @vdd[dc]
 set vhigh = "$&vsupply"
 set kk = 0
 repeat 64
