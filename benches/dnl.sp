@@ -1,4 +1,4 @@
-Texel-Gain dnl bench: gain at 10 kHz for all 64 codes, default trim
+Texel-Gain dnl bench: gain at 10 kHz for all 64 codes and input offset at code 63, default trim
 .include benches/harness.inc
 .option klu
 Vlpd lpd 0 0
@@ -20,6 +20,8 @@ set num_threads=1
 * one line per code appended to dnl_gain.txt; the first write starts the file
 unset appendwrite
 * the code counter is a control variable (global); vectors live in each analysis' plot
+* each ac keeps its operating point as a plot of its own, op1 to op64, for the offset below
+option keepopinfo
 * the level of a 1, read from the supply source
 let vsupply = @vdd[dc]
 set vhigh = "$&vsupply"
@@ -51,5 +53,17 @@ repeat 64
   set kk = "$&knext"
 end
 echo "codes_run = $kk"
+
+* input-referred offset at code 63, inputs both at 0.9 V: the dc output over the signed gain at 10 kHz,
+* where the phase is still near zero
+let gain63 = real((v(outp) - v(outn))/(v(inp) - v(inn)))
+let gain63_db = db(gain63)
+setplot op64
+let vod = v(outp) - v(outn)
+let vod_mv = 1e3*vod
+let vos_uv = 1e6*vod/ac64.gain63
+echo "gain63_db = $&ac64.gain63_db"
+echo "vod_mv = $&vod_mv"
+echo "vos_uv = $&vos_uv"
 .endc
 .end

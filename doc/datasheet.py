@@ -745,7 +745,7 @@ def figure_codestep(inp, out):
 def figure_offset(inp, out):
     fig, ax = new_figure()
     vos = np.array([read_figures(os.path.join(f, "run.log"), ["vos_uv"])["vos_uv"]
-                    for f in inp.samples("offset")]) / 1e3
+                    for f in inp.samples("dnl")]) / 1e3
     mean, sigma = float(np.mean(vos)), float(np.std(vos, ddof=1)) if len(vos) > 1 else 0.0
     ax.hist(vos, bins=max(5, len(vos) // 3), color="tab:blue", rwidth=0.9)
     for k, ls in ((-3, "--"), (0, "-"), (3, "--")):
@@ -754,7 +754,7 @@ def figure_offset(inp, out):
             transform=ax.transAxes, ha="right", va="top", fontsize=8)
     style(ax, "input-referred offset at code 63, default trim (mV)", "samples",
           "offset over the mismatch run at tt, mean and mean +- 3 sigma")
-    return finish(fig, out, "%s: offset bench, mismatch run at tt (%s)." % (inp.names["run"], EXTRACTED))
+    return finish(fig, out, "%s: dnl bench at code 63, mismatch run at tt (%s)." % (inp.names["run"], EXTRACTED))
 
 
 def figure_common_mode(inp, out):

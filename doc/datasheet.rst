@@ -300,7 +300,7 @@ Offset
 .. figure:: ds_offset.png
    :width: 100%
 
-   Input-referred offset at code 63 and default trim in every sample of the offset bench's mismatch run at
+   Input-referred offset at code 63 and default trim in every sample of the dnl bench's mismatch run at
    tt, from |run| (extracted): the output's DC difference divided by the gain. The lines mark the mean and
    the mean plus and minus three sigma.
 

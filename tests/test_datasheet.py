@@ -98,7 +98,7 @@ def make_run(base):
     for corner in datasheet.THREE_CORNERS:
         shutil.copy(case("ds_codestep.txt"), os.path.join(spec_dir, "codestep", corner, "codestep.txt"))
     for k in range(1, SAMPLES + 1):
-        write(os.path.join(spec_dir, "offset", "tt_sample_%d" % k, "run.log"),
+        write(os.path.join(spec_dir, "dnl", "tt_sample_%d" % k, "run.log"),
               "gain63_db = 24\nvod_mv = 1\nvos_uv = %g\n" % (100.0 * k))
     return base
 
