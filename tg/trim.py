@@ -159,8 +159,9 @@ def deck_text(title, header, netlist, v_high, points, override=None):
     points: (label, gain code, trim code) in run order; each gets one ac point at 10 kHz and prints
     g_LABEL (linear gain) and it_LABEL (stage-2 tail current, A). override: (temp, vdd) written
     after the header. v_high: the level of a 1 on the code pins (the supply the run is at).
-    Before the points the run prints vdd_chk and temp_chk from an operating point; after them,
-    vth_probe (VTH_PROBE at VTH_TEMP, pd high, every code and trim bit 0).
+    The first point's operating point, which its ac keeps as the plot op1, gives vdd_chk and
+    temp_chk; after the points the run prints vth_probe (VTH_PROBE at VTH_TEMP, pd high, every code
+    and trim bit 0).
     """
     lines = ["* Texel-Gain trim bench: " + title, ".include %s" % header, ".option klu"]
     if override is not None:
@@ -172,17 +173,19 @@ def deck_text(title, header, netlist, v_high, points, override=None):
     lines += ["Vsp sp 0 dc 0.9 ac 0.5", "Vsn sn 0 dc 0.9 ac -0.5",
               "* the run's own temperature, read back as a voltage",
               "Btchk tchk 0 V=temper", "Rtchk tchk 0 1meg",
-              ".control", "op", "let vdd_chk = v(vdd)", "let temp_chk = v(tchk)",
-              "print vdd_chk", "print temp_chk", "destroy all"]
-    for label, code, trim in points:
+              ".control", "* each ac keeps its operating point as a plot of its own", "option keepopinfo"]
+    for k, (label, code, trim) in enumerate(points):
         levels = dict(bits(code, GAIN_BITS), **bits(trim, TRIM_BITS))
         lines.append("* %s: code %d, trim %d" % (label, code, trim))
         lines += ["alter vl%s dc = %.6g" % (b, v_high * levels[b]) for b in GAIN_BITS + TRIM_BITS]
         lines += ["ac lin 1 %g %g" % (GAIN_FREQ_HZ, GAIN_FREQ_HZ),
                   "let g_%s = abs(v(outp) - v(outn)) / abs(v(inp) - v(inn))" % label,
                   "let it_%s = %s" % (label, I_TAIL_PROBE),
-                  "print g_%s" % label, "print it_%s" % label,
-                  "destroy all"]
+                  "print g_%s" % label, "print it_%s" % label]
+        if k == 0:
+            lines += ["setplot op1", "let vdd_chk = v(vdd)", "let temp_chk = v(tchk)",
+                      "print vdd_chk", "print temp_chk"]
+        lines.append("destroy all")
     lines.append("* probe threshold at zero bias, the same in both runs, in normal mode")
     lines.append("option temp=%g" % VTH_TEMP)
     lines.append("alter vlpd dc = %.6g" % v_high)
