@@ -65,8 +65,12 @@ def _bias_lines(header):
 def _check_lines():
     return ["* the run's own temperature, read back as a voltage",
             "Btchk tchk 0 V=temper", "Rtchk tchk 0 1meg",
-            ".control", "op", "let vdd_chk = v(vdd)", "let temp_chk = v(tchk)",
-            "print vdd_chk", "print temp_chk", "destroy all"]
+            ".control", "* each ac keeps its operating point as a plot of its own, op1 after a destroy",
+            "option keepopinfo"]
+
+
+def _check_prints():
+    return ["let vdd_chk = v(vdd)", "let temp_chk = v(tchk)", "print vdd_chk", "print temp_chk"]
 
 
 def _print(name, expr):
@@ -81,9 +85,10 @@ def macro_deck(header, netlist):
     lines += ["Vl%s l%s 0 %s" % (b, b, "{vdd}" if b == "t3" else "0") for b in TRIM_BITS]
     lines += ["Vsp sp 0 dc 0.9 ac 0.5", "Vsn sn 0 dc 0.9 ac -0.5"]
     lines += _check_lines()
-    lines += ["op"] + _print("it63", I_TAIL_PROBE) + _print("vtail63", "v(xdut.tail)")
     lines += ["ac lin 1 %g %g" % (GAIN_FREQ_HZ, GAIN_FREQ_HZ)]
     lines += _print("g63", "mag(v(outp) - v(outn)) / mag(v(inp) - v(inn))")
+    lines += ["setplot op1"] + _check_prints()
+    lines += _print("it63", I_TAIL_PROBE) + _print("vtail63", "v(xdut.tail)")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -102,10 +107,11 @@ def array_deck(header, netlist, override, v_high, vtail):
     lines += _check_lines()
     points = [("c%02d" % c, c, TRIM_DEFAULT) for c in range(model.N_CODES)]
     points += [("t%02d" % t, FULL_CODE, t) for t in range(N_TRIM)]
-    for label, code, trim in points:
+    for k, (label, code, trim) in enumerate(points):
         levels = dict(bits(code, GAIN_BITS), **bits(trim, TRIM_BITS))
         lines += ["alter v%s dc = %.6g" % (b, v_high * levels[b]) for b in GAIN_BITS + TRIM_BITS]
-        lines += ["op"] + _print("i_" + label, "-i(vsense)") + ["destroy all"]
+        lines += ["op"] + _print("i_" + label, "-i(vsense)")
+        lines += (_check_prints() if k == 0 else []) + ["destroy all"]
     lines += ["* probe threshold at zero bias, as the trim bench reads it",
               "option temp=%g" % VTH_TEMP, "alter vpd dc = %.6g" % v_high]
     lines += ["alter v%s dc = 0" % b for b in GAIN_BITS + TRIM_BITS]
@@ -127,10 +133,10 @@ def stage1_deck(header, netlist, override, name, itail):
               "xs2 vdd 0 o1p o1n tail vcas o2p o2n tg_stage2",
               "Itail tail 0 dc %.9g" % itail]
     lines += _check_lines()
-    lines += ["op"] + _print("o1p_v", "v(o1p)") + _print("o1n_v", "v(o1n)")
-    lines += _print("vcas_v", "v(vcas)") + ["destroy all"]
     gain = "mag(v(o1p) - v(o1n)) / mag(v(inp) - v(inn))"
-    lines += ["ac lin 1 %g %g" % (GAIN_FREQ_HZ, GAIN_FREQ_HZ)] + _print("a1", gain) + ["destroy all"]
+    lines += ["ac lin 1 %g %g" % (GAIN_FREQ_HZ, GAIN_FREQ_HZ)] + _print("a1", gain)
+    lines += ["setplot op1"] + _check_prints() + _print("o1p_v", "v(o1p)") + _print("o1n_v", "v(o1n)")
+    lines += _print("vcas_v", "v(vcas)") + ["destroy all"]
     lines += _noise_lines(name, "v(o1p,o1n)", "vsp", gain)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -159,7 +165,8 @@ def stage2_deck(header, netlist, override, name, o1p, o1n, vcas, currents, i_noi
     gain = "mag(v(o2p) - v(o2n)) / mag(v(o1p) - v(o1n))"
     for k, i in enumerate(currents):
         p = "_p%03d" % k
-        lines += ["alter itail dc = %.9g" % i, "op"]
+        lines += ["alter itail dc = %.9g" % i, "ac lin 1 %g %g" % (GAIN_FREQ_HZ, GAIN_FREQ_HZ)]
+        lines += _print("a2" + p, gain) + ["setplot op1"] + (_check_prints() if k == 0 else [])
         for h, (pair, cascode, drain) in enumerate(HALVES):
             q = "%d%s" % (h, p)
             lines += _print("gm1_" + q, DEVICE % (pair, "gm")) + _print("gds1_" + q, DEVICE % (pair, "gds"))
@@ -169,8 +176,6 @@ def stage2_deck(header, netlist, override, name, o1p, o1n, vcas, currents, i_noi
             lines += _print("r_l2_" + q, "(v(vdd) - v(%s)) / %s" % (drain, DEVICE % (cascode, "id")))
         lines += _print("vtail" + p, "v(tail)") + _print("o2p" + p, "v(o2p)")
         lines += _print("o2n" + p, "v(o2n)") + ["destroy all"]
-        lines += ["ac lin 1 %g %g" % (GAIN_FREQ_HZ, GAIN_FREQ_HZ)] + _print("a2" + p, gain)
-        lines += ["destroy all"]
     lines += ["alter itail dc = %.9g" % i_noise] + _noise_lines(name, "v(o2p,o2n)", "vo1p", gain)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -188,7 +193,8 @@ def buffer_deck(header, netlist, override, name, o2p, o2n, k_noise):
     for k, (vp, vn) in enumerate(zip(o2p, o2n)):
         lines += ["alter vo2p dc = %.9g" % vp, "alter vo2n dc = %.9g" % vn,
                   "ac lin 1 %g %g" % (GAIN_FREQ_HZ, GAIN_FREQ_HZ)]
-        lines += _print("abuf_p%03d" % k, gain) + ["destroy all"]
+        lines += _print("abuf_p%03d" % k, gain)
+        lines += (["setplot op1"] + _check_prints() if k == 0 else []) + ["destroy all"]
     lines += ["alter vo2p dc = %.9g" % o2p[k_noise], "alter vo2n dc = %.9g" % o2n[k_noise]]
     lines += _noise_lines(name, "v(outp,outn)", "vo2p", gain)
     lines += [".endc", ".end", ""]
