@@ -1,5 +1,5 @@
 Texel-Gain thd bench: THD at code 63, 100 kHz, 200 mVpp differential output, from a transient
-* per trim code: ac sets the input for 200 mVpp out, then 3 periods, the last 2 kept
+* per trim code: ac sets the input for 200 mVpp out, then 2.5 periods, the last 2 kept
 .include benches/harness.inc
 .option klu
 .param amp=0.01 k3=1
@@ -20,26 +20,24 @@ Vsn sn 0 dc 0.9 ac -0.5 sin(0.9 {amp/2} 100k 0 0 180)
 .control
 set num_threads=1
 * ---- default trim 8 ----
-op
 ac lin 1 100k 100k
 let amp8 = 0.1/mag(v(outp) - v(outn))
 echo "amp_in_t8_v = $&amp8"
 alterparam amp = $&amp8
 reset
-tran 50n 30u 9.5u
+tran 50n 25u 4.5u
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 wrdata thd_t8.txt vout vin
 * ---- trim 0 ----
 alterparam k3 = 0
 reset
-op
 ac lin 1 100k 100k
 let amp0 = 0.1/mag(v(outp) - v(outn))
 echo "amp_in_t0_v = $&amp0"
 alterparam amp = $&amp0
 reset
-tran 50n 30u 9.5u
+tran 50n 25u 4.5u
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
 wrdata thd_t0.txt vout vin
