@@ -16,7 +16,6 @@ Vsp sp 0 dc 0.9 ac 1
 Vsn sn 0 dc 0.9
 .control
 set num_threads=1
-op
 noise v(outp,outn) Vsp dec 40 1k 1meg
 * noise1: spectra; noise2: totals over the band
 setplot noise1
