@@ -49,9 +49,14 @@ MISMATCH_CORNER = "tt"
 N_TRIM = 16
 TRIM_DEFAULT = 8
 PENDING_CHOICES = ("model", "char", "long", "yield")
-# one line of `python3 -m tg.model_bench yield`
-YIELD_LINE = re.compile(r"^(\S+): yield ([0-9.]+) % of ([0-9]+) dies, sigma_u ([0-9.]+) %, dnl ([0-9.]+) LSB, "
-                        r"trimmed gain ([0-9.]+) dB$")
+# one line of `python3 -m tg.model_bench yield` (tg.model_bench.YIELD_FORMAT)
+_NUM = r"([0-9.]+)"
+YIELD_LINE = re.compile(r"^(\S+): (normal|lin) mode, ([0-9]+) dies: yield %s %%, gain %s %%, DNL %s %%, "
+                        r"trim step %s %%, trimmed gain sigma %s dB; sigma_u %s %%, leg %s %%, "
+                        r"reference %s %%, segment %s %%, V_os %s mV, n %s %%, g_d %s %%$"
+                        % ((_NUM,) * 12))
+YIELD_KEYS = ("yield", "gain", "dnl", "step", "trimmed_sigma", "sigma_u", "leg", "reference", "segment",
+              "vos", "n", "gd")
 
 # the input common-mode range is where the gain stays within this of its value at 0.9 V
 VICM_NOMINAL_V = characterise.INPUT_CM_CENTRE_V
@@ -1055,7 +1060,7 @@ def tables_text(inp, command):
     contents = {"run": "``signoff run signoff/texel_gain.toml``: every bench at every corner and the mismatch runs",
                 "char": "characterisation benches at tt, ss_cold, ff_hot",
                 "long": "long sweeps at tt",
-                "yield": "the model's yield on many dies of mismatch samples"}
+                "yield": "the model's yield in both modes at every corner"}
     missing = {"run": "not in this run: model bench" if "model" in inp.pending else "-",
                "char": "not supplied" if "char" in inp.pending else "-",
                "long": "not supplied" if "long" in inp.pending else "-",
@@ -1184,18 +1189,27 @@ def long_records(inp):
     if "yield" in inp.pending:
         rows.append(["model yield", "model", "not run yet", "-"])
     else:
-        for corner, r in inp.yield_records.items():
-            rows.append(["model yield on DNL and trimmed gain, %d dies on each of %d mismatch samples"
-                         % (r["dies"], r["samples"]), "model, %s" % corner,
-                         "least %.3f %%, mean %.4f %%; sigma_u of the samples' arrays %.2f to %.2f %%"
-                         % (r["least"], r["mean"], r["sigma_low"], r["sigma_high"]),
-                         rst_escape(inp.short("yield"))])
+        for corner, modes in inp.yield_records.items():
+            for mode in ("normal", "lin"):
+                r = modes[mode]
+                drawn = ("sigma_u %.2f %%, trim leg %.2f %%, reference %.2f %%, load segment %.2f %%, "
+                         "pair offset %.2f mV, n %.4f %%" % (r["sigma_u"], r["leg"], r["reference"],
+                                                             r["segment"], r["vos"], r["n"]))
+                if mode == "lin":
+                    drawn += ", g_d %.2f %%" % r["gd"]
+                rows.append(["model yield on trimmed gain, DNL and trim step, %d dies, %s mode"
+                             % (r["dies"], mode), "model, %s" % corner,
+                             "%.3f %% (gain %.3f %%, DNL %.3f %%, trim step %.3f %%); trimmed gain sigma "
+                             "%.3f dB; drawn: %s" % (r["yield"], r["gain"], r["dnl"], r["step"],
+                                                     r["trimmed_sigma"], drawn),
+                             rst_escape(inp.short("yield"))])
     return list_table(["record", "bench, corner", "result", "run"], rows, (25, 15, 45, 10))
 
 
 def model_yield(path):
-    """Per corner: samples, dies, least and mean yield (%) and the range of sigma_u (%), from the record
-    of `python3 -m tg.model_bench yield`; every line must parse and every sample draw the same dies."""
+    """{corner: {mode: record}} from the record of `python3 -m tg.model_bench yield` on the sign-off run's
+    model folders, one line per corner and mode; every line must parse, every corner hold both modes and
+    every line draw the same dies."""
     _need_file(path)
     with open(path) as f:
         lines = [line.rstrip("\n") for line in f if line.strip()]
@@ -1206,21 +1220,18 @@ def model_yield(path):
         m = YIELD_LINE.match(line)
         if not m:
             raise DatasheetError("%s: garbled line %r" % (path, line))
-        sample = os.path.basename(m.group(1))
-        if "_sample_" not in sample:
-            raise DatasheetError("%s: %s is not a mismatch sample" % (path, sample))
-        corner = sample.split("_sample_")[0]
-        records.setdefault(corner, []).append((float(m.group(2)), int(m.group(3)), float(m.group(4))))
-    out = {}
-    for corner, r in records.items():
-        dies = {d for _, d, _ in r}
-        if len(dies) != 1:
-            raise DatasheetError("%s: the samples of %s drew different numbers of dies" % (path, corner))
-        y = [v for v, _, _ in r]
-        sig = [v for _, _, v in r]
-        out[corner] = {"samples": len(r), "dies": dies.pop(), "least": min(y), "mean": sum(y) / len(y),
-                       "sigma_low": min(sig), "sigma_high": max(sig)}
-    return out
+        corner, mode = os.path.basename(m.group(1)), m.group(2)
+        r = dict(zip(YIELD_KEYS, (float(x) for x in m.groups()[3:])), dies=int(m.group(3)))
+        if mode in records.setdefault(corner, {}):
+            raise DatasheetError("%s: %s mode at %s twice" % (path, mode, corner))
+        records[corner][mode] = r
+    dies = {r["dies"] for modes in records.values() for r in modes.values()}
+    if len(dies) != 1:
+        raise DatasheetError("%s: the lines drew different numbers of dies" % path)
+    for corner, modes in records.items():
+        if set(modes) != {"normal", "lin"}:
+            raise DatasheetError("%s: %s lacks a mode" % (path, corner))
+    return records
 
 
 # main

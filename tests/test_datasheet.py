@@ -210,10 +210,11 @@ def test_every_figure_and_the_tables_are_written(tree):
     assert "worst -38.5 dBc at code 5; above -40 dBc (the limit at code 63) at codes 5" in text
     # the made-up noise record: 13.8*(67/(code + 4))**0.25 uVrms, above 20 uVrms up to code 9
     assert "the most at code 0; above 20 uVrms (the limit at code 63) at codes 0, 3, 6, 9" in text
-    # the made-up yield record: two samples at tt, one at ss_cold
-    assert "1000 dies on each of 2 mismatch samples" in text
-    assert "least 99.800 %, mean 99.9000 %; sigma_u of the samples' arrays 0.90 to 1.30 %" in text
-    assert "least 99.500 %, mean 99.5000 %; sigma_u of the samples' arrays 1.80 to 1.80 %" in text
+    # the made-up yield record: both modes at tt and ss_cold
+    assert "model yield on trimmed gain, DNL and trim step, 1000 dies, lin mode" in text
+    assert ("99.200 % (gain 99.200 %, DNL 100.000 %, trim step 100.000 %); trimmed gain sigma 0.060 dB; "
+            "drawn: sigma_u 0.89 %, trim leg 0.57 %, reference 1.77 %, load segment 2.45 %, pair offset "
+            "0.32 mV, n 0.0013 %, g_d 0.19 %") in " ".join(text.split())
     # rows of the power and codestep benches: min, typ (tt), max over the corners, unit, limit, netlist, run
     assert table_row(text, "iref_powerdown")[2:] == ["2.5e-05", "\\-", "2.5e-05", "uA", "<= 1 (ff_hot)",
                                                      "extracted", "run T1"]
@@ -223,9 +224,10 @@ def test_every_figure_and_the_tables_are_written(tree):
 
 
 @pytest.mark.parametrize("edit, message", [
-    (lambda lines: lines[:1] + [lines[1].replace("dies,", "dies")] + lines[2:], "garbled line"),
-    (lambda lines: lines[:1] + [lines[1].replace("of 1000", "of 999")] + lines[2:], "different numbers"),
-    (lambda lines: [lines[0].replace("tt_sample_1", "tt")] + lines[1:], "not a mismatch sample"),
+    (lambda lines: lines[:1] + [lines[1].replace("dies:", "dies")] + lines[2:], "garbled line"),
+    (lambda lines: lines[:1] + [lines[1].replace("1000 dies", "999 dies")] + lines[2:], "different numbers"),
+    (lambda lines: lines[:1] + lines[2:], "lacks a mode"),
+    (lambda lines: lines[:1] + [lines[0]] + lines[1:], "twice"),
     (lambda lines: [], "no yield lines"),
 ])
 def test_a_garbled_yield_record_fails(tree, edit, message):

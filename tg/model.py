@@ -1,30 +1,40 @@
-"""The model of errors and noise: gain, DNL and INL for every code, the production trim, input noise and
-a Monte Carlo yield, from block simulations at one corner (tg.model_bench makes them).
+"""The model of errors and noise: gain, DNL and INL for every code and trim in both modes, the production
+trim, input noise and a Monte Carlo yield, from block simulations at one corner (tg.model_bench makes
+them, tg.draws their mismatch).
 
     gain(code, t) = A1 * A2(I) * A_buf(I),      I = s(t) * I_tail(code)
     A2(I)         = gm1 * R_L2 * alpha / (1 + g_out * R_L2),   the mean of the pair's two halves
     alpha         = (gm3 + gmb3 + gds3) / (gm3 + gmb3 + gds3 + gds1)
     g_out         = gds1 * gds3 / (gm3 + gmb3 + gds3 + gds1)
     I_tail(code)  = I_min + sum_b bit_b(code) * I_b,      b = 0 .. 5
+    A1            = 2 R_L1 / (R_s + 2/gm1)                          normal mode
+    A1            = 2 / ((G_L' + g_d) (R_s + 2/gm1'))               lin mode, diodes' share g_d/(G_L' + g_d)
 
 A2 is the exact half circuit of the cascoded pair (M1 under M3) into R_L2 with its source at signal
 ground; gds3 << gm3 gives the familiar alpha = (gm3 + gmb3)/(gm3 + gmb3 + gds1), the current division at
 the cascode's source, and g_out the output conductance of the cascode. gm1 and the conductances are one
 pair device's at the half current I/2, read from a sweep of the pair over the tail current with its gates
-at stage 1's output and its source where the tail current puts it, so that n carries the body effect.
-Between the swept currents each parameter is interpolated in log-log (monotone cubic).
+at stage 1's output in that mode and its source where the tail current puts it, so that n carries the
+body effect. Between the swept currents each parameter is interpolated in log-log (monotone cubic).
 
 I_min is the four fixed units, I_b the binary groups; s(t) = I_tail(63, t)/I_tail(63, 8) is the trim's
-scale of every unit. LSB, DNL and INL are tg.measure's. Input noise is
+scale of every unit. A1 is stage 1's own at 10 kHz; R_L1 and R_s are 7 and 3 load segments (two chains of
+14 and of 6), G_L' and g_d stage 1's in lin mode, and 2/gm1 the rest of A1. LSB, DNL and INL are
+tg.measure's. Input noise is
 
     S_in(f) = S_1(f)/|A1(f)|^2 + S_2(f)/|A1 A2(f)|^2 + S_buf(f)/|A1 A2 A_buf(f)|^2
 
 with S_k each block's own output noise density, integrated from 1 kHz to 1 MHz.
 
-The yield draws dies with unit currents I_u*(1 + d), d ~ N(0, sigma_u) for every unit of every group,
-where the groups' unit counts and sigma_u come from the simulated array's seven group currents, then picks each die's trim at the trim point as production does (nearest to tg.trim's G32 target, at code 32)
-and passes a die whose largest |DNL| at the corner is within 0.5 LSB and whose trimmed gain at code 63 is
-24 dB within 0.4 dB. Only the units' mismatch is drawn: A1, A2 and A_buf are the corner's own.
+The yield draws each die's mismatch at the corner and at the trim point, correlated as the block runs
+show: every unit of the array (I_b moves by its units' mean), every trim leg and the two fixed stacks
+(109 units each, one draw), the reference's error on every unit, each of the 84 load segments of R_L1,
+R_s and R_L2 (so R_L1, R_L1' and R_s move together as drawn), the stage-2 pair's offset (A2 times
+sech^2(V_os gm1/I)) and its gm/I_D (n), and in lin mode the diodes' g_d. Stage 1's devices, the buffer
+and tg_trim's turn and replica devices are not drawn. Each die's trim is picked at the trim point as
+production does (nearest to tg.trim's G32 target of the mode, at code 32); a die passes when its largest
+trim step there is at most 0.15 dB, its largest |DNL| at the corner within 0.5 LSB and its trimmed gain
+at code 63 in the window.
 """
 
 import math
@@ -148,12 +158,18 @@ def code_bits():
     return np.column_stack([np.ones(N_CODES)] + [(codes >> b) & 1 for b in range(6)]).astype(float)
 
 
-def group_currents(code_currents):
-    """(I_min, I_g0 .. I_g5) and the largest fit residual over I(63), by least squares over the 64 codes."""
-    i = _vector(code_currents, "code currents", length=N_CODES, positive=True)
-    bits = code_bits()
+def group_currents(codes, currents):
+    """(I_min, I_g0 .. I_g5) by least squares over the given codes' currents, and the largest fit
+    residual over the largest current."""
+    codes = np.asarray(codes, dtype=int)
+    i = _vector(currents, "code currents", length=codes.size, positive=True)
+    if codes.size < 7 or np.any((codes < 0) | (codes >= N_CODES)):
+        raise ValueError("the groups need seven or more codes of 0 .. %d" % (N_CODES - 1))
+    bits = code_bits()[codes]
+    if np.linalg.matrix_rank(bits) < 7:
+        raise ValueError("the codes do not set every group")
     groups, *_ = np.linalg.lstsq(bits, i, rcond=None)
-    residual = float(np.max(np.abs(bits @ groups - i)) / i[-1])
+    residual = float(np.max(np.abs(bits @ groups - i)) / np.max(i))
     return groups, residual
 
 
@@ -165,18 +181,6 @@ def unit_counts(groups):
     if np.any(counts < 1):
         raise ValueError("a group holds no unit")
     return counts, float(g.sum() / counts.sum())
-
-
-def sigma_unit(groups, counts):
-    """Relative sigma of one unit's current from the groups' departures from their unit counts.
-
-    e_g = (I_g - N_g I_u)/(I_u sqrt(N_g)) has variance sigma_u^2 (1 - N_g/N) about the mean unit current
-    I_u = sum I_g / N; the sum over the groups has expectation sigma_u^2 (groups - 1)."""
-    g = _vector(groups, "group currents", length=len(GROUP_UNITS), positive=True)
-    n = np.asarray(counts, dtype=float)
-    i_unit = g.sum() / n.sum()
-    e = (g - n * i_unit) / (i_unit * np.sqrt(n))
-    return float(math.sqrt(np.sum(e ** 2) / (g.size - 1)))
 
 
 # ---- figures of one die -------------------------------------------------------------------------
@@ -231,46 +235,196 @@ def input_noise(freq, s1, a1f, s2, a2f, s3, abuf_f, band=NOISE_BAND_HZ):
     return density, float(math.sqrt(np.trapezoid(density[inside] ** 2, f[inside])))
 
 
+# ---- stage 1 ------------------------------------------------------------------------------------
+# R_L1 is two chains of 14 segments a side, lin mode shorts the top 5 of each; R_s is two chains of 6
+# (cells/tg_stage1.spice); R_L2 is one chain of 8 a side (cells/tg_stage2.spice). tests/test_model.py
+# reads the counts in the cells.
+R_L1_SEGMENTS = 14
+R_L1_SHORTED = 5
+R_S_SEGMENTS = 6
+R_L2_SEGMENTS = 8
+LOAD_SEGMENTS = 4 * R_L1_SEGMENTS + 2 * R_S_SEGMENTS + 2 * R_L2_SEGMENTS
+
+
+def a1_normal(r_l1, r_s, inv_gm):
+    """A1 = 2 R_L1/(R_s + 2/gm1): the degenerated pair into R_L1 a side, R_s between its sources."""
+    return 2 * r_l1 / (r_s + inv_gm)
+
+
+def a1_lin(g_l, g_d, r_s, inv_gm):
+    """Lin mode: each side's load is R_L1' in parallel with its diode, 1/(G_L' + g_d)."""
+    return 2 / (g_l + g_d) / (r_s + inv_gm)
+
+
+def diode_share(g_d, g_l):
+    """The diodes' share of stage 1's signal current, g_d/(g_d + G_L')."""
+    return g_d / (g_d + g_l)
+
+
+class Stage1:
+    """A1 of one mode with its loads: r_seg the load segment (ohms); in lin mode g_l = G_L' and g_d the
+    diode's conductance a side, from the block run. 2/gm1 is what makes A1 of the nominal loads."""
+
+    def __init__(self, a1, r_seg, lin=False, g_l=None, g_d=None):
+        if not all(math.isfinite(x) and x > 0 for x in (a1, r_seg)):
+            raise ValueError("A1 and the segment must be positive")
+        self.a1, self.lin = a1, lin
+        self.r_l1 = r_seg * R_L1_SEGMENTS / 2
+        self.r_s = r_seg * R_S_SEGMENTS / 2
+        if lin:
+            if not all(x is not None and math.isfinite(x) and x > 0 for x in (g_l, g_d)):
+                raise ValueError("lin mode needs G_L' and g_d")
+            self.g_l, self.g_d = g_l, g_d
+            self.inv_gm = 2 / (g_l + g_d) / a1 - self.r_s
+        else:
+            self.inv_gm = 2 * self.r_l1 / a1 - self.r_s
+        if self.inv_gm <= 0:
+            raise ValueError("A1 exceeds what its loads allow: 2/gm1 would be %.4g ohm" % self.inv_gm)
+
+    def factor(self, e_l1, e_l1s, e_s, e_gd):
+        """A1 of a die over the nominal A1, from the relative errors of R_L1, R_L1', R_s and g_d."""
+        r_s = self.r_s * (1 + e_s)
+        if self.lin:
+            return a1_lin(self.g_l / (1 + e_l1s), self.g_d * (1 + e_gd), r_s, self.inv_gm) / self.a1
+        return a1_normal(self.r_l1 * (1 + e_l1), r_s, self.inv_gm) / self.a1
+
+
+def load_errors(segments):
+    """(e_L1, e_L1', e_s, e_L2) of dies from their drawn segments' relative errors, (dies, 84): four
+    chains of R_L1 (pa, pb, na, nb, each from vdd down), R_s's two chains, then R_L2's two sides; e_L1,
+    e_L1' and e_L2 are of the two sides' mean."""
+    d = 1 + np.asarray(segments, dtype=float)
+    n1, k, ns, n2 = R_L1_SEGMENTS, R_L1_SHORTED, R_S_SEGMENTS, R_L2_SEGMENTS
+    chains = [d[:, j * n1:(j + 1) * n1] for j in range(4)]
+    par = lambda a, b: a * b / (a + b)
+    full = [c.sum(axis=1) for c in chains]
+    low = [c[:, k:].sum(axis=1) for c in chains]
+    s = d[:, 4 * n1:4 * n1 + 2 * ns]
+    r2 = d[:, 4 * n1 + 2 * ns:]
+    r_s = par(s[:, :ns].sum(axis=1), s[:, ns:].sum(axis=1))
+    e_l1 = 0.5 * (par(full[0], full[1]) + par(full[2], full[3])) / (n1 / 2) - 1
+    e_l1s = 0.5 * (par(low[0], low[1]) + par(low[2], low[3])) / ((n1 - k) / 2) - 1
+    e_l2 = 0.5 * (r2[:, :n2].sum(axis=1) + r2[:, n2:].sum(axis=1)) / n2 - 1
+    return e_l1, e_l1s, r_s / (ns / 2) - 1, e_l2
+
+
+# ---- the trim ratio -----------------------------------------------------------------------------
+TRIM_A = 109                # tg_trim's fixed units a side (cells/gen_tg_trim.py)
+TRIM_LEGS = 15
+
+
+def trim_ratio(legs, fixed_out, fixed_in):
+    """(dies, 16): (A_out + legs 1..t)/(A_in + legs t+1..15) for trim codes t = 0..15, every current
+    in leg units; legs (dies, 15), fixed_out and fixed_in (dies,)."""
+    legs = np.asarray(legs, dtype=float)
+    csum = np.concatenate([np.zeros((legs.shape[0], 1)), np.cumsum(legs, axis=1)], axis=1)
+    total = csum[:, -1:]
+    return (np.asarray(fixed_out)[:, None] + csum) / (np.asarray(fixed_in)[:, None] + total - csum)
+
+
 # ---- yield --------------------------------------------------------------------------------------
-def draw_units(counts, sigma_u, dies, rng):
-    """(dies, 7): each group's current in nominal units, every unit drawn as 1 + N(0, sigma_u)."""
-    n = np.asarray(counts, dtype=int)
-    total = int(n.sum())
-    d = 1 + sigma_u * rng.standard_normal((dies, total))
-    edges = np.concatenate([[0], np.cumsum(n)])
-    return np.column_stack([d[:, edges[k]:edges[k + 1]].sum(axis=1) for k in range(n.size)])
+# the draws, each (sigma at the corner, sigma at the trim point, correlation): relative errors, and
+# the pair's offset in volts
+DRAWN = ("unit", "leg", "reference", "segment", "vos", "gm_id", "gd")
 
 
-def die_gains(model, groups_units, i_unit, trims):
-    """(dies, 64) linear gains at the given trim code of each die."""
-    units = groups_units @ code_bits().T                      # (dies, 64) in nominal units
-    scale = model.trim_scale[np.asarray(trims)][:, None]
-    return model.gain(scale * i_unit * units)
+def draw(rng, shape, spread):
+    """(at the corner, at the trim point) of one drawn parameter, the two correlated as measured."""
+    sc, st, rho = spread
+    z1 = rng.standard_normal(shape)
+    z2 = rng.standard_normal(shape)
+    rho = min(max(rho, -1.0), 1.0)
+    return sc * (rho * z1 + math.sqrt(1 - rho * rho) * z2), st * z1
 
 
-def yield_mc(corner, trim_point, counts, sigma_u, dies, seed,
-             dnl_limit=DNL_LIMIT_LSB, gain_window=(GAIN63_MIN_DB, GAIN63_MAX_DB)):
-    """(dies passed, dies drawn), and the pass flags, of a seeded Monte Carlo over `dies` dies.
+class Die:
+    """A model of one mode at one condition with the die's draws: the gain of any code and trim."""
 
-    The mean unit current of each model is its own array's I_tail(63)/N at the default trim."""
-    if dies < 1 or not (math.isfinite(sigma_u) and sigma_u >= 0):
-        raise ValueError("need one or more dies and a sigma of 0 or more")
+    def __init__(self, corner, stage1, groups, counts):
+        self.corner, self.stage1 = corner, stage1
+        self.groups = _vector(groups, "group currents", length=len(GROUP_UNITS), positive=True)
+        self.counts = np.asarray(counts, dtype=int)
+        self.ratio_ideal = trim_ratio(np.ones((1, TRIM_LEGS)), [TRIM_A], [TRIM_A])[0]
+
+    def gains(self, d, codes, trims):
+        """(dies, len(codes)) linear gains, each die at its trims (dies,) or one trim for all.
+
+        d: the die's draws at this condition (dict of arrays, see draw_dies)."""
+        codes = np.asarray(codes)
+        bits = code_bits()[codes]                                   # (codes, 7)
+        edges = np.concatenate([[0], np.cumsum(self.counts)])
+        u = np.column_stack([d["unit"][:, edges[k]:edges[k + 1]].mean(axis=1) + 1
+                             for k in range(self.counts.size)])     # (dies, 7)
+        i_code = (u * self.groups) @ bits.T                         # (dies, codes)
+        rho = trim_ratio(1 + d["leg"], TRIM_A * (1 + d["fixed_out"]), TRIM_A * (1 + d["fixed_in"]))
+        rho = rho / self.ratio_ideal
+        t = np.broadcast_to(np.asarray(trims), (i_code.shape[0],))
+        rows = np.arange(i_code.shape[0])
+        s = self.corner.trim_scale[t] * rho[rows, t] / rho[:, TRIM_DEFAULT]
+        i = i_code * (s * (1 + d["reference"]))[:, None]
+        st2 = self.corner.stage2
+        gr = st2.gout_rl2(i)
+        e2 = d["e_l2"][:, None]
+        f_l2 = (1 + e2) * (1 + gr) / (1 + gr * (1 + e2))
+        gm1 = np.mean([half["gm1"](i) for half in st2.halves], axis=0)
+        f_os = 1 / np.cosh(d["vos"][:, None] * gm1 / i) ** 2
+        a1 = self.corner.a1 * self.stage1.factor(d["e_l1"], d["e_l1s"], d["e_s"], d["gd"])
+        return (a1 * (1 + d["gm_id"]))[:, None] * st2(i) * self.corner.abuf(i) * f_l2 * f_os
+
+
+def draw_dies(rng, dies, spreads, counts):
+    """The draws of `dies` dies: ({parameter: array} at the corner, the same at the trim point)."""
+    n_units = int(np.sum(counts))
+    shapes = {"unit": (dies, n_units), "leg": (dies, TRIM_LEGS), "reference": (dies,),
+              "vos": (dies,), "gm_id": (dies,), "gd": (dies,)}
+    corner, trim = {}, {}
+    for key, shape in shapes.items():
+        corner[key], trim[key] = draw(rng, shape, spreads[key])
+    for key in ("fixed_out", "fixed_in"):
+        sc, st, rho = spreads["leg"]
+        corner[key], trim[key] = draw(rng, (dies,), (sc / math.sqrt(TRIM_A), st / math.sqrt(TRIM_A), rho))
+    seg_c, seg_t = draw(rng, (dies, LOAD_SEGMENTS), spreads["segment"])
+    for d, seg in ((corner, seg_c), (trim, seg_t)):
+        d["e_l1"], d["e_l1s"], d["e_s"], d["e_l2"] = load_errors(seg)
+    return corner, trim
+
+
+def trim_step_db(g32):
+    """Largest step between adjacent trim codes, dB, of (dies, 16) gains at code 32."""
+    return np.max(np.abs(np.diff(20 * np.log10(g32), axis=1)), axis=1)
+
+
+def yield_dies(corner_die, trim_die, spreads, dies, seed, target_db, window_db,
+               dnl_limit=DNL_LIMIT_LSB, step_limit_db=0.15, chunk=20000):
+    """Seeded Monte Carlo over dies: each die's trim picked at the trim point (nearest to target_db at
+    code 32), its trim step there, its DNL and gain at code 63 at the corner. Returns a dict of pass
+    counts ('all', 'gain', 'dnl', 'step'), 'dies', and the trimmed gains' mean and sigma in dB."""
+    if dies < 1:
+        raise ValueError("need one or more dies")
+    for key in DRAWN:
+        sc, st, rho = spreads[key]
+        if not all(math.isfinite(x) for x in (sc, st, rho)) or sc < 0 or st < 0:
+            raise ValueError("the spread of %s is not a sigma" % key)
     rng = np.random.default_rng(seed)
-    units = draw_units(counts, sigma_u, dies, rng)
-    n = float(np.sum(counts))
-    iu_corner = corner.code_currents[FULL_CODE] / n
-    iu_trim = trim_point.code_currents[FULL_CODE] / n
-
-    unit32 = units @ code_bits()[TRIM_GAIN_CODE]              # (dies,)
-    g32 = trim_point.gain(trim_point.trim_scale[None, :] * iu_trim * unit32[:, None])
-    trims = pick_trim(20 * np.log10(g32))
-
-    g = die_gains(corner, units, iu_corner, trims)
-    step = (g[:, -1] - g[:, 0]) / (N_CODES - 1)
-    if np.any(step <= 0):
-        raise ValueError("a die's gain at code 63 is not above its gain at code 0")
-    dnl = np.diff(g, axis=1) / step[:, None] - 1
-    gain63_db = 20 * np.log10(g[:, FULL_CODE])
-    ok = ((np.max(np.abs(dnl), axis=1) <= dnl_limit)
-          & (gain63_db >= gain_window[0]) & (gain63_db <= gain_window[1]))
-    return int(np.sum(ok)), dies, ok
+    count = {"all": 0, "gain": 0, "dnl": 0, "step": 0}
+    g63_all = []
+    done = 0
+    while done < dies:
+        n = min(chunk, dies - done)
+        d_c, d_t = draw_dies(rng, n, spreads, corner_die.counts)
+        g32 = np.column_stack([trim_die.gains(d_t, [TRIM_GAIN_CODE], t)[:, 0] for t in range(N_TRIM)])
+        trims = pick_trim(20 * np.log10(g32), target_db)
+        ok_step = trim_step_db(g32) <= step_limit_db
+        g = corner_die.gains(d_c, np.arange(N_CODES), trims)
+        step = (g[:, -1] - g[:, 0]) / (N_CODES - 1)
+        dnl = np.max(np.abs(np.diff(g, axis=1) / step[:, None] - 1), axis=1)
+        ok_dnl = (step > 0) & (dnl <= dnl_limit)
+        g63 = 20 * np.log10(g[:, FULL_CODE])
+        ok_gain = (g63 >= window_db[0]) & (g63 <= window_db[1])
+        for key, ok in (("gain", ok_gain), ("dnl", ok_dnl), ("step", ok_step),
+                        ("all", ok_gain & ok_dnl & ok_step)):
+            count[key] += int(np.sum(ok))
+        g63_all.append(g63)
+        done += n
+    g63 = np.concatenate(g63_all)
+    return dict(count, dies=dies, gain_mean_db=float(np.mean(g63)), gain_sigma_db=float(np.std(g63)))

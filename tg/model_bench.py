@@ -1,6 +1,7 @@
 """The model bench (`python3 -m tg.model_bench`): the block simulations that tg.model reads at the corner
-and at the trim point, the whole macro at code 63 to compare with, and the model's figures. The blocks'
-figures stay in model_blocks.json in the run folder, from which the yield can be drawn again:
+and at the trim point in both modes, the block mismatch runs of tg.draws, the whole macro at ten codes and
+three trims in both modes to compare with, and the model's figures. The blocks' figures stay in
+model_blocks.json in the run folder, from which the yield can be drawn again:
 
     python3 -m tg.model_bench yield --dies 100000 FOLDER...
 """
@@ -14,31 +15,63 @@ import sys
 
 import numpy as np
 
-from tg import model
+from tg import draws, model
 from tg.post import PostError, read_columns
 from tg.spice import (SimulationError, figure_lines, header_params, read_values, run_ngspice,
                       write_spiceinit)
 from tg.trim import (FULL_CODE, GAIN_BITS, GAIN_FREQ_HZ, I_TAIL_PROBE, N_TRIM, TRIM_BITS,
                      TRIM_DEFAULT, TRIM_GAIN_CODE, TRIM_TEMP, TRIM_VDD, VTH_PROBE, VTH_TEMP, bits,
-                     check_conditions, same_draws)
+                     check_conditions, g32_target_db, same_draws, LIN_GAIN63_TARGET_DB)
 
-YIELD_DIES = 2000           # dies a run draws; `yield --dies` draws more from the saved blocks
+YIELD_DIES = 100000         # dies a run draws in each mode
 YIELD_SEED = 1
 GRID_MARGIN = 0.15          # the stage-2 sweep reaches 15 % beyond the array's currents, for drawn dies
 NOISE_SWEEP = "dec 20 1k 1meg"
+MODES = ("normal", "lin")
+# lin mode's trimmed gain is judged against its own target with the specification's +-0.4 dB
+LIN_WINDOW_DB = 0.4
+
+# the array's currents: codes with one bit set, code 0, 31 and 63 at the default trim (the other codes
+# are sums, which codes 31, 48 and 63 check), and code 63 at every trim
+ARRAY_CODES = (0, 1, 2, 4, 8, 16, 31, 32, 63)
+# the macro against the model
+AGREE_CODES = (63, 0, 1, 2, 4, 8, 16, 31, 32, 48)
+AGREE_TRIMS = (8, 0, 15)
 
 # the pair's halves: (pair device, its cascode, the cascode's drain)
 HALVES = (("xm1", "xm3", "o2n"), ("xm2", "xm4", "o2p"))
 DEVICE = "@m.xs2.%s.msky130_fd_pr__nfet_01v8[%s]"
+S1_DEVICE = "@m.%s.msky130_fd_pr__nfet_01v8[%s]"
 PARAMETERS = model.Stage2.KEYS
 ADC_LOAD = ("Xclp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47",
             "Xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47")
 
-FIGURES = ("gain63_err_db", "gain63_model_db", "gain63_macro_db", "dnl_lsb", "dnl_code", "inl_lsb",
-           "inl_code", "range_db", "a1_db", "a2_63_db", "abuf_63_db", "alpha_63", "gout_rl2_63",
-           "a2_eq_err_db", "vtail_err_mv", "sigma_u_pct", "group_fit_pct", "units_g5", "trim_code",
-           "gain63_trimmed_db", "vin_uvrms", "vn1k_nv", "vn100k_nv", "yield_pct", "yield_dies")
-INTEGERS = ("dnl_code", "inl_code", "units_g5", "trim_code", "yield_dies")
+# per mode; the lin mode's names end in _lin
+MODE_FIGURES = ("gain63_err_db", "gain63_model_db", "gain63_macro_db", "gain_err_worst_db",
+                "gain_err_code", "gain_err_trim", "dnl_lsb", "dnl_code", "inl_lsb", "inl_code",
+                "range_db", "a1_db", "a2_63_db", "abuf_63_db", "alpha_63", "gout_rl2_63",
+                "a2_eq_err_db", "vtail_err_mv", "trim_code", "gain63_trimmed_db", "vin_uvrms",
+                "vn1k_nv", "vn100k_nv", "yield_pct", "yield_gain_pct", "yield_dnl_pct",
+                "yield_step_pct", "trimmed_sigma_db")
+MODE_INTEGERS = ("gain_err_code", "gain_err_trim", "dnl_code", "inl_code", "trim_code")
+SIGMAS = ("u", "leg", "ref", "seg", "rl1_rs", "rl2", "rl2_ratio", "n", "gd")
+
+
+def lin_name(name):
+    """A mode figure's name in lin mode."""
+    if name.endswith("_db"):
+        return name[:-3] + "_lin_db"
+    if name.endswith("_pct"):
+        return name[:-4] + "_lin_pct"
+    return name + "_lin"
+
+
+FIGURES = (MODE_FIGURES + tuple(lin_name(f) for f in MODE_FIGURES)
+           + ("gain_err_codes_db", "lin_share", "group_fit_pct", "units_g5", "yield_dies", "draws")
+           + tuple("sigma_%s_%s" % (k, q) for k in SIGMAS for q in ("pct", "lo_pct", "hi_pct"))
+           + ("sigma_vos_mv", "sigma_vos_lo_mv", "sigma_vos_hi_mv"))
+INTEGERS = (MODE_INTEGERS + tuple(lin_name(f) for f in MODE_INTEGERS)
+            + ("units_g5", "yield_dies", "draws"))
 
 
 # ---- the decks ----------------------------------------------------------------------------------
@@ -77,26 +110,40 @@ def _print(name, expr):
     return ["let %s = %s" % (name, expr), "print %s" % name]
 
 
-def macro_deck(header, netlist):
-    """The whole macro at code 63, default trim: g63, it63 (the pair's tail current), vtail63."""
-    lines = _preamble("the macro at code 63, default trim", header, netlist, None, klu=True)
-    lines += [".include benches/harness.inc"] + header_params(header) + ["Vlpd lpd 0 0"]
-    lines += ["Vl%s l%s 0 {vdd}" % (b, b) for b in GAIN_BITS]
-    lines += ["Vl%s l%s 0 %s" % (b, b, "{vdd}" if b == "t3" else "0") for b in TRIM_BITS]
+def macro_deck(header, netlist, lin, v_high):
+    """The whole macro in one mode at each code and trim of AGREE_CODES x AGREE_TRIMS (first code 63,
+    default trim): g_cCC_tTT; it63 (the pair's tail current) and vtail63 at code 63, default trim."""
+    lines = _preamble("the macro at ten codes and three trims", header, netlist, None, klu=True)
+    lines += [".include benches/harness.inc"] + header_params(header)
+    lines += ["* the mode, after the harness's default", ".param lin=%d" % lin, "Vlpd lpd 0 0"]
+    lines += ["Vl%s l%s 0 0" % (b, b) for b in GAIN_BITS + TRIM_BITS]
     lines += ["Vsp sp 0 dc 0.9 ac 0.5", "Vsn sn 0 dc 0.9 ac -0.5"]
     lines += _check_lines()
-    lines += ["ac lin 1 %g %g" % (GAIN_FREQ_HZ, GAIN_FREQ_HZ)]
-    lines += _print("g63", "mag(v(outp) - v(outn)) / mag(v(inp) - v(inn))")
-    lines += ["setplot op1"] + _check_prints()
-    lines += _print("it63", I_TAIL_PROBE) + _print("vtail63", "v(xdut.tail)")
+    gain = "mag(v(outp) - v(outn)) / mag(v(inp) - v(inn))"
+    first = True
+    for trim in AGREE_TRIMS:
+        for code in AGREE_CODES:
+            levels = dict(bits(code, GAIN_BITS), **bits(trim, TRIM_BITS))
+            lines += ["alter vl%s dc = %.6g" % (b, v_high * levels[b]) for b in GAIN_BITS + TRIM_BITS]
+            lines += ["ac lin 1 %g %g" % (GAIN_FREQ_HZ, GAIN_FREQ_HZ)]
+            lines += _print("g_c%02d_t%02d" % (code, trim), gain)
+            if first:
+                lines += ["setplot op1"] + _check_prints()
+                lines += _print("it63", I_TAIL_PROBE) + _print("vtail63", "v(xdut.tail)")
+                first = False
+            lines += ["destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
+def macro_names():
+    return ["g_c%02d_t%02d" % (c, t) for t in AGREE_TRIMS for c in AGREE_CODES] + ["it63", "vtail63"]
+
+
 def array_deck(header, netlist, override, v_high, vtail):
-    """tg_dac on tg_trim, tail at vtail: i_cNN for codes 0..63 (trim 8), i_tNN for trims 0..15 (code 63),
-    then vth_probe as tg.trim reads it. The trim point keeps the corner macro's vtail: the array's current
-    moves 0.01 % for 0.1 V."""
+    """tg_dac on tg_trim, tail at vtail: i_cNN for the codes of ARRAY_CODES (trim 8), i_tNN for trims
+    0..15 (code 63), then vth_probe as tg.trim reads it. The trim point keeps the corner macro's vtail:
+    the array's current moves 0.01 % for 0.1 V."""
     lines = _preamble("the drawn array on tg_trim, tail held at the macro's code-63 voltage",
                       header, netlist, override, klu=True)
     lines += _bias_lines(header)
@@ -105,9 +152,7 @@ def array_deck(header, netlist, override, v_high, vtail):
               "Vsense tail tailv 0", "Vtail tailv 0 %.6f" % vtail]
     lines += ["V%s %s 0 0" % (b, b) for b in GAIN_BITS + TRIM_BITS]
     lines += _check_lines()
-    points = [("c%02d" % c, c, TRIM_DEFAULT) for c in range(model.N_CODES)]
-    points += [("t%02d" % t, FULL_CODE, t) for t in range(N_TRIM)]
-    for k, (label, code, trim) in enumerate(points):
+    for k, (label, code, trim) in enumerate(array_points()):
         levels = dict(bits(code, GAIN_BITS), **bits(trim, TRIM_BITS))
         lines += ["alter v%s dc = %.6g" % (b, v_high * levels[b]) for b in GAIN_BITS + TRIM_BITS]
         lines += ["op"] + _print("i_" + label, "-i(vsense)")
@@ -120,24 +165,33 @@ def array_deck(header, netlist, override, v_high, vtail):
     return "\n".join(lines)
 
 
-def stage1_deck(header, netlist, override, name, itail):
-    """Stage 1 through the 50 ohm sources, loaded by stage 2 at tail current itail: o1p_v, o1n_v,
-    vcas_v, a1; NAME_gain.txt and NAME_noise.txt over the noise sweep."""
-    lines = _preamble("stage 1 alone, loaded by stage 2", header, netlist, override)
+def array_points():
+    """(label, code, trim) of the array deck, code 63 at the default trim once."""
+    points = [("c%02d" % c, c, TRIM_DEFAULT) for c in ARRAY_CODES]
+    return points + [("t%02d" % t, FULL_CODE, t) for t in range(N_TRIM)]
+
+
+def stage1_deck(header, netlist, override, name, itail, lin):
+    """Stage 1 in one mode through the 50 ohm sources, with tg_lin, loaded by stage 2 at tail current
+    itail: o1p_v, o1n_v, vcas_v, a1, and G_L' (g_l) and a diode's gm + gds (g_d) a side; NAME_gain.txt
+    and NAME_noise.txt over the noise sweep."""
+    lines = _preamble("stage 1 alone with the linearizer, loaded by stage 2", header, netlist, override)
     lines += _bias_lines(header)
     lines += ["Vsp sp 0 dc 0.9 ac 1", "Vsn sn 0 dc 0.9", "Rsp sp inp 50", "Rsn sn inn 50",
-              "xs1 vdd 0 inp inn o1p o1n vbn vcas 0 tg_stage1",
-              "* the linearizer, off in normal mode, loads o1",
-              "xl vdd 0 o1p o1n vbn vbc 0 tg_lin",
+              "Vlin lin 0 %s" % ("{vdd}" if lin else "0"),
+              "xs1 vdd 0 inp inn o1p o1n vbn vcas lin tg_stage1",
+              "xl vdd 0 o1p o1n vbn vbc lin tg_lin",
               "* the next stage, on an ideal tail at the array's code-63 current",
               "xs2 vdd 0 o1p o1n tail vcas o2p o2n tg_stage2",
               "Itail tail 0 dc %.9g" % itail]
     lines += _check_lines()
     gain = "mag(v(o1p) - v(o1n)) / mag(v(inp) - v(inn))"
+    i_load = "%s + %s" % (S1_DEVICE % ("xs1.xm2", "id"), S1_DEVICE % ("xl.xmd1", "id"))
     lines += ["ac lin 1 %g %g" % (GAIN_FREQ_HZ, GAIN_FREQ_HZ)] + _print("a1", gain)
     lines += ["setplot op1"] + _check_prints() + _print("o1p_v", "v(o1p)") + _print("o1n_v", "v(o1n)")
-    lines += _print("vcas_v", "v(vcas)") + ["destroy all"]
-    lines += _noise_lines(name, "v(o1p,o1n)", "vsp", gain)
+    lines += _print("vcas_v", "v(vcas)") + _print("g_l", "(%s)/(v(vdd) - v(o1p))" % i_load)
+    lines += _print("g_d", "%s + %s" % (S1_DEVICE % ("xl.xmd1", "gm"), S1_DEVICE % ("xl.xmd1", "gds")))
+    lines += ["destroy all"] + _noise_lines(name, "v(o1p,o1n)", "vsp", gain)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -227,43 +281,61 @@ def _spectrum(folder, name):
 
 def grid_currents(code_currents, trim_currents):
     """The stage-2 sweep: the array's currents at every code (trim 8), at code 63 (every trim), code 32
-    at every trim as the trim scales it, and a margin at each end; rising, none repeated."""
+    at every trim as the trim scales it, and a margin beyond code 0 at the lowest trim and code 63 at the
+    highest; rising, none repeated."""
     codes = np.asarray(code_currents, dtype=float)
     trims = np.asarray(trim_currents, dtype=float)
     scale = trims / trims[TRIM_DEFAULT]
     points = np.concatenate([codes, trims, codes[TRIM_GAIN_CODE] * scale])
-    low, high = points.min() * (1 - GRID_MARGIN), points.max() * (1 + GRID_MARGIN)
+    low = min(points.min(), codes.min() * scale.min()) * (1 - GRID_MARGIN)
+    high = max(points.max(), codes.max() * scale.max()) * (1 + GRID_MARGIN)
     points = np.sort(np.concatenate([points, [low, high]]))
     keep = np.concatenate([[True], np.diff(points) > 1e-6 * points[1:]])
     return points[keep]
 
 
-def run_blocks(which, env, runner, vtail):
-    """The array, stage 1, stage 2 and the buffer at the corner or at the trim point, as a dict."""
+def run_array(which, env, runner, vtail):
+    """The array's currents at the corner or at the trim point: every code's from the groups."""
     header, netlist, folder = env["header"], env["netlist"], env["folder"]
-    if which == "corner":
-        override, vdd, temp = None, env["vdd"], env["temp"]
-    else:
-        override, vdd, temp = (TRIM_TEMP, TRIM_VDD), TRIM_VDD, TRIM_TEMP
-    labels = ["i_c%02d" % c for c in range(model.N_CODES)] + ["i_t%02d" % t for t in range(N_TRIM)]
+    override, vdd, temp = _condition(which, env)
+    points = array_points()
     v = _run(runner, folder, which + "_array", array_deck(header, netlist, override, vdd, vtail),
-             labels + ["vth_probe"], vdd, temp)
-    codes = [v["i_c%02d" % c] for c in range(model.N_CODES)]
-    trims = [v["i_t%02d" % t] for t in range(N_TRIM)]
-    block = {"vdd": vdd, "temp": temp, "code_currents": codes, "trim_currents": trims,
-             "vth_probe": v["vth_probe"]}
+             ["i_" + label for label, _, _ in points] + ["vth_probe"], vdd, temp)
+    measured = [v["i_c%02d" % c] for c in ARRAY_CODES]
+    groups, residual = model.group_currents(ARRAY_CODES, measured)
+    return {"vdd": vdd, "temp": temp, "array_codes": list(ARRAY_CODES), "array_currents": measured,
+            "groups": groups.tolist(), "group_fit": residual,
+            "code_currents": (model.code_bits() @ groups).tolist(),
+            "trim_currents": [v["i_t%02d" % t] for t in range(N_TRIM)], "vth_probe": v["vth_probe"]}
 
-    name = which + "_stage1"
-    v = _run(runner, folder, name, stage1_deck(header, netlist, override, name, codes[FULL_CODE]),
-             ["o1p_v", "o1n_v", "vcas_v", "a1"], vdd, temp)
-    block.update(a1=v["a1"], o1p=v["o1p_v"], o1n=v["o1n_v"], vcas=v["vcas_v"],
-                 stage1_noise=_spectrum(folder, name))
+
+def _condition(which, env):
+    if which == "corner":
+        return None, env["vdd"], env["temp"]
+    return (TRIM_TEMP, TRIM_VDD), TRIM_VDD, TRIM_TEMP
+
+
+def run_blocks(which, mode, env, runner, array):
+    """Stage 1, stage 2 and the buffer in one mode at the corner or at the trim point, as a dict that
+    holds the array's figures too."""
+    header, netlist, folder = env["header"], env["netlist"], env["folder"]
+    override, vdd, temp = _condition(which, env)
+    block = copy.deepcopy(array)
+    codes, trims = block["code_currents"], block["trim_currents"]
+    tag = which + ("_lin" if mode == "lin" else "")
+
+    name = tag + "_stage1"
+    v = _run(runner, folder, name,
+             stage1_deck(header, netlist, override, name, codes[FULL_CODE], mode == "lin"),
+             ["o1p_v", "o1n_v", "vcas_v", "a1", "g_l", "g_d"], vdd, temp)
+    block.update(a1=v["a1"], o1p=v["o1p_v"], o1n=v["o1n_v"], vcas=v["vcas_v"], g_l=v["g_l"],
+                 g_d=v["g_d"], stage1_noise=_spectrum(folder, name))
 
     grid = grid_currents(codes, trims)
     k63 = int(np.argmin(np.abs(grid - codes[FULL_CODE])))
     half_keys = ["%s_%d" % (key, h) for h in range(len(HALVES)) for key in PARAMETERS]
     keys = half_keys + ["vtail", "o2p", "o2n", "a2"]
-    name = which + "_stage2"
+    name = tag + "_stage2"
     v = _run(runner, folder, name,
              stage2_deck(header, netlist, override, name, block["o1p"], block["o1n"], block["vcas"],
                          grid, grid[k63]),
@@ -273,13 +345,42 @@ def run_blocks(which, env, runner, vtail):
     block["stage2_noise"] = _spectrum(folder, name)
     block["k63"] = k63
 
-    name = which + "_buffer"
+    name = tag + "_buffer"
     o2p, o2n = block["stage2"]["o2p"], block["stage2"]["o2n"]
     v = _run(runner, folder, name, buffer_deck(header, netlist, override, name, o2p, o2n, k63),
              ["abuf_p%03d" % k for k in range(grid.size)], vdd, temp)
     block["abuf"] = [v["abuf_p%03d" % k] for k in range(grid.size)]
     block["buffer_noise"] = _spectrum(folder, name)
     return block
+
+
+def run_draws(env, runner, root, blocks):
+    """The block mismatch runs at the corner and the trim point: {block: {parameter: [corner draws,
+    trim-point draws]}} and the mean segment."""
+    header, netlist, folder = env["header"], env["netlist"], env["folder"]
+    c, t = blocks["corner"], blocks["trim"]
+    cl, tl = blocks["corner_lin"], blocks["trim_lin"]
+    cm = lambda b: 0.5 * (b["o1p"] + b["o1n"])
+    o2 = lambda b: 0.5 * (b["stage2"]["o2p"][b["k63"]] + b["stage2"]["o2n"][b["k63"]])
+    out = {}
+
+    def run(block, text):
+        name = "draws_" + block
+        values = read_values(runner(text, folder, name), draws.names(block))
+        draws.check_conditions(values, (env["vdd"], env["temp"]), block)
+        out[block] = {k: [a.tolist(), b.tolist()] for k, (a, b) in draws.errors(block, values).items()}
+        return values
+
+    held = draws.held(run("unit", draws.unit_deck(header, netlist, root, blocks["macro"]["vtail63"])))
+    run("leg", draws.leg_deck(header, netlist, root, held["vgl"], held["vgo"]))
+    out["segment_ohm"] = list(draws.nominal_segment(run("segment", draws.segment_deck(header, netlist,
+                                                                                       root))))
+    run("pair", draws.pair_deck(header, netlist, root, (cm(c), cm(t)), (c["vcas"], t["vcas"]),
+                                (o2(c), o2(t)),
+                                (c["code_currents"][FULL_CODE], t["code_currents"][FULL_CODE])))
+    run("diodes", draws.diode_deck(header, netlist, root, (cm(cl), cm(tl))))
+    run("reference", draws.reference_deck(header, netlist, root, held["idac"]))
+    return out
 
 
 def simulate(env, runner=run_ngspice, root=None):
@@ -290,17 +391,26 @@ def simulate(env, runner=run_ngspice, root=None):
              "vdd": float(env["SIGNOFF_VDD"]), "temp": float(env["SIGNOFF_TEMP"])}
     except KeyError as err:
         raise SimulationError("environment variable %s is not set" % err) from None
-    write_spiceinit(e["folder"], os.getcwd() if root is None else root)
-    macro = _run(runner, e["folder"], "macro", macro_deck(e["header"], e["netlist"]),
-                 ["it63", "vtail63", "g63"], e["vdd"], e["temp"])
-    blocks = {"corner_name": env.get("SIGNOFF_CORNER", "?"), "macro": macro}
-    blocks["corner"] = run_blocks("corner", e, runner, macro["vtail63"])
+    root = os.getcwd() if root is None else root
+    write_spiceinit(e["folder"], root)
+    blocks = {"corner_name": env.get("SIGNOFF_CORNER", "?")}
+    for mode in MODES:
+        tag = "macro" + ("_lin" if mode == "lin" else "")
+        blocks[tag] = _run(runner, e["folder"], tag, macro_deck(e["header"], e["netlist"],
+                                                                mode == "lin", e["vdd"]),
+                           macro_names(), e["vdd"], e["temp"])
     # a corner at the trim point would run the same decks again
-    if e["vdd"] == TRIM_VDD and e["temp"] == TRIM_TEMP:
-        blocks["trim"] = copy.deepcopy(blocks["corner"])
-    else:
-        blocks["trim"] = run_blocks("trim", e, runner, macro["vtail63"])
-    same_draws(blocks["trim"]["vth_probe"], blocks["corner"]["vth_probe"])
+    at_trim_point = e["vdd"] == TRIM_VDD and e["temp"] == TRIM_TEMP
+    arrays = {"corner": run_array("corner", e, runner, blocks["macro"]["vtail63"])}
+    arrays["trim"] = (copy.deepcopy(arrays["corner"]) if at_trim_point
+                      else run_array("trim", e, runner, blocks["macro"]["vtail63"]))
+    same_draws(arrays["trim"]["vth_probe"], arrays["corner"]["vth_probe"])
+    for mode in MODES:
+        suffix = "_lin" if mode == "lin" else ""
+        blocks["corner" + suffix] = run_blocks("corner", mode, e, runner, arrays["corner"])
+        blocks["trim" + suffix] = (copy.deepcopy(blocks["corner" + suffix]) if at_trim_point
+                                   else run_blocks("trim", mode, e, runner, arrays["trim"]))
+    blocks["draws"] = run_draws(e, runner, root, blocks)
     return blocks
 
 
@@ -320,26 +430,78 @@ def corner_model(block):
                         block["code_currents"])
 
 
+def stage1_model(block, r_seg, lin):
+    return model.Stage1(block["a1"], r_seg, lin=lin, g_l=block["g_l"], g_d=block["g_d"])
+
+
+BLOCK_KEYS = ("a1", "g_l", "g_d", "code_currents", "trim_currents", "groups", "stage2", "abuf", "k63",
+              "stage1_noise", "stage2_noise", "buffer_noise")
+
+
 def _require(blocks):
     try:
-        for which in ("corner", "trim"):
-            b = blocks[which]
-            for key in ("a1", "code_currents", "trim_currents", "stage2", "abuf", "k63",
-                        "stage1_noise", "stage2_noise", "buffer_noise"):
-                b[key]
-        blocks["macro"]["g63"]
-    except (KeyError, TypeError) as e:
+        for which in ("corner", "trim", "corner_lin", "trim_lin"):
+            for key in BLOCK_KEYS:
+                blocks[which][key]
+            for key in ["%s_%d" % (p, h) for h in range(len(HALVES)) for p in PARAMETERS] + [
+                    "current", "vtail", "o2p", "o2n", "a2"]:
+                blocks[which]["stage2"][key]
+        for tag in ("macro", "macro_lin"):
+            for key in macro_names():
+                blocks[tag][key]
+        d = blocks["draws"]
+        for block, params in DRAW_PARAMS.items():
+            for p in params:
+                if len(d[block][p]) != 2:
+                    raise KeyError("draws of " + p)
+        d["segment_ohm"][1]
+    except (KeyError, TypeError, IndexError) as e:
         raise ValueError("model blocks lack %s" % e) from None
 
 
-def figures(blocks, dies=YIELD_DIES, seed=YIELD_SEED):
-    """Every figure of FIGURES from the block runs, and the model's gain of every code (default trim)."""
-    _require(blocks)
-    corner, trim_point = corner_model(blocks["corner"]), corner_model(blocks["trim"])
-    b = blocks["corner"]
+# the parameters of each block's draws, and the name that the yield draws each by
+DRAW_PARAMS = {"unit": ("unit",), "leg": ("leg",), "segment": ("segment",), "reference": ("reference",),
+               "pair": ("vos", "gm_id"), "diodes": ("gd",)}
+
+
+def spreads(d):
+    """{parameter: stats} of every drawn parameter (tg.draws.stats)."""
+    out = {}
+    for block, params in DRAW_PARAMS.items():
+        for p in params:
+            out[p] = draws.stats(*d[block][p])
+    return out
+
+
+def yield_spreads(st, lin):
+    """The (sigma at the corner, at the trim point, correlation) that tg.model.yield_dies draws."""
+    out = {k: (st[k]["sigma"], st[k]["sigma_t"], st[k]["rho"]) for k in model.DRAWN if k in st}
+    if not lin:
+        out["gd"] = (0.0, 0.0, 1.0)
+    return out
+
+
+def mode_figures(blocks, mode, st, dies, seed):
+    """Every figure of MODE_FIGURES in one mode, its gains at every code (default trim) and its worst
+    error against the macro."""
+    suffix = "_lin" if mode == "lin" else ""
+    b, bt = blocks["corner" + suffix], blocks["trim" + suffix]
+    macro = blocks["macro" + suffix]
+    corner, trim_point = corner_model(b), corner_model(bt)
+    seg_c, seg_t = blocks["draws"]["segment_ohm"]
+    lin = mode == "lin"
+    s1c, s1t = stage1_model(b, seg_c, lin), stage1_model(bt, seg_t, lin)
+
     gains = corner.gains()
     g63_model = 20 * math.log10(gains[FULL_CODE])
-    g63_macro = 20 * math.log10(blocks["macro"]["g63"])
+    g63_macro = 20 * math.log10(macro["g_c63_t%02d" % TRIM_DEFAULT])
+    worst, worst_code, worst_trim = -1.0, 0, 0
+    for t in AGREE_TRIMS:
+        g_model = corner.gains(t)
+        for c in AGREE_CODES:
+            err = abs(20 * math.log10(g_model[c] / macro["g_c%02d_t%02d" % (c, t)]))
+            if err > worst:
+                worst, worst_code, worst_trim = err, c, t
     dnl, dnl_code = model.dnl_abs_lsb(gains)
     inl, inl_code = model.inl_abs_lsb(gains)
 
@@ -350,11 +512,19 @@ def figures(blocks, dies=YIELD_DIES, seed=YIELD_SEED):
                      for h in range(len(HALVES))], axis=0)
     a2_err = np.max(np.abs(20 * np.log10(a2_eq / np.asarray(s2["a2"]))))
 
-    groups, residual = model.group_currents(b["code_currents"])
-    counts, _ = model.unit_counts(groups)
-    sigma_u = model.sigma_unit(groups, counts)
-    trim_code, g63_trimmed = model.trimmed(corner, trim_point)
-    passed, drawn, _ = model.yield_mc(corner, trim_point, counts, sigma_u, dies, seed)
+    target = g32_target_db(lin=lin)
+    g32 = trim_point.gain(trim_point.trim_scale * trim_point.code_currents[TRIM_GAIN_CODE])
+    trim_code = int(model.pick_trim(20 * np.log10(g32), target))
+    g63_trimmed = float(20 * math.log10(corner.gains(trim_code)[FULL_CODE]))
+
+    counts, _ = model.unit_counts(b["groups"])
+    die_c = model.Die(corner, s1c, b["groups"], counts)
+    die_t = model.Die(trim_point, s1t, bt["groups"], counts)
+    if lin:
+        window = (LIN_GAIN63_TARGET_DB - LIN_WINDOW_DB, LIN_GAIN63_TARGET_DB + LIN_WINDOW_DB)
+    else:
+        window = (model.GAIN63_MIN_DB, model.GAIN63_MAX_DB)
+    y = model.yield_dies(die_c, die_t, yield_spreads(st, lin), dies, seed, target, window)
 
     f, a1f, s1 = b["stage1_noise"]
     f2, a2f, s2n = b["stage2_noise"]
@@ -363,20 +533,65 @@ def figures(blocks, dies=YIELD_DIES, seed=YIELD_SEED):
         raise ValueError("the blocks' noise sweeps have different frequencies")
     density, vin = model.input_noise(f, s1, a1f, s2n, a2f, s3, abf)
     fa = np.asarray(f)
-
+    pct = lambda key: 100.0 * y[key] / y["dies"]
     out = {"gain63_err_db": abs(g63_model - g63_macro), "gain63_model_db": g63_model,
-           "gain63_macro_db": g63_macro, "dnl_lsb": dnl, "dnl_code": dnl_code, "inl_lsb": inl,
+           "gain63_macro_db": g63_macro, "gain_err_worst_db": worst, "gain_err_code": worst_code,
+           "gain_err_trim": worst_trim, "dnl_lsb": dnl, "dnl_code": dnl_code, "inl_lsb": inl,
            "inl_code": inl_code, "range_db": 20 * math.log10(gains[FULL_CODE] / gains[0]),
            "a1_db": 20 * math.log10(b["a1"]), "a2_63_db": 20 * math.log10(corner.stage2(i63)),
            "abuf_63_db": 20 * math.log10(corner.abuf(i63)),
            "alpha_63": float(corner.stage2.alpha(i63)),
            "gout_rl2_63": float(corner.stage2.gout_rl2(i63)), "a2_eq_err_db": float(a2_err),
-           "vtail_err_mv": 1e3 * (s2["vtail"][k] - blocks["macro"]["vtail63"]),
-           "sigma_u_pct": 100 * sigma_u, "group_fit_pct": 100 * residual,
-           "units_g5": int(counts[-1]), "trim_code": trim_code, "gain63_trimmed_db": g63_trimmed,
+           "vtail_err_mv": 1e3 * (s2["vtail"][k] - macro["vtail63"]),
+           "trim_code": trim_code, "gain63_trimmed_db": g63_trimmed,
            "vin_uvrms": 1e6 * vin, "vn1k_nv": 1e9 * float(np.interp(1e3, fa, density)),
            "vn100k_nv": 1e9 * float(np.interp(1e5, fa, density)),
-           "yield_pct": 100.0 * passed / drawn, "yield_dies": drawn}
+           "yield_pct": pct("all"), "yield_gain_pct": pct("gain"), "yield_dnl_pct": pct("dnl"),
+           "yield_step_pct": pct("step"), "trimmed_sigma_db": y["gain_sigma_db"]}
+    if lin:
+        out = {lin_name(key): value for key, value in out.items()}
+    return out, gains
+
+
+def sigma_figures(st):
+    """The sigma of every drawn parameter at the corner with its 95 % interval, in % (the offset in mV).
+    R_L1/R_s, R_L2's mean and the R_L2 pair's ratio follow from the segment's: R_L1 is 56 segments in
+    all (two sides of two chains of 14), R_s 12, R_L2 8 a side."""
+    out = {}
+    names = {"u": "unit", "leg": "leg", "ref": "reference", "seg": "segment", "n": "gm_id", "gd": "gd"}
+    for short, key in names.items():
+        x = st[key]
+        out.update({"sigma_%s_pct" % short: 100 * x["sigma"], "sigma_%s_lo_pct" % short: 100 * x["low"],
+                    "sigma_%s_hi_pct" % short: 100 * x["high"]})
+    n1 = 4 * model.R_L1_SEGMENTS
+    ns = 2 * model.R_S_SEGMENTS
+    n2 = model.R_L2_SEGMENTS
+    for short, k in (("rl1_rs", math.sqrt(1 / n1 + 1 / ns)), ("rl2", math.sqrt(1 / (2 * n2))),
+                     ("rl2_ratio", math.sqrt(2 / n2))):
+        for q in ("", "lo_", "hi_"):
+            out["sigma_%s_%spct" % (short, q)] = k * out["sigma_seg_%spct" % q]
+    x = st["vos"]
+    out.update(sigma_vos_mv=1e3 * x["sigma"], sigma_vos_lo_mv=1e3 * x["low"],
+               sigma_vos_hi_mv=1e3 * x["high"])
+    return out
+
+
+def figures(blocks, dies=YIELD_DIES, seed=YIELD_SEED):
+    """Every figure of FIGURES from the block runs, and the model's gain of every code in normal mode
+    (default trim)."""
+    _require(blocks)
+    st = spreads(blocks["draws"])
+    out, gains = mode_figures(blocks, "normal", st, dies, seed)
+    lin, _ = mode_figures(blocks, "lin", st, dies, seed)
+    out.update(lin)
+    b = blocks["corner"]
+    counts, _ = model.unit_counts(b["groups"])
+    bl = blocks["corner_lin"]
+    out.update(gain_err_codes_db=max(out["gain_err_worst_db"], out["gain_err_worst_lin_db"]),
+               lin_share=float(model.diode_share(bl["g_d"], bl["g_l"])),
+               group_fit_pct=100 * b["group_fit"], units_g5=int(counts[-1]), yield_dies=dies,
+               draws=len(blocks["draws"]["unit"]["unit"][0]))
+    out.update(sigma_figures(st))
     return out, gains
 
 
@@ -423,6 +638,12 @@ def main(argv=None, env=None, runner=run_ngspice, root=None):
     return 0
 
 
+# one line of `yield` per folder and mode (doc/datasheet.py reads it)
+YIELD_FORMAT = ("%s: %s mode, %d dies: yield %.3f %%, gain %.3f %%, DNL %.3f %%, trim step %.3f %%, "
+                "trimmed gain sigma %.4f dB; sigma_u %.3f %%, leg %.3f %%, reference %.3f %%, segment %.3f %%, "
+                "V_os %.3f mV, n %.4f %%, g_d %.3f %%")
+
+
 def _yield_main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m tg.model_bench yield")
     parser.add_argument("--dies", type=int, required=True)
@@ -432,14 +653,17 @@ def _yield_main(argv):
     status = 0
     for folder in args.folders:
         try:
-            values, _ = figures(read_blocks(folder), dies=args.dies, seed=args.seed)
+            v, _ = figures(read_blocks(folder), dies=args.dies, seed=args.seed)
         except ValueError as e:
             print("%s: %s" % (folder, e), file=sys.stderr)
             status = 1
             continue
-        print("%s: yield %.3f %% of %d dies, sigma_u %.4f %%, dnl %.4f LSB, trimmed gain %.4f dB"
-              % (folder, values["yield_pct"], values["yield_dies"], values["sigma_u_pct"],
-                 values["dnl_lsb"], values["gain63_trimmed_db"]))
+        for mode, q in (("normal", lambda n: n), ("lin", lin_name)):
+            print(YIELD_FORMAT % (folder, mode, v["yield_dies"], v[q("yield_pct")], v[q("yield_gain_pct")],
+                                  v[q("yield_dnl_pct")], v[q("yield_step_pct")], v[q("trimmed_sigma_db")],
+                                  v["sigma_u_pct"], v["sigma_leg_pct"], v["sigma_ref_pct"],
+                                  v["sigma_seg_pct"], v["sigma_vos_mv"], v["sigma_n_pct"],
+                                  v["sigma_gd_pct"] if mode == "lin" else 0.0))
     return status
 
 
