@@ -179,17 +179,27 @@ characteristics table.
 The model
 ---------
 
-The model of errors and noise (``tg/model.py``) computes the gain of every code as A1·A2(I)·A_buf(I),
-where I is the tail current that the drawn array gives for that code and trim. A1 comes from stage 1
-alone, A_buf from the buffer alone, and A2(I) = gm1·R_L2·α/(1 + g_out·R_L2) from a sweep of the
-cascoded stage-2 pair over the tail current, with α the cascode's current division and g_out its output
-conductance. Its bench ``model`` runs these block simulations at each corner and again at the trim
-point, compares the model with the whole macro at code 63 (row ``model_agreement``), and gives the
-model's DNL (row ``model_dnl_lsb``), its INL (row ``inl``) and a Monte Carlo yield on DNL and trimmed
-gain (row ``model_yield``). The yield draws only the array's unit mismatch, with the sigma estimated from
-the seven group currents of each sample's simulated array; the other blocks keep the corner's own
-gains. In a mismatch sample each block bench draws its own devices, so the model describes a different
-die from the macro of the same sample, and the agreement row is judged at the corners only.
+The model of errors and noise (``tg/model.py``) computes the gain of every code and trim in both modes as
+A1·A2(I)·A_buf(I), where I is the tail current that the drawn array gives for that code and trim. A1 comes
+from stage 1 with the linearizer in that mode, A_buf from the buffer alone, and A2(I) = gm1·R_L2·α/(1 +
+g_out·R_L2) from a sweep of the cascoded stage-2 pair over the tail current, with α the cascode's current
+division and g_out its output conductance. Its bench ``model`` runs these block simulations at each
+corner and again at the trim point, compares the model with the whole macro at ten codes and trims 0, 8
+and 15 in both modes (rows ``model_agreement``, ``model_agreement_lin`` and ``model_agreement_codes``),
+and gives the model's DNL (row ``model_dnl_lsb``), its INL (row ``inl``) and a Monte Carlo yield on
+trimmed gain, DNL and trim step of 100000 dies in each mode (rows ``model_yield_corner``,
+``model_yield_lin`` and, in mismatch samples, ``model_yield``).
+
+The yield draws each die's DAC units, trim legs, load segments, stage-2 pair offset and gm/I_D, lin mode's
+diodes and tg_bias's mirrors, with sigmas from block runs of 300 instances at the corner and at the trim
+point. In run D7 (``make check`` in a fresh clone of commit 8ac1ac3, tg_dac extracted) the model's worst
+gain error over those codes and trims is 0.00071 to 0.00114 dB over the five corners, and its yield is
+100 % at every corner but ss_cold, where it is 99.999 % in normal mode and 99.18 % in lin mode (lin mode's
+trimmed gain, 14.53 dB there, lies 0.13 dB inside the window of its own target, 14.8 ± 0.4 dB). The
+README gives each sigma with its interval. The generated yield table under Long records below is still
+run M3's, of the model before these draws. In a mismatch sample each block bench draws its own devices,
+so the model describes a different die from the macro of the same sample, and the agreement rows are
+judged at the corners only.
 
 DNL and INL
 -----------
@@ -369,8 +379,9 @@ their connections.
 Long records
 ------------
 
-The sweeps too long for CI. THD and noise at every code are run at tt; the model's yield is drawn with
-many dies on every sample of a mismatch run at tt, ss_cold and ff_hot (``make model-yield``, |yield_run|).
+The sweeps too long for CI. THD and noise at every code are run at tt; the model's yield was drawn with
+many dies on every sample of a mismatch run at tt, ss_cold and ff_hot (|yield_run|, with the model before
+its block draws; ``make model-yield`` now draws it from the sign-off run's blocks).
 Each record gives its bench, its result and its run, and says where a figure lies above the limit that
 the specification sets at code 63.
 

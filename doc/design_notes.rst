@@ -14,7 +14,11 @@ the set of design runs of the linearizer mode on 2026-12-23: plain ngspice decks
 harness at tt, ss_cold and ff_hot (.noise from 1 kHz to 1 MHz with each device's share, and a transient at
 code 63 whose input is set from the ac gain alone, so its output falls 2 to 5 % short of 400 and 600 mVpp),
 one per cell variant named below. D5 is ``make check`` in a fresh clone of commit 5ab2e70. T4 is the command
-of ``make trim-mismatch-lin`` on the cells and benches of commit 5ab2e70. All of them simulate tg_dac from its extraction and the other blocks from their schematics.
+of ``make trim-mismatch-lin`` on the cells and benches of commit 5ab2e70. M4 is the set of design runs of
+the model's draw decks on 2026-12-24: the decks that ``tg/draws.py`` writes, and first cuts of them, run
+with plain ngspice at ff_hot under the header of ``signoff sim signoff/texel_gain.toml model --corner
+ff_hot --samples 0``. D7 is ``make check`` in a fresh clone of commit 8ac1ac3. All of them simulate tg_dac
+from its extraction and the other blocks from their schematics.
 
 Block figures of the first cut
 ------------------------------
@@ -456,6 +460,38 @@ Cause: the equation took gm1, gds1, gm3, gmb3, gds3 and R_L2 of one half (xm1 un
 pair's, but with mismatch the two halves differ, and a differential output carries the mean of the two.
 Fix: the bench reads both halves and the model's A2 is the mean of the halves' A2. The gap fell to 0.001
 to 0.004 dB in the mismatch samples (same command at tt).
+
+**Two hundred copies of tg_bias and tg_trim in one deck ran out of memory.**
+Symptom: a draw deck of 200 tg_bias and 200 tg_trim (47,000 transistors) grew past 24 GB and was stopped
+after 392 s; 200 tg_bias alone (5,800 transistors) took 20 s and 3.6 GB, with mismatch switched off as
+well as on (run M4).
+Cause: the kit's transistor is a subcircuit holding its own binned models, so every instance costs about
+0.6 MB and its set-up time whether it draws or not.
+Fix: each draw deck holds only the devices whose mismatch its parameter needs, copied from the cell's own
+lines (a unit of three devices, a trim leg of four, the stage-2 pair with its cascodes, lin mode's diodes
+with their tail, tg_bias's two mirrors), and the loads are drawn as their one segment, from which the model
+builds R_L1, R_L1', R_s and R_L2. With 300 copies the largest deck, the pair's, takes 9 CPU-s and 1.1 GB.
+
+**Printing a draw deck's figures took longer than solving it.**
+Symptom: the pair's deck of 300 copies took 47 s, of which 14.5 s without its 3,600 prints (run M4).
+Cause: each ``let`` and ``print`` searches the operating point's plot, which holds every node and device
+vector of the deck; each took about 10 ms.
+Fix: each draw deck saves only what it prints (``.save``). The same prints then cost nothing measurable.
+
+**A deck of whole load networks spent 17 s reading its resistors.**
+Symptom: 200 copies of stage 1's R_L1 and R_s (13,600 segments) took 17 s before the first operating
+point, 1.4 s for 50 copies and 4.2 s for 100 (run M4).
+Cause: ngspice expands each segment's subcircuit with its parameters, at a cost that grows faster than
+the count.
+Fix: the segment deck holds 300 single segments (1.1 CPU-s), and the model draws every segment of R_L1,
+R_s and R_L2 by the cells' counts, which tests/test_model.py reads in the cells.
+
+**The stage-2 sweep stopped short of the lowest current that a drawn die can take.**
+Symptom: in tests/test_model.py's made-up bench, a die trimmed to code 0 and drawn 3.4 % low stopped the
+bench with "gm1: current outside the swept" range.
+Cause: the sweep's 15 % margin was taken below code 0 at the default trim, while trim 0 lowers every
+current by 12 %, which left 3.4 % below code 0 at trim 0.
+Fix: the sweep reaches 15 % below code 0 at the lowest trim and 15 % above code 63 at the highest.
 
 Layout
 ------

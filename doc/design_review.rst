@@ -7,14 +7,14 @@ for none), the test or run that covers it and its latest figure. DR-1 to DR-10 c
 of the plan, cases 1 and 2 from the second, DR-11 to DR-16 from the review of the changed plan (the trim
 under mismatch, the array split out and drawn, the model), DR-17 to DR-31 from the review of the built
 macro and of the plan's later parts, DR-32 to DR-44 from the fourth review (the bias input, the supply
-term, the drawing's own checks) and from its reading of the later work. DR-22 to DR-26, DR-31 and DR-44 concern
+term, the drawing's own checks) and from its reading of the later work. DR-24 to DR-26, DR-31 and DR-44 concern
 parts not built yet; each stands in ``signoff/pending`` until it is. Severity: high where a
 binding row or a check fails, medium where a figure is misread or a margin is gone, low where the fault is
 one of form.
 
 Figures come from run D4, ``signoff run`` on both configurations at commit fc5afda on 2026-12-23, unless a
-row names another run (run D5 is ``make check`` in a fresh clone of commit 5ab2e70, the linearizer mode;
-runs B1, K1, L1, P2, T2, T3 and T4 are described in ``doc/design_notes.rst`` and the README); rows DR-1 to DR-31 kept their run D3 figures where D4 does not judge them. The macro is simulated
+row names another run (run D5 is ``make check`` in a fresh clone of commit 5ab2e70, the linearizer mode,
+and run D7 the same of commit 8ac1ac3, the model of both modes; runs B1, K1, L1, P2, T2, T3 and T4 are described in ``doc/design_notes.rst`` and the README); rows DR-1 to DR-31 kept their run D3 figures where D4 does not judge them. The macro is simulated
 with tg_dac extracted from its layout (C only), every other block from its schematic (transistors with
 junction areas and estimated wire capacitance) and iref from the transistor generator model. Corners: tt,
 ss_cold, ff_hot and the project's ss_hot_low and ff_hot_low (ss or ff, resistors low, 1.62 V, 85 C).
@@ -171,15 +171,15 @@ Figures that no row judges are read from that run's bench logs.
    * - DR-22
      - the model's yield draws no load spread, the pair's offset and n, or the reference error
      - medium-high
-     - not built: comes with the linearizer mode's model
-     - pending row model_load_spread
-     - not built
+     - every DAC unit, trim leg, load segment, the stage-2 pair's offset and gm/I_D, lin mode's diodes and tg_bias's mirrors drawn from block runs of 300 instances at the corner and the trim point, each sigma printed with its 95 % interval; the yield of 100000 dies a mode draws them all
+     - model bench (rows model_yield_corner, model_yield_lin, model_yield), tests/test_model.py (sigmas of known spreads, the diodes' share of a weak-inversion pair, the cells' segment counts)
+     - run D7: sigma_u 0.665 to 1.206 %, leg 0.420 to 0.731 %, reference 1.370 to 2.456 %, segment 2.44 to 2.46 %, offset 0.314 to 0.315 mV over the corners; yield 100 % but ss_cold (99.999 % normal, 99.18 % lin)
    * - DR-23
      - the model is compared with the transistors at one code and one trim
      - medium
-     - not built: a row on the worst gain error over ten codes and trims 0, 8, 15
-     - pending row model_agreement_codes
-     - not built
+     - the model against the macro at codes 0, 1, 2, 4, 8, 16, 31, 32, 48, 63 and trims 0, 8, 15 in both modes; rows model_agreement_codes (at most 0.25 dB, aim 0.1 dB) and model_agreement_lin
+     - model bench at every corner
+     - run D7: worst 0.00071 to 0.00114 dB over the corners, both modes
    * - DR-24
      - the datasheet gives no signal range by code
      - high

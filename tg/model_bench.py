@@ -54,7 +54,7 @@ MODE_FIGURES = ("gain63_err_db", "gain63_model_db", "gain63_macro_db", "gain_err
                 "vn1k_nv", "vn100k_nv", "yield_pct", "yield_gain_pct", "yield_dnl_pct",
                 "yield_step_pct", "trimmed_sigma_db")
 MODE_INTEGERS = ("gain_err_code", "gain_err_trim", "dnl_code", "inl_code", "trim_code")
-SIGMAS = ("u", "leg", "ref", "seg", "rl1_rs", "rl2", "rl2_ratio", "n", "gd")
+SIGMAS = ("u", "leg", "ref", "seg", "rl1_rs", "rl2", "rl2_ratio", "n", "gd", "share")
 
 
 def lin_name(name):
@@ -553,10 +553,11 @@ def mode_figures(blocks, mode, st, dies, seed):
     return out, gains
 
 
-def sigma_figures(st):
+def sigma_figures(st, share):
     """The sigma of every drawn parameter at the corner with its 95 % interval, in % (the offset in mV).
     R_L1/R_s, R_L2's mean and the R_L2 pair's ratio follow from the segment's: R_L1 is 56 segments in
-    all (two sides of two chains of 14), R_s 12, R_L2 8 a side."""
+    all (two sides of two chains of 14), R_s 12, R_L2 8 a side; the diodes' share (relative) from g_d's
+    and the segment's."""
     out = {}
     names = {"u": "unit", "leg": "leg", "ref": "reference", "seg": "segment", "n": "gm_id", "gd": "gd"}
     for short, key in names.items():
@@ -570,6 +571,12 @@ def sigma_figures(st):
                      ("rl2_ratio", math.sqrt(2 / n2))):
         for q in ("", "lo_", "hi_"):
             out["sigma_%s_%spct" % (short, q)] = k * out["sigma_seg_%spct" % q]
+    # the diodes' share s = g_d/(g_d + G_L') a side moves by (1 - s) of g_d's and R_L1''s errors; R_L1' is
+    # 36 segments in all
+    n1s = 4 * (model.R_L1_SEGMENTS - model.R_L1_SHORTED)
+    for q in ("", "lo_", "hi_"):
+        out["sigma_share_%spct" % q] = (1 - share) * math.hypot(out["sigma_gd_%spct" % q],
+                                                                out["sigma_seg_%spct" % q] / math.sqrt(n1s))
     x = st["vos"]
     out.update(sigma_vos_mv=1e3 * x["sigma"], sigma_vos_lo_mv=1e3 * x["low"],
                sigma_vos_hi_mv=1e3 * x["high"])
@@ -587,11 +594,12 @@ def figures(blocks, dies=YIELD_DIES, seed=YIELD_SEED):
     b = blocks["corner"]
     counts, _ = model.unit_counts(b["groups"])
     bl = blocks["corner_lin"]
+    share = float(model.diode_share(bl["g_d"], bl["g_l"]))
     out.update(gain_err_codes_db=max(out["gain_err_worst_db"], out["gain_err_worst_lin_db"]),
-               lin_share=float(model.diode_share(bl["g_d"], bl["g_l"])),
+               lin_share=share,
                group_fit_pct=100 * b["group_fit"], units_g5=int(counts[-1]), yield_dies=dies,
                draws=len(blocks["draws"]["unit"]["unit"][0]))
-    out.update(sigma_figures(st))
+    out.update(sigma_figures(st, share))
     return out, gains
 
 

@@ -60,7 +60,7 @@ weak inversion), so its 2·n·U_T·atanh predistorts the pair's tanh: stage 2's 
 current, and the resistor's share of stage 1's signal current keeps part of the third order. To hold o1's
 common mode, and with it the tail's and the DAC's headroom, lin mode shorts 5 of R_L1's 14 segments, and
 stage 1 runs on 20 units instead of 15 for its own linear range: (I1' + I_d)·R_L1' = I1·R_L1 within 1 %.
-In run D5 (the Results below; schematic with tg_dac extracted) the gain at code 63 is lower, 14.53 to 14.82
+In run D7 (the Results below; schematic with tg_dac extracted) the gain at code 63 is lower, 14.53 to 14.82
 dB over the corners, and lin mode has its own production trim code (target 14.8
 dB at 1.8 V and 27 C); the microcontroller stores one code per mode. The gain law, (code + 4)/67, is the same.
 A mode change settles to 1 % within 2.6 to 2.8 us, and lin mode draws 1.00 mW at tt against 0.85 mW (same run).
@@ -135,8 +135,10 @@ coloured from what the GDS holds, and marks any site where it differs from the t
 
 ## Results
 
-Every figure comes from run D5: `make check` in a fresh clone of commit 5ab2e70 on 2026-12-23, unless a
-line names another run. tg_dac.toml ends SIGNOFF PASS; texel_gain.toml ends SIGNOFF OPEN, its only
+Every figure comes from run D7: `make check` in a fresh clone of commit 8ac1ac3 on 2026-12-24, unless a
+line names another run. Its values equal those of run D5 (commit 5ab2e70, before the model of both modes
+and the cheaper benches) in every row that both runs hold, except the model's yield in the mismatch samples
+and one THD sample's sixth digit. tg_dac.toml ends SIGNOFF PASS; texel_gain.toml ends SIGNOFF OPEN, its only
 failures the lin-mode rows thd400_lin and thd600_lin, which stand in `signoff/pending` with their attempts
 (as does the stretch row codestep_glitch's aim). In the macro, tg_dac is simulated from its extracted layout (C only)
 and every other block from its schematic (transistors with junction areas and estimated wire capacitance).
@@ -173,8 +175,12 @@ then the gain is measured at the corner.
 | worst settling of five code steps to 0.1 % (project row) | <= 0.5 us | 0.195 | 0.233 | 0.193 | 0.176 | 0.172 | codestep |
 | worst error during a code step over the step (stretch, aim 3) | - | 8.8 | 6.2 | 9.3 | 4.4 | 6.5 | codestep |
 | model against transistors, gain at code 63 | <= 0.25 dB | 0.0007 | 0.0006 | 0.0008 | 0.0008 | 0.0008 | model |
+| the same in lin mode (project row) | <= 0.25 dB | 0.0007 | 0.0006 | 0.0008 | 0.0009 | 0.0008 | model |
+| model against transistors, worst of ten codes and trims 0, 8, 15, both modes (project row; aim 0.1 dB) | <= 0.25 dB | 0.0008 | 0.0007 | 0.0009 | 0.0011 | 0.0010 | model |
 | model's DNL (project row) | <= 0.5 LSB | 0.063 | 0.078 | 0.062 | 0.064 | 0.064 | model |
 | INL against the best line (stretch, model) | <= 1 LSB | 0.574 | 0.697 | 0.577 | 0.568 | 0.587 | model |
+| model yield, 100000 dies, normal mode (reported) | - | 100 | 99.999 | 100 | 100 | 100 | model |
+| model yield, 100000 dies, lin mode (reported) | - | 100 | 99.18 | 100 | 100 | 100 | model |
 
 Rows judged with the generator's supply 50 mV below and above vdd (ptat_dsup -0.05 and +0.05 V):
 
@@ -245,8 +251,8 @@ Fixed-seed mismatch runs at tt, same run:
 | gain at code 63 after trim (gain63_trimmed_mismatch, project row) | 23.6 to 24.4 dB | 30 | 24.11 to 24.25 dB (σ 0.042) | trim |
 | gain at code 63 before trim (reported) | - | 30 | 23.73 to 24.84 dB (σ 0.26); trim codes 3 to 11 | trim |
 | THD at code 63 (thd_mismatch, project row) | <= -40 dBc | 10 | worst -43.93 dBc | thd |
-| input-referred offset at code 63 (offset_mismatch, reported) | - | 30 | σ 0.92 mV; mean ± 3σ -3.17 to +2.37 mV | offset |
-| model yield on DNL and trimmed gain, 2000 dies a sample (model_yield, stretch) | - | 2 at each of tt, ss_cold, ff_hot | 100 % | model |
+| input-referred offset at code 63 (offset_mismatch, reported) | - | 30 | σ 0.92 mV; mean ± 3σ -3.17 to +2.37 mV | dnl |
+| model yield on trimmed gain, DNL and trim step, 100000 dies a sample (model_yield, stretch) | - | 2 at each of tt, ss_cold, ff_hot | 99.873 to 100 % | model |
 
 The linearizer's devices take their own draws, so every sample's draws differ from run D4's (there: DNL
 worst 0.164, THD worst -46.77 dBc, offset σ 0.77 mV). The mismatch samples draw the generator model's transistors too, so the untrimmed spread includes the
@@ -271,7 +277,7 @@ gradients of 1 mV at 100 um from the centre give 0.0020 LSB (x², code 2), 0.002
 are recorded in `doc/crossings.rst` (run X3, every row met there). `doc/design_review.rst` holds the review
 table and `doc/design_notes.rst` each design failure met, with its cause and fix.
 
-Seven planted faults are caught in run D5: the stage-2 pair's W and L exchanged (fails weak_inversion), the
+Seven planted faults are caught in run D7: the stage-2 pair's W and L exchanged (fails weak_inversion), the
 32-unit group built from 31 units (two entries: it fails dnl on the transistors and model_dnl_lsb in the
 model), the iref switch's gate tied to vdd so that it never opens (fails iref_powerdown: 13.6 uA), the
 cascode-bias branch fed from a copy that its own line cascodes (fails wake_generator: the bias rests
@@ -281,25 +287,58 @@ neighbouring select line (fails lvs of tg_dac).
 
 ## Model
 
-`tg/model.py` gives the gain of every code as A1·A2(I)·A_buf(I), where I is the tail current that the
-drawn array gives at that code and trim, and A2(I) = gm1·R_L2·α/(1 + g_out·R_L2) is read from a sweep of
-the cascoded stage-2 pair over the tail current (α the cascode's current division, 0.950 to 0.956, and
-g_out·R_L2 0.013 to 0.019 over the corners, from the schematic's sweep in run D4). Its command bench
-`model` (`tg/model_bench.py`) simulates stage 1 alone, the stage-2 pair, the buffer alone and the
-extracted tg_dac on tg_trim at the corner and at the trim point, and the whole macro at code 63 for the
-comparison. In run D4 the model agrees with the transistors (tg_dac extracted, the rest schematic) within
-0.0008 dB at code 63 at every corner, and its DNL equals the dnl bench's within 0.0002 LSB. It also gives
-the input noise (model 13.77 uVrms at tt, against 13.76 from the noise bench), the trimmed gain and a
-seeded Monte Carlo yield whose unit sigma is estimated from each sample's simulated array.
-`make model-yield` draws 100000 dies on each of 10 mismatch samples at tt, ss_cold and ff_hot (run M3, commit
-fc5afda, model on the samples' extracted arrays): least yield 99.999, 99.893 and 100.000 %.
+`tg/model.py` gives the gain of every code and trim as A1·A2(I)·A_buf(I) in both modes, where I is the
+tail current that the drawn array gives at that code and trim, and A2(I) = gm1·R_L2·α/(1 + g_out·R_L2) is
+read from a sweep of the cascoded stage-2 pair over the tail current (α the cascode's current division,
+0.950 to 0.956, and g_out·R_L2 0.013 to 0.019 over the corners). A1 is stage 1's own, 2·R_L1/(R_s + 2/gm1)
+in normal mode and 2/((G_L' + g_d)(R_s + 2/gm1')) in lin mode, where the diodes carry g_d/(G_L' + g_d) of
+stage 1's signal current (0.530 to 0.535 over the corners in run D7). Its command bench `model`
+(`tg/model_bench.py`) simulates the extracted tg_dac on tg_trim at nine codes and every trim, stage 1 with
+tg_lin, the stage-2 pair and the buffer alone in each mode, at the corner and at the trim point, and the
+whole macro at codes 0, 1, 2, 4, 8, 16, 31, 32, 48 and 63 and trims 0, 8 and 15 in each mode. In run D7
+the model agrees with the transistors (tg_dac extracted, the rest schematic) within 0.00114 dB at every
+one of these points, in both modes and at every corner.
+
+The yield draws every die's mismatch from block runs of the bench (`tg/draws.py`): 300 instances of a
+small block in one deck, each drawing its own mismatch, solved at the corner and then at the trim point
+with the same draws. Each sigma is printed with its 95 % interval; in run D7 at tt:
+
+| drawn | block (300 instances) | sigma at tt | 95 % interval | over the corners |
+|---|---|---|---|---|
+| DAC unit current | tg_dac's unit (source, switch, cascode) | 0.885 % | 0.819 to 0.962 % | 0.665 to 1.206 % |
+| trim leg current | tg_trim's leg and its switch | 0.567 % | 0.525 to 0.616 % | 0.420 to 0.731 % |
+| reference, idac/iref | tg_bias's two mirrors | 1.767 % | 1.636 to 1.921 % | 1.370 to 2.456 % |
+| load segment | res_high_po 1.41 x 1 um | 2.446 % | 2.264 to 2.659 % | 2.439 to 2.463 % |
+| R_L1/R_s (from the segment) | 56 over 12 segments | 0.778 % | 0.720 to 0.846 % | 0.776 to 0.784 % |
+| R_L2 pair's ratio (from the segment) | 8 segments a side | 1.223 % | 1.132 to 1.329 % | 1.219 to 1.232 % |
+| stage-2 pair's offset | tg_stage2's pair and cascodes | 0.315 mV | 0.291 to 0.342 mV | 0.314 to 0.315 mV |
+| stage-2 pair's n (gm/I_D) | the same | 0.0013 % | 0.0012 to 0.0014 % | 0.0009 to 0.0015 % |
+| lin mode's diode g_d | tg_lin's diodes and tail | 0.186 % | 0.172 to 0.202 % | 0.143 to 0.248 % |
+| lin mode's diode share (from g_d and the segment) | - | 0.209 % | 0.194 to 0.227 % | 0.201 to 0.225 % |
+
+The share's row is printed by the bench from the commit after 8ac1ac3 on; its figures here are that
+model's on run D7's saved blocks.
+
+The kit draws only the threshold of nfet_01v8, so n hardly moves. Each die then takes its trim code at
+the trim point as production does, and passes when its largest trim step there is at most 0.15 dB, its
+DNL at the corner within 0.5 LSB and its trimmed gain at code 63 within 23.6 to 24.4 dB (lin mode: 14.8
+dB, its own target, within 0.4 dB). Over 100000 dies a mode in run D7 the yield is 100 % at every corner
+but ss_cold, where 1 die in 100000 misses the gain window in normal mode and 0.82 % in lin mode (its
+nominal trimmed gain, 14.53 dB, sits 0.13 dB from the window's edge); no die misses on DNL or trim step.
+The trimmed gain's sigma is 0.042 to 0.061 dB, most of it the trim's quantisation. Stage 1's devices, the
+buffer and tg_trim's turn and replica devices are not drawn. In a mismatch sample each block deck draws
+its own devices, so the model there describes a different die from the macro of that sample (0.016 to
+0.74 dB apart at code 63 in run D7's samples); the agreement rows are judged at the corners, where nothing is drawn.
+`make model-yield` draws the yield again, with any number of dies, from the blocks that the sign-off run
+keeps in each corner's folder.
 
 The datasheet records the long sweeps too (run E6, `make long` at commit fc5afda, tt, extracted): with the
 output set for 200 mVpp, THD is above -40 dBc at codes 0 to 30, and the input noise is above 20 uVrms at
 codes 0 to 3. The specification sets both at code 63.
 
-Not built, and listed in `signoff/pending`: the second channel, the model of lin mode, and the later parts of the third review (the model's load spread and its agreement over
-codes and trims, the datasheet's signal range and PGA characteristics, one self-contained datasheet).
+Not built, and listed in `signoff/pending`: the second channel and the later parts of the third review
+(the datasheet's signal range and PGA characteristics, one self-contained datasheet, lin mode and the
+new model in the generated datasheet).
 
 ## Commands
 
@@ -318,7 +357,7 @@ codes and trims, the datasheet's signal range and PGA characteristics, one self-
     make ptat       # trimmed gain with R_ptat of 1 um segments, and the gain with iref 1 % off (outside CI)
     make characterise  # the datasheet's curves at tt, ss_cold and ff_hot (outside CI)
     make long       # THD and input noise at every code at tt (outside CI)
-    make model-yield   # the model's yield on 100000 dies a sample (outside CI)
+    make model-yield   # the model's yield drawn again from the sign-off run's blocks (outside CI)
     make datasheet RUN_NAME=... CHAR_NAME=... LONG_NAME=... YIELD_NAME=...  # doc/ds_*.png and doc/datasheet_tables.rst
 
 Every target that runs Python makes `build/venv` first and puts it ahead on PATH, so the benches' scripts
