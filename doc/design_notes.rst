@@ -486,6 +486,12 @@ the count.
 Fix: the segment deck holds 300 single segments (1.1 CPU-s), and the model draws every segment of R_L1,
 R_s and R_L2 by the cells' counts, which tests/test_model.py reads in the cells.
 
+**The draw decks could not move to the trim point.**
+Symptom: the first unit deck stopped with "&vsup_t: no such variable" before its second operating point
+(``signoff sim signoff/texel_gain.toml model --corner ff_hot --samples 0``, first cut).
+Cause: the deck destroyed the corner's vectors before it read v(vsup) to set the trim point's vsup.
+Fix: the move to the trim point reads the corner's vectors first and destroys them after.
+
 **The stage-2 sweep stopped short of the lowest current that a drawn die can take.**
 Symptom: in tests/test_model.py's made-up bench, a die trimmed to code 0 and drawn 3.4 % low stopped the
 bench with "gm1: current outside the swept" range.

@@ -173,7 +173,7 @@ Figures that no row judges are read from that run's bench logs.
      - medium-high
      - every DAC unit, trim leg, load segment, the stage-2 pair's offset and gm/I_D, lin mode's diodes and tg_bias's mirrors drawn from block runs of 300 instances at the corner and the trim point, each sigma printed with its 95 % interval; the yield of 100000 dies a mode draws them all
      - model bench (rows model_yield_corner, model_yield_lin, model_yield), tests/test_model.py (sigmas of known spreads, the diodes' share of a weak-inversion pair, the cells' segment counts)
-     - run D7: sigma_u 0.665 to 1.206 %, leg 0.420 to 0.731 %, reference 1.370 to 2.456 %, segment 2.44 to 2.46 %, offset 0.314 to 0.315 mV over the corners; yield 100 % but ss_cold (99.999 % normal, 99.18 % lin)
+     - run D7 (block draws from the cells' schematic lines; yield from the model): sigma_u 0.665 to 1.206 %, leg 0.420 to 0.731 %, reference 1.370 to 2.456 %, segment 2.44 to 2.46 %, offset 0.314 to 0.315 mV over the corners; yield 100 % but ss_cold (99.999 % normal, 99.18 % lin)
    * - DR-23
      - the model is compared with the transistors at one code and one trim
      - medium

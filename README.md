@@ -301,7 +301,8 @@ one of these points, in both modes and at every corner.
 
 The yield draws every die's mismatch from block runs of the bench (`tg/draws.py`): 300 instances of a
 small block in one deck, each drawing its own mismatch, solved at the corner and then at the trim point
-with the same draws. Each sigma is printed with its 95 % interval; in run D7 at tt:
+with the same draws. Every block is built from its cell's schematic device lines (tg_dac's unit too, not
+its extraction). Each sigma is printed with its 95 % interval; in run D7 at tt:
 
 | drawn | block (300 instances) | sigma at tt | 95 % interval | over the corners |
 |---|---|---|---|---|
@@ -316,13 +317,13 @@ with the same draws. Each sigma is printed with its 95 % interval; in run D7 at 
 | lin mode's diode g_d | tg_lin's diodes and tail | 0.186 % | 0.172 to 0.202 % | 0.143 to 0.248 % |
 | lin mode's diode share (from g_d and the segment) | - | 0.209 % | 0.194 to 0.227 % | 0.201 to 0.225 % |
 
-The share's row is printed by the bench from the commit after 8ac1ac3 on; its figures here are that
-model's on run D7's saved blocks.
+The share's row is printed from run D8 on (`make check` in a fresh clone of commit bd3488b, whose
+values.csv equals run D7's row for row).
 
 The kit draws only the threshold of nfet_01v8, so n hardly moves. Each die then takes its trim code at
 the trim point as production does, and passes when its largest trim step there is at most 0.15 dB, its
 DNL at the corner within 0.5 LSB and its trimmed gain at code 63 within 23.6 to 24.4 dB (lin mode: 14.8
-dB, its own target, within 0.4 dB). Over 100000 dies a mode in run D7 the yield is 100 % at every corner
+dB, its own target, within 0.4 dB). Over 100000 dies a mode in run D7 (model) the yield is 100 % at every corner
 but ss_cold, where 1 die in 100000 misses the gain window in normal mode and 0.82 % in lin mode (its
 nominal trimmed gain, 14.53 dB, sits 0.13 dB from the window's edge); no die misses on DNL or trim step.
 The trimmed gain's sigma is 0.042 to 0.061 dB, most of it the trim's quantisation. Stage 1's devices, the
