@@ -22,9 +22,14 @@ Rtchk tchk 0 1meg
 .save @m.xdut.xs2.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xs2.xm2.msky130_fd_pr__nfet_01v8[id]
 .control
 set num_threads=1
+* each ac keeps its operating point as the plot op1, which nothing else precedes after a destroy
 
 * the corner, transistor generator
-op
+option keepopinfo
+ac lin 1 10k 10k
+let g = db(abs(v(outp) - v(outn))/abs(v(inp) - v(inn)))
+set g_t = "$&g"
+setplot op1
 let corner_vdd = v(vdd)
 let corner_temp = v(tchk)
 set cvdd = "$&corner_vdd"
@@ -33,18 +38,17 @@ let iref_t = i(Viref)*1e6
 set iref_t = "$&iref_t"
 let vpin_t = v(iref)
 set vpin_t = "$&vpin_t"
-ac lin 1 10k 10k
-let g = db(abs(v(outp) - v(outn))/abs(v(inp) - v(inn)))
-set g_t = "$&g"
+destroy all
 
 * the corner, ideal generator
 alter vptat_ideal dc=1
-op
-let iref_i = i(Viref)*1e6
-set iref_i = "$&iref_i"
 ac lin 1 10k 10k
 let g = db(abs(v(outp) - v(outn))/abs(v(inp) - v(inn)))
 set g_i = "$&g"
+setplot op1
+let iref_i = i(Viref)*1e6
+set iref_i = "$&iref_i"
+destroy all
 
 * tail current at code 63 at 1.62, 1.8 and 1.98 V, the corner's temperature, ideal generator
 alterparam ptat_ideal=1
@@ -69,28 +73,33 @@ let it = @m.xdut.xs2.xm1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xs2.xm2.msky130_
 let chk = v(vdd)
 set it_high = "$&it"
 set v_high = "$&chk"
+destroy all
 
 * the trim point: 1.8 V, 27 C, the corner's process; ideal, then transistor generator
 alterparam vdd=1.8
 reset
 option temp=27
-op
-let chk = v(tchk)
-set trim_temp = "$&chk"
+option keepopinfo
 ac lin 1 10k 10k
 let g = db(abs(v(outp) - v(outn))/abs(v(inp) - v(inn)))
 set g_i_trim = "$&g"
+setplot op1
+let chk = v(tchk)
+set trim_temp = "$&chk"
+destroy all
 alterparam ptat_ideal=0
 reset
 option temp=27
-op
+option keepopinfo
+ac lin 1 10k 10k
+let g = db(abs(v(outp) - v(outn))/abs(v(inp) - v(inn)))
+set g_t_trim = "$&g"
+setplot op1
 let chk = v(tchk)
 set trim_temp2 = "$&chk"
 let vpin = v(iref)
 set vpin_trim = "$&vpin"
-ac lin 1 10k 10k
-let g = db(abs(v(outp) - v(outn))/abs(v(inp) - v(inn)))
-set g_t_trim = "$&g"
+destroy all
 
 * figures
 let shift = ($g_t - $g_i) - ($g_t_trim - $g_i_trim)
@@ -103,6 +112,8 @@ let bad = bad + (abs($trim_temp - 27) gt 1e-9) + (abs($trim_temp2 - 27) gt 1e-9)
 if bad gt 0
   echo "source bench: a run is not at its supply or temperature: $v_low $v_mid $v_high V, $trim_temp $trim_temp2 C"
 else
+  echo "corner_vdd_v = $cvdd"
+  echo "corner_temp_c = $ctemp"
   echo "gain_t_db = $g_t"
   echo "gain_i_db = $g_i"
   echo "gain_t_trim_db = $g_t_trim"

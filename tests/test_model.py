@@ -754,3 +754,83 @@ def test_yield_again_from_saved_blocks(ideal_run, tmp_path, capsys):
     del blocks["corner"]["stage2"]["gm1_0"]
     (blocks_dir / "model_blocks.json").write_text(json.dumps(blocks))
     assert model_bench.main(["yield", "--dies", "500", str(blocks_dir)]) == 1
+
+
+def run_law(folder, runner, header=".param vdd=1.8\n"):
+    env = bench_env(folder)
+    (folder / "header.spice").write_text(header)
+    out = io.StringIO()
+    with contextlib.redirect_stdout(out):
+        status = model_bench.main(["law"], env, runner, root=ROOT)
+    return status, figures_of(out.getvalue())
+
+
+def test_law_bench_runs_the_model_benchs_own_decks(ideal_run, tmp_path):
+    got, model_runner, model_folder = ideal_run
+    runner = IdealRunner()
+    status, law = run_law(tmp_path, runner)
+    assert status == 0
+    assert set(law) == set(model_bench.LAW_FIGURES)
+    for key in model_bench.LAW_FIGURES:
+        assert law[key] == got[key]
+    assert runner.names == ["macro", "corner_array", "corner_stage1", "corner_stage2", "corner_buffer"]
+    deck = lambda r, folder, name: r.decks[name].replace(str(folder), "FOLDER")
+    for name in runner.names[1:]:
+        assert deck(runner, tmp_path, name) == deck(model_runner, model_folder, name)
+    first = deck(runner, tmp_path, "macro").split("destroy all")[0]
+    assert deck(model_runner, model_folder, "macro").startswith(first)
+    assert runner.decks["macro"].count("ac lin") == 1
+
+
+class ShortGroupRunner(IdealRunner):
+    """The ideal circuit with its 32-unit group built from 31 units."""
+
+    def _block(self, text, folder, name):
+        values = super()._block(text, folder, name)
+        if name.endswith("_array"):
+            for key in values:
+                m = re.fullmatch(r"i_([ct])(\d\d)", key)
+                if m and (m.group(1) == "t" or int(m.group(2)) >= 32):
+                    trim_code = int(m.group(2)) if m.group(1) == "t" else 8
+                    values[key] -= ideal_current(0, trim_code) / 4
+        return values
+
+
+def test_law_bench_sees_a_short_group(tmp_path):
+    status, law = run_law(tmp_path, ShortGroupRunner())
+    assert status == 0
+    assert law["units_g5"] == 31 and law["dnl_code"] == 32
+    assert law["dnl_lsb"] == pytest.approx(1.0, abs=1e-6)     # code 32 adds nothing to code 31
+
+
+@pytest.mark.parametrize("runner", [IdealRunner(garble="vtail63", deck="macro"),
+                                    IdealRunner(drop="i_t15", deck="corner_array"),
+                                    IdealRunner(garble="gds3_1_p003", deck="corner_stage2"),
+                                    IdealRunner(temp_shift=5.0, deck="corner_buffer")],
+                         ids=lambda r: "%s-%s" % (r.deck, r.garble or r.drop or "temp"))
+def test_law_bench_refuses_missing_or_garbled_output(tmp_path, capsys, runner):
+    assert run_law(tmp_path, runner) == (1, {})
+    assert (runner.garble or runner.drop or "ran at") in capsys.readouterr().err
+
+
+def test_bench_refuses_unknown_arguments(tmp_path, capsys):
+    assert model_bench.main(["laws"], bench_env(tmp_path), IdealRunner(), root=ROOT) == 2
+    assert "usage" in capsys.readouterr().err
+
+
+def test_a_mismatch_sample_runs_the_macros_first_point_alone(tmp_path, capsys):
+    env = bench_env(tmp_path)
+    (tmp_path / "header.spice").write_text(".param MC_MM_SWITCH=1\n.param vdd=1.8\n")
+    runner = IdealRunner()
+    out = io.StringIO()
+    with pytest.MonkeyPatch.context() as patch, contextlib.redirect_stdout(out):
+        patch.setattr(model_bench, "figures", functools.partial(model_bench.figures, dies=BENCH_DIES))
+        assert model_bench.main([], env, runner, root=ROOT) == 0
+    got = figures_of(out.getvalue())
+    assert list(got) == list(model_bench.SAMPLE_FIGURES)
+    assert "gain_err_codes_db" not in got and "gain63_err_lin_db" in got
+    assert got["gain63_err_db"] == pytest.approx(MACRO_OFFSET_DB, abs=2e-6)
+    for tag in ("macro", "macro_lin"):
+        assert runner.decks[tag].count("ac lin") == 1
+    assert model_bench.main(["yield", "--dies", "500", str(tmp_path)]) == 0
+    assert "lin mode, 500 dies: yield 100.000 %" in capsys.readouterr().out

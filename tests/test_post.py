@@ -378,3 +378,38 @@ def test_post_swing_needs_both_levels(tmp_path):
     write_swing(tmp_path, 400, 0.01)
     with pytest.raises(post.PostError):
         post.post_swing(str(tmp_path))
+
+
+SOURCE_ENV = {"SIGNOFF_VDD": "1.62", "SIGNOFF_TEMP": "-40"}
+
+
+def source_log(folder, vdd="1.620000e+00", temp="-4.000000e+01", extra=""):
+    (folder / "run.log").write_text("gain_t_db = 2.39e+01\ncorner_vdd_v = %s\ncorner_temp_c = %s\n%s"
+                                    % (vdd, temp, extra))
+
+
+def test_post_source_passes_the_corners_own_run(tmp_path):
+    source_log(tmp_path)
+    assert post.post_source(str(tmp_path), SOURCE_ENV) == []
+
+
+@pytest.mark.parametrize("vdd, temp, word", [("1.8", "-40", "corner_vdd_v"), ("1.62", "27", "corner_temp_c"),
+                                             ("1.62", "nan", "corner_temp_c"), ("1.62", "x", "not a number")])
+def test_post_source_refuses_another_supply_or_temperature(tmp_path, vdd, temp, word):
+    source_log(tmp_path, vdd, temp)
+    with pytest.raises(post.PostError, match=word):
+        post.post_source(str(tmp_path), SOURCE_ENV)
+
+
+def test_post_source_refuses_missing_or_repeated_lines(tmp_path):
+    with pytest.raises(post.PostError, match="missing file"):
+        post.post_source(str(tmp_path), SOURCE_ENV)
+    (tmp_path / "run.log").write_text("corner_vdd_v = 1.62\n")
+    with pytest.raises(post.PostError, match="0 lines of corner_temp_c"):
+        post.post_source(str(tmp_path), SOURCE_ENV)
+    source_log(tmp_path, extra="corner_vdd_v = 1.62\n")
+    with pytest.raises(post.PostError, match="2 lines of corner_vdd_v"):
+        post.post_source(str(tmp_path), SOURCE_ENV)
+    source_log(tmp_path)
+    with pytest.raises(post.PostError, match="SIGNOFF_TEMP"):
+        post.post_source(str(tmp_path), {"SIGNOFF_VDD": "1.62"})

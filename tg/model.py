@@ -111,23 +111,27 @@ class Stage2:
             raise ValueError("stage 2 has two halves")
         self.halves = [{key: Curve(currents, half[key], key) for key in self.KEYS} for half in halves]
 
-    def _mean(self, fn, current):
-        values = []
-        for half in self.halves:
-            p = {key: curve(current) for key, curve in half.items()}
-            values.append(fn(p))
+    def parameters(self, current):
+        """Each half's swept parameters at the current(s): a list of two dicts."""
+        return [{key: curve(current) for key, curve in half.items()} for half in self.halves]
+
+    def _mean(self, fn, current, parameters=None):
+        if parameters is None:
+            parameters = self.parameters(current)
+        values = [fn(p) for p in parameters]
         return 0.5 * (values[0] + values[1])
 
-    def __call__(self, current):
+    def __call__(self, current, parameters=None):
         return self._mean(lambda p: a2(p["gm1"], p["gds1"], p["gm3"], p["gmb3"], p["gds3"],
-                                       p["r_l2"]), current)
+                                       p["r_l2"]), current, parameters)
 
-    def alpha(self, current):
-        return self._mean(lambda p: alpha(p["gm3"], p["gmb3"], p["gds3"], p["gds1"]), current)
+    def alpha(self, current, parameters=None):
+        return self._mean(lambda p: alpha(p["gm3"], p["gmb3"], p["gds3"], p["gds1"]), current,
+                          parameters)
 
-    def gout_rl2(self, current):
+    def gout_rl2(self, current, parameters=None):
         return self._mean(lambda p: g_out(p["gm3"], p["gmb3"], p["gds3"], p["gds1"]) * p["r_l2"],
-                          current)
+                          current, parameters)
 
 
 class Corner:
@@ -363,13 +367,14 @@ class Die:
         s = self.corner.trim_scale[t] * rho[rows, t] / rho[:, TRIM_DEFAULT]
         i = i_code * (s * (1 + d["reference"]))[:, None]
         st2 = self.corner.stage2
-        gr = st2.gout_rl2(i)
+        halves = st2.parameters(i)                                  # each curve once
+        gr = st2.gout_rl2(i, halves)
         e2 = d["e_l2"][:, None]
         f_l2 = (1 + e2) * (1 + gr) / (1 + gr * (1 + e2))
-        gm1 = np.mean([half["gm1"](i) for half in st2.halves], axis=0)
+        gm1 = np.mean([p["gm1"] for p in halves], axis=0)
         f_os = 1 / np.cosh(d["vos"][:, None] * gm1 / i) ** 2
         a1 = self.corner.a1 * self.stage1.factor(d["e_l1"], d["e_l1s"], d["e_s"], d["gd"])
-        return (a1 * (1 + d["gm_id"]))[:, None] * st2(i) * self.corner.abuf(i) * f_l2 * f_os
+        return (a1 * (1 + d["gm_id"]))[:, None] * st2(i, halves) * self.corner.abuf(i) * f_l2 * f_os
 
 
 def draw_dies(rng, dies, spreads, counts):

@@ -4,6 +4,9 @@ three trims in both modes to compare with, and the model's figures. The blocks' 
 model_blocks.json in the run folder, from which the yield can be drawn again:
 
     python3 -m tg.model_bench yield --dies 100000 FOLDER...
+
+The law bench (`python3 -m tg.model_bench law`) runs only what the model's gain of every code at the
+corner needs, about a sixth of the model bench, and prints the model's DNL and INL from it.
 """
 
 import argparse
@@ -37,6 +40,9 @@ ARRAY_CODES = (0, 1, 2, 4, 8, 16, 31, 32, 63)
 # the macro against the model
 AGREE_CODES = (63, 0, 1, 2, 4, 8, 16, 31, 32, 48)
 AGREE_TRIMS = (8, 0, 15)
+# the macro's first point alone (trims, codes): where the tail's potential is all that is needed, and in a
+# mismatch sample, whose blocks draw apart from its macro, so that the other points compare nothing
+FIRST_POINT = ((TRIM_DEFAULT,), (FULL_CODE,))
 
 # the pair's halves: (pair device, its cascode, the cascode's drain)
 HALVES = (("xm1", "xm3", "o2n"), ("xm2", "xm4", "o2p"))
@@ -72,6 +78,10 @@ FIGURES = (MODE_FIGURES + tuple(lin_name(f) for f in MODE_FIGURES)
            + ("sigma_vos_mv", "sigma_vos_lo_mv", "sigma_vos_hi_mv"))
 INTEGERS = (MODE_INTEGERS + tuple(lin_name(f) for f in MODE_INTEGERS)
             + ("units_g5", "yield_dies", "draws"))
+# the figures of the macro's other points, which a mismatch sample does not run
+SAMPLE_SKIPS = ("gain_err_worst_db", "gain_err_code", "gain_err_trim")
+SAMPLE_FIGURES = tuple(f for f in FIGURES if f not in SAMPLE_SKIPS + tuple(lin_name(k) for k in SAMPLE_SKIPS)
+                       + ("gain_err_codes_db",))
 
 
 # ---- the decks ----------------------------------------------------------------------------------
@@ -110,9 +120,9 @@ def _print(name, expr):
     return ["let %s = %s" % (name, expr), "print %s" % name]
 
 
-def macro_deck(header, netlist, lin, v_high):
-    """The whole macro in one mode at each code and trim of AGREE_CODES x AGREE_TRIMS (first code 63,
-    default trim): g_cCC_tTT; it63 (the pair's tail current) and vtail63 at code 63, default trim."""
+def macro_deck(header, netlist, lin, v_high, trims=AGREE_TRIMS, codes=AGREE_CODES):
+    """The whole macro in one mode at each code and trim of codes x trims (first code 63, default
+    trim): g_cCC_tTT; it63 (the pair's tail current) and vtail63 at code 63, default trim."""
     lines = _preamble("the macro at ten codes and three trims", header, netlist, None, klu=True)
     lines += [".include benches/harness.inc"] + header_params(header)
     lines += ["* the mode, after the harness's default", ".param lin=%d" % lin, "Vlpd lpd 0 0"]
@@ -121,8 +131,10 @@ def macro_deck(header, netlist, lin, v_high):
     lines += _check_lines()
     gain = "mag(v(outp) - v(outn)) / mag(v(inp) - v(inn))"
     first = True
-    for trim in AGREE_TRIMS:
-        for code in AGREE_CODES:
+    if (trims[0], codes[0]) != (TRIM_DEFAULT, FULL_CODE):
+        raise ValueError("the macro deck starts at code 63, default trim")
+    for trim in trims:
+        for code in codes:
             levels = dict(bits(code, GAIN_BITS), **bits(trim, TRIM_BITS))
             lines += ["alter vl%s dc = %.6g" % (b, v_high * levels[b]) for b in GAIN_BITS + TRIM_BITS]
             lines += ["ac lin 1 %g %g" % (GAIN_FREQ_HZ, GAIN_FREQ_HZ)]
@@ -136,8 +148,8 @@ def macro_deck(header, netlist, lin, v_high):
     return "\n".join(lines)
 
 
-def macro_names():
-    return ["g_c%02d_t%02d" % (c, t) for t in AGREE_TRIMS for c in AGREE_CODES] + ["it63", "vtail63"]
+def macro_names(trims=AGREE_TRIMS, codes=AGREE_CODES):
+    return ["g_c%02d_t%02d" % (c, t) for t in trims for c in codes] + ["it63", "vtail63"]
 
 
 def array_deck(header, netlist, override, v_high, vtail):
@@ -383,22 +395,35 @@ def run_draws(env, runner, root, blocks):
     return out
 
 
-def simulate(env, runner=run_ngspice, root=None):
-    """Every block run of the bench, as the dict that model_blocks.json keeps."""
+def mismatch_sample(header):
+    """True when the run's header switches the kit's mismatch on (MC_MM_SWITCH)."""
+    lines = header_params(header, ("mc_mm_switch",))
+    return bool(lines) and float(lines[-1].split("=", 1)[1]) != 0
+
+
+def _environment(env, root):
     try:
         e = {"header": os.path.abspath(env["SIGNOFF_HEADER"]),
              "netlist": os.path.abspath(env["SIGNOFF_NETLIST"]), "folder": env["SIGNOFF_DIR"],
              "vdd": float(env["SIGNOFF_VDD"]), "temp": float(env["SIGNOFF_TEMP"])}
     except KeyError as err:
         raise SimulationError("environment variable %s is not set" % err) from None
-    root = os.getcwd() if root is None else root
     write_spiceinit(e["folder"], root)
-    blocks = {"corner_name": env.get("SIGNOFF_CORNER", "?")}
+    return e
+
+
+def simulate(env, runner=run_ngspice, root=None):
+    """Every block run of the bench, as the dict that model_blocks.json keeps."""
+    root = os.getcwd() if root is None else root
+    e = _environment(env, root)
+    agreement = not mismatch_sample(e["header"])
+    points = (AGREE_TRIMS, AGREE_CODES) if agreement else FIRST_POINT
+    blocks = {"corner_name": env.get("SIGNOFF_CORNER", "?"), "agreement": agreement}
     for mode in MODES:
         tag = "macro" + ("_lin" if mode == "lin" else "")
         blocks[tag] = _run(runner, e["folder"], tag, macro_deck(e["header"], e["netlist"],
-                                                                mode == "lin", e["vdd"]),
-                           macro_names(), e["vdd"], e["temp"])
+                                                                mode == "lin", e["vdd"], *points),
+                           macro_names(*points), e["vdd"], e["temp"])
     # a corner at the trim point would run the same decks again
     at_trim_point = e["vdd"] == TRIM_VDD and e["temp"] == TRIM_TEMP
     arrays = {"corner": run_array("corner", e, runner, blocks["macro"]["vtail63"])}
@@ -412,6 +437,35 @@ def simulate(env, runner=run_ngspice, root=None):
                                    else run_blocks("trim", mode, e, runner, arrays["trim"]))
     blocks["draws"] = run_draws(e, runner, root, blocks)
     return blocks
+
+
+def simulate_law(env, runner=run_ngspice, root=None):
+    """The runs of the gain law alone: the macro's first point for the tail's potential, the array and
+    the blocks in normal mode at the corner. Each deck is the full bench's own, so each figure equals
+    the full bench's."""
+    root = os.getcwd() if root is None else root
+    e = _environment(env, root)
+    macro = _run(runner, e["folder"], "macro", macro_deck(e["header"], e["netlist"], False, e["vdd"],
+                                                         *FIRST_POINT),
+                 macro_names(*FIRST_POINT), e["vdd"], e["temp"])
+    array = run_array("corner", e, runner, macro["vtail63"])
+    return {"corner_name": env.get("SIGNOFF_CORNER", "?"), "macro": macro,
+            "corner": run_blocks("corner", "normal", e, runner, array)}
+
+
+LAW_FIGURES = ("dnl_lsb", "dnl_code", "inl_lsb", "inl_code", "range_db", "units_g5")
+LAW_INTEGERS = ("dnl_code", "inl_code", "units_g5")
+
+
+def law_figures(blocks):
+    """The figures of LAW_FIGURES: the model's gain of every code at the corner, default trim."""
+    b = blocks["corner"]
+    gains = corner_model(b).gains()
+    dnl, dnl_code = model.dnl_abs_lsb(gains)
+    inl, inl_code = model.inl_abs_lsb(gains)
+    counts, _ = model.unit_counts(b["groups"])
+    return {"dnl_lsb": dnl, "dnl_code": dnl_code, "inl_lsb": inl, "inl_code": inl_code,
+            "range_db": 20 * math.log10(gains[FULL_CODE] / gains[0]), "units_g5": int(counts[-1])}, gains
 
 
 # ---- the model from the blocks ------------------------------------------------------------------
@@ -446,8 +500,9 @@ def _require(blocks):
             for key in ["%s_%d" % (p, h) for h in range(len(HALVES)) for p in PARAMETERS] + [
                     "current", "vtail", "o2p", "o2n", "a2"]:
                 blocks[which]["stage2"][key]
+        points = (AGREE_TRIMS, AGREE_CODES) if blocks.get("agreement", True) else FIRST_POINT
         for tag in ("macro", "macro_lin"):
-            for key in macro_names():
+            for key in macro_names(*points):
                 blocks[tag][key]
         d = blocks["draws"]
         for block, params in DRAW_PARAMS.items():
@@ -496,7 +551,7 @@ def mode_figures(blocks, mode, st, dies, seed):
     g63_model = 20 * math.log10(gains[FULL_CODE])
     g63_macro = 20 * math.log10(macro["g_c63_t%02d" % TRIM_DEFAULT])
     worst, worst_code, worst_trim = -1.0, 0, 0
-    for t in AGREE_TRIMS:
+    for t in AGREE_TRIMS if blocks.get("agreement", True) else ():
         g_model = corner.gains(t)
         for c in AGREE_CODES:
             err = abs(20 * math.log10(g_model[c] / macro["g_c%02d_t%02d" % (c, t)]))
@@ -548,6 +603,8 @@ def mode_figures(blocks, mode, st, dies, seed):
            "vn100k_nv": 1e9 * float(np.interp(1e5, fa, density)),
            "yield_pct": pct("all"), "yield_gain_pct": pct("gain"), "yield_dnl_pct": pct("dnl"),
            "yield_step_pct": pct("step"), "trimmed_sigma_db": y["gain_sigma_db"]}
+    if not blocks.get("agreement", True):
+        out = {key: value for key, value in out.items() if key not in SAMPLE_SKIPS}
     if lin:
         out = {lin_name(key): value for key, value in out.items()}
     return out, gains
@@ -595,8 +652,9 @@ def figures(blocks, dies=YIELD_DIES, seed=YIELD_SEED):
     counts, _ = model.unit_counts(b["groups"])
     bl = blocks["corner_lin"]
     share = float(model.diode_share(bl["g_d"], bl["g_l"]))
-    out.update(gain_err_codes_db=max(out["gain_err_worst_db"], out["gain_err_worst_lin_db"]),
-               lin_share=share,
+    if blocks.get("agreement", True):
+        out["gain_err_codes_db"] = max(out["gain_err_worst_db"], out["gain_err_worst_lin_db"])
+    out.update(lin_share=share,
                group_fit_pct=100 * b["group_fit"], units_g5=int(counts[-1]), yield_dies=dies,
                draws=len(blocks["draws"]["unit"]["unit"][0]))
     out.update(sigma_figures(st, share))
@@ -631,13 +689,18 @@ def main(argv=None, env=None, runner=run_ngspice, root=None):
     env = os.environ if env is None else env
     if argv and argv[0] == "yield":
         return _yield_main(argv[1:])
-    if argv:
-        print("usage: python3 -m tg.model_bench [yield --dies N FOLDER...]", file=sys.stderr)
+    if argv not in ([], ["law"]):
+        print("usage: python3 -m tg.model_bench [law | yield --dies N FOLDER...]", file=sys.stderr)
         return 2
     try:
-        blocks = simulate(env, runner, root)
-        values, gains = figures(blocks)
-        text = figure_lines(values, FIGURES, INTEGERS)
+        if argv:
+            blocks = simulate_law(env, runner, root)
+            values, gains = law_figures(blocks)
+            text = figure_lines(values, LAW_FIGURES, LAW_INTEGERS)
+        else:
+            blocks = simulate(env, runner, root)
+            values, gains = figures(blocks)
+            text = figure_lines(values, FIGURES if blocks["agreement"] else SAMPLE_FIGURES, INTEGERS)
         write_outputs(env["SIGNOFF_DIR"], blocks, gains)
     except (SimulationError, ValueError, OSError) as e:
         print("model bench (%s): %s" % (env.get("SIGNOFF_CORNER", "?"), e), file=sys.stderr)

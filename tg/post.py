@@ -12,6 +12,8 @@ prints the figures that the locked rows name, as `name = number` lines.
     python3 -m tg.post array      array_itail.txt (code, tail current) -> dnl_lsb, lsb_ua, itail63_ua
     python3 -m tg.post codestep   codestep.txt -> settle_us, glitch_x, glitch_mv, cm_move_mv, and each
                                   step's settle, glitch and common-mode move
+    python3 -m tg.post source     run.log -> no figures; fails unless the corner run's supply and
+                                  temperature are the corner's
 
 A missing or garbled file, a wrong number of points or a measure that can't be taken ends the command
 with a message on stderr and exit status 1; nothing is printed before every figure is computed.
@@ -19,6 +21,7 @@ with a message on stderr and exit status 1; nothing is printed before every figu
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -330,7 +333,36 @@ def post_codestep(folder):
     return figures
 
 
-POSTS = {"startup": post_startup, "array": post_array, "dnl": post_dnl, "thd": post_thd, "swing": post_swing, "modechange": post_modechange, "function": post_function,
+SOURCE_TOL = 1e-6         # the corner run's supply (V) and temperature (C) against the corner's
+
+
+def post_source(folder, env=None):
+    """No figures: refuses a source run whose corner run was not at the corner's supply and
+    temperature (SIGNOFF_VDD, SIGNOFF_TEMP), as the deck printed them in run.log."""
+    env = os.environ if env is None else env
+    path = os.path.join(folder, "run.log")
+    if not os.path.isfile(path):
+        raise PostError("missing file %s" % path)
+    with open(path) as f:
+        text = f.read()
+    try:
+        asked = {"corner_vdd_v": float(env["SIGNOFF_VDD"]), "corner_temp_c": float(env["SIGNOFF_TEMP"])}
+    except KeyError as e:
+        raise PostError("environment variable %s is not set" % e) from None
+    for name, want in asked.items():
+        found = re.findall(r"^%s = (\S+)\s*$" % name, text, re.M)
+        if len(found) != 1:
+            raise PostError("run.log holds %d lines of %s, not one" % (len(found), name))
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise PostError("%s: %r is not a number" % (name, found[0])) from None
+        if not abs(value - want) <= SOURCE_TOL:
+            raise PostError("the corner run gave %s = %g, the corner asks %g" % (name, value, want))
+    return []
+
+
+POSTS = {"source": post_source, "startup": post_startup, "array": post_array, "dnl": post_dnl, "thd": post_thd, "swing": post_swing, "modechange": post_modechange, "function": post_function,
          "codestep": post_codestep}
 
 
