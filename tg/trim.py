@@ -32,9 +32,10 @@ GAIN63_TARGET_DB = 24.0     # specification: gain at code 63 after trim
 TRIM_CENTRE_DB = 0.19
 # negative: the law compresses at the top codes (doc/design_notes.rst)
 C_DB = -0.218
-# lin mode (pin lin high) has its own gain at code 63 and its own trim code, from the same procedure
+# lin mode (pin lin high) has its own gain at code 63 and its own trim code, from the same procedure;
+# its drift from the trim point is -0.26 to +0.01 dB (doc/design_notes.rst)
 LIN_GAIN63_TARGET_DB = 14.8
-LIN_TRIM_CENTRE_DB = 0.0
+LIN_TRIM_CENTRE_DB = 0.12
 LIN_C_DB = -0.218
 N_TRIM = 16                 # 4-bit trim, codes 0 .. 15
 TRIM_DEFAULT = 8            # trim code 1000 at reset
