@@ -9,7 +9,8 @@
 #   make placement   the array's centroid errors, the DNL of linear, x^2, y^2 and xy gradients and of the drawn vss drop
 #   make ir-drop     the rise of every unit source above the vss pin in the built GDS, at 2.8 uA a unit
 #   make crossings   the short benches once at each crossing of crossings/texel_gain.toml (outside CI)
-#   make trim-mismatch  the trim bench on 30 mismatch samples at ss_cold and at ff_hot (outside CI)
+#   make trim-mismatch  the trim bench on 30 mismatch samples at ss_cold and at ff_hot (outside CI; PTAT_MOVE=x
+#                 with the generator model at the edge of its allowance)
 #   make trim-mismatch-lin  the same in lin mode, with its own trim (outside CI)
 #   make ptat    trimmed gain with R_ptat of 1 um segments at every corner, and the gain's sensitivity to iref (outside CI)
 #   make characterise  the datasheet's curves at tt, ss_cold and ff_hot into build/characterise (outside CI)
@@ -26,6 +27,8 @@ CONFIG := signoff/texel_gain.toml
 BENCH ?= ac
 CORNER ?= tt
 SAMPLES ?= 0
+JOBS ?= 2
+PTAT_MOVE ?=
 CORNERS := tt,ss_cold,ff_hot,ss_hot_low,ff_hot_low
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CROSSINGS := ss_cold_high_vdd,ss_cold_low_r,ff_hot_low_high_r,ff_cold,ff_cold_low_high_r
@@ -81,8 +84,10 @@ ir-drop: venv layout
 crossings: venv layout
 	signoff sim -j 2 crossings/texel_gain.toml ac trim thd noise power dnl function codestep --corner $(CROSSINGS) --samples 0 --out build/crossings
 
+# PTAT_MOVE=x moves the generator model's current off the PTAT law by x at 85 C and -x at -40 C
 trim-mismatch: venv layout
-	signoff sim -j 2 $(CONFIG) trim --corner ss_cold,ff_hot --samples 30 --out build/trim_mismatch
+	signoff sim -j $(JOBS) $(CONFIG) trim --corner ss_cold,ff_hot --samples 30 \
+	  $(if $(PTAT_MOVE),--at ptat_move=$(PTAT_MOVE) --out build/trim_mismatch_move,--out build/trim_mismatch)
 
 # signoff sim also holds lin mode's runs to the 24 dB rows, which its own target misses by design: the target
 # fails only when a run gave no figures

@@ -3,8 +3,10 @@
 * powered down
 * ptat_scale scales the current; ptat_segments = 1 takes R_ptat as two chains of 21 one-micron segments;
 * ptat_dsup is vsup - vdd in the benches; the port ideal at 1 V (ptat_ideal = 1 in the benches)
-* replaces the distribution by a current source with a 25 mV knee
-.param ptat_scale=1 ptat_segments=0 ptat_ideal=0 ptat_dsup=0
+* replaces the distribution by a current source with a 25 mV knee; ptat_move moves the transistor
+* generator's current off the PTAT law by that fraction at 85 C, by minus it at -40 C and linearly
+* between, none at 27 C: a generator at the edge of its allowance
+.param ptat_scale=1 ptat_segments=0 ptat_ideal=0 ptat_dsup=0 ptat_move=0
 .subckt tg_ptat vsup vss iout ideal
 Bdvbe ndv vss V = 8.617333e-5*(temper + 273.15)*ln(8)
 XRptat ndv nrp vss sky130_fd_pr__res_high_po_1p41 l=22.13  $ one segment: 10.0 uA at tt, 27 C
@@ -12,6 +14,7 @@ Vsense nrp vss 0
 Xseg ndv nrs vss tg_ptat_segments
 Vsense_seg nrs vss 0
 Bcore vsup nd I = (1 - v(ideal, vss))*{ptat_scale}*((1 - {ptat_segments})*i(Vsense) + {ptat_segments}*i(Vsense_seg))
++ * (1 + {ptat_move}*(temper - 27)/(temper > 27 ? 58 : 67))
 
 * distribution: the core's NMOS diode and a copy, cascoded so that the core's own current does not move
 * with the supply, then the PMOS diode and its copy, L 2, whose output resistance, compliance and reverse

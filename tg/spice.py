@@ -42,7 +42,7 @@ _FAILURE_MARKS = (
 
 # the bench model's parameters (benches/ptat.inc) and the mode (benches/harness.inc), which a run may
 # set with signoff's `at`
-BENCH_PARAMS = ("ptat_scale", "ptat_segments", "ptat_ideal", "ptat_dsup", "lin")
+BENCH_PARAMS = ("ptat_scale", "ptat_segments", "ptat_ideal", "ptat_dsup", "ptat_move", "lin")
 _PARAM = re.compile(r"^\s*\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.I)
 
 
