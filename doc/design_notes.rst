@@ -131,6 +131,42 @@ the code as a DC source and fell back to gmin stepping at 36 of its 64 points in
 it now takes an operating point a code, as the model's array deck does: 6.1 s, the same currents within
 1e-10.
 
+**The 31-unit fault reran the whole model bench at every corner.** Symptom: in a fresh clone of commit
+2758acc here (run G0: ``bash .ci/run``, 8 cores) the faults took 885 s, most of it the five model runs of
+fault dac_msb_31_units_model one after the other, 313 s each. Cause: a fault reruns its row at every corner,
+and model_dnl_lsb was a figure of the model bench, which also runs the macro at 60 points, the trim point's
+blocks, the block mismatch decks and 200000 drawn dies. Fix: the law bench (``python3 -m tg.model_bench law``)
+runs the model bench's own decks for the gain law at the corner alone (the macro's first point for the
+tail's potential, the corner's array, stage 1, stage 2 and the buffer in normal mode), 37 s a run at
+ss_cold, and row model_dnl_lsb reads its dnl_lsb, equal to the model bench's (0.077827 LSB at ss_cold). The
+faults then took 234 s (run P1 below).
+
+**A model bench in a mismatch sample compared the macro with blocks of another die.** Symptom: 60 of the
+macro's operating points a sample, 55 s, for agreement figures that no row judges there (0.016 to 0.74 dB at
+code 63). Cause: each block deck draws its own devices, so in a sample the model describes another die.
+Fix: in a mismatch sample the macro runs its first point alone (code 63, default trim, for the tail's
+potential and gain63_err_db); the worst over codes and trims is not printed there. The yield's figures are
+unchanged (99.997 and 99.873 % in the ss_cold samples).
+
+**The model's yield took 25 s a run.** Cause: every stage-2 curve was evaluated three times for each of the
+100000 drawn dies' 64 codes, and numpy's BLAS spread its threads over the cores (30.6 CPU-s for 25 s).
+Fix: the curves are evaluated once a call, and the model and law benches run with one BLAS thread: 12.6
+CPU-s, every figure equal to the last digit (``figures()`` on run G0's saved blocks at ss_cold).
+
+**An operating point of the macro takes about 450 Newton iterations.** Symptom: the dnl bench's 64 points
+took 30001 iterations at tt (``rusage``, the run's own deck, commit 2758acc). Cause, in part: tg_bias alone on
+an ideal 10 uA source fails direct Newton after 2000 iterations, and a DC sweep of that source by 1 % falls
+back to gmin stepping at every point, as soon as its power-down pull-down on vbn (XMqn) or the pull-up on
+vps (XMqs) is present; without them it converges in 12 iterations. Longer pull-downs converge at L 0.5 and
+fail again at L 1, and the whole macro still fails direct Newton with them, so the cause in the device
+model was not found. Fix: the dynamic gmin stepping takes steps of up to 20 (``gminfactor=20``) with at most
+35 iterations each (``itl2=35``): over nine dnl runs (five corners, three samples, tt) 25 % fewer
+iterations (239439 against 321589), from -60 % in sample 29 to +28 % at ss_hot_low, and gains within 1e-9 of
+the old path's. The array bench takes 30 % fewer (26742 to 18806 in a sample). Tried and dropped: nodesets
+on the bias nodes, gminfactor 3 to 50 alone, itl2 15 to 200 alone, abstol up to 1e-9, vntol 1e-5 (no
+change), the pin buffers replaced by sources (10 % fewer iterations over 64 codes, the same time), and a
+DC sweep of the code through 8 steps a code (gmin stepping at every point, 356 s).
+
 Circuits
 --------
 

@@ -75,17 +75,28 @@ of the input device, so that the bias has no state without current. The generato
 |---|---|
 | current | 10 uA at 27 C, PTAT (ΔVBE across res_high_po, see below) |
 | compliance | full current with its output at vdd - 0.88 V (at 0.74 V when vdd is 1.62 V) |
-| output resistance | at least 23 V / I_ref: 3.3 MΩ at 7 uA (ss, -40 C), 1.7 MΩ at 13.5 uA (ff, 85 C) |
+| stability against the PTAT law | within ±0.85 % of its 1.8 V, 27 C value from 1.62 to 1.98 V and -40 to 85 C, at the pin's voltage (0.69 to 0.74 V); its output resistance over that swing counts in the same allowance |
 | supply | within 50 mV of vdd; with pd high it may stay on |
 
-The output resistance follows from the pin's swing: from the trim point (1.8 V, 27 C) to a corner, the
-generator's output moves by at most 0.21 V against its own supply (source bench, run D4), and the gain at
-code 63 moves by 0.1115 to 0.1119 dB for each per cent of iref at the five corners (the ac bench with the
-PTAT current 1 % low and 1 % high; run P2, the commands of `make ptat` on commit fc5afda, schematic with the
-extracted array), so a current that changes by less than 0.9 % over that swing keeps the gain within 0.1 dB
-of its trim point. The bench model's distribution
-(`benches/ptat.inc`: an NMOS diode and cascoded copy, then a PMOS diode and copy of L 2) moves the gain by
--0.062 to +0.047 dB against an ideal source (row iref_source_shift, at most 0.1 dB).
+The gain at code 63 moves by 0.1115 to 0.1119 dB for each per cent of iref in normal mode and by 0.0630 to
+0.0636 dB in lin mode, where the diodes' current follows iref too (run S1: the ac bench with the PTAT current
+1 % low and high in both modes at the five corners, `signoff sim signoff/texel_gain.toml ac --corner
+tt,ss_cold,ff_hot,ss_hot_low,ff_hot_low --at ptat_scale=0.99,1.01 --at lin=0,1` on commit 823b875, schematic
+with the extracted array). The allowance is what the trimmed gain has left over 30 dies. The bench model's
+own distribution (`benches/ptat.inc`: an NMOS diode and cascoded copy, then a PMOS diode and copy of L 2)
+moves the gain by -0.0625 dB at ss_cold and +0.0464 dB at ff_hot against an ideal source (row
+iref_source_shift), 0.56 % and 0.42 % of iref. With it the 30-die trim run (run T5 below) leaves 0.053 dB at
+ss_cold and 0.061 dB at ff_hot, another 0.47 % and 0.55 %. A generator may therefore move by 1.03 % and
+0.96 % in all, and the table gives 0.85 %, which is 0.095 dB of gain in normal mode and 0.054 dB in lin
+mode. An output resistance alone would use the whole allowance at 25 V / I_ref (3.5 MΩ at 7 uA, 1.8 MΩ at
+13.5 uA), because the pin moves by at most 0.21 V from its trim point (source bench, run D4).
+
+The trim's mismatch run repeated with the generator model moved to the allowance shows it: with
+`ptat_move = 0.0045` the model's current leaves the PTAT law by a further 0.45 % at 85 C and -0.45 % at -40
+C, 0.87 % at ff_hot and 1.01 % at ss_cold in all, each at least the allowance. Every one of the 30 dies stays
+in the window, 23.601 to 23.932 dB at ss_cold and 24.136 to 24.389 dB at ff_hot (run T6: `make
+trim-mismatch PTAT_MOVE=0.0045` on commit 823b875, schematic with the extracted array; run T5, the same
+without the move, gives 23.653 to 23.982 and 24.087 to 24.339 dB).
 
 The gain's temperature behaviour assumes that the chip's generator makes its PTAT current as ΔVBE across a
 res_high_po resistor 1.41 um wide drawn as one segment of 22.13 um, as the bench model does. The loads are
