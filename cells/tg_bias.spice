@@ -29,6 +29,15 @@ XMpc0 vpg vpc xp0 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=13.92
 XMp1 xp1 vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XMpc1 idac vpc xp1 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=13.92 pd=82.32 ps=98.784
 
+* wake: a copy of four units charges idac while it is low; off once idac settles and in power-down
+XMwc charge vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=11.6 as=13.92 pd=82.32 ps=98.784  $ about four units
+XMws idac idac_lowb charge vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ regular threshold: 10 fA off at ff_hot
+XMwr idac_low vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.2 l=2 nf=1 ad=2.668 as=2.668 pd=18.98 ps=18.98  $ an XMp0 finger, 9.2 wide: trips 32 mV under idac at ss_cold, trim 0
+XMwd idac_low idac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=7 m=7  $ trim-leg device: the trip follows idac over the corners
+XMwin idac_lowb idac_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMwip idac_lowb idac_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMwq idac_low pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * the buffer's own cascoded diode on a third copy: the outputs' common-mode steps stay out of vbn and idac
 XMp2 xp2 vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ 1:1, 10 uA like idac
 XMpc2 vbcb vpc xp2 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=13.92 pd=82.32 ps=98.784
