@@ -17,8 +17,15 @@ one per cell variant named below. D5 is ``make check`` in a fresh clone of commi
 of ``make trim-mismatch-lin`` on the cells and benches of commit 5ab2e70. M4 is the set of design runs of
 the model's draw decks on 2026-12-24: the decks that ``tg/draws.py`` writes, and first cuts of them, run
 with plain ngspice at ff_hot under the header of ``signoff sim signoff/texel_gain.toml model --corner
-ff_hot --samples 0``. D7 is ``make check`` in a fresh clone of commit 8ac1ac3. All of them simulate tg_dac
-from its extraction and the other blocks from their schematics.
+ff_hot --samples 0``. D7 is ``make check`` in a fresh clone of commit 8ac1ac3. W1 is ``signoff sim`` of the
+startup bench at ss_cold (generator supply 50 mV under, at and over vdd), the function bench at the five
+corners, the power bench at ff_hot and the ac, trim and modechange benches at tt, ss_cold and ff_hot, on
+commit 926ea14 and, for reference, on commit 2758acc, and the power bench at tt on commit 926ea14. W2 is the set of design decks of the wake: the
+startup bench's wake transient alone with internal nodes saved and the macro's operating points, under the
+headers of W1's runs (wake at ss_cold, generator supply 50 mV under vdd), and DC sweeps of a replica of the
+wake detector in tg_bias alone with idac held at the macro's settled value, at the five corners, with the
+kit's mismatch where a note says so. All of them simulate tg_dac from its extraction and the other blocks
+from their schematics.
 
 Block figures of the first cut
 ------------------------------
@@ -70,6 +77,18 @@ against 0.894 at L = 0.42 um and 0.893 at 0.5 um; one-device dc sweeps with V_SB
 is that small. A crash would not count as a caught fault.
 Fix: the planted fault exchanges W and L per finger and takes the width at the kit's minimum, 0.42 um
 (``tests/faults/stage2_w_l_exchanged.patch`` says so in its first lines).
+
+**Floating nodes of the trim mirror's stacks rose to 4 to 6 V while vgl rose.**
+Symptom: in every wake at ss_cold the inner nodes of the fixed units' stacks, then vdi and vgo, climbed to
+4 to 6 V with vdd at 1.62 V when vgl passed about 0.5 to 0.8 V, and fell back within 0.3 to 0.5 us; the turn
+(vgp) only started once vgo had come back (run W2, on commit 2758acc as on 926ea14). A lone stack of three
+0.5/20 devices under the cascode, its gate driven through the 10 kOhm resistor, did the same: its lower
+inner node reached 3.9 V at a gate of 0.6 V, with trapezoidal or Gear integration and 1 ns steps.
+Cause: the kit model's charges. In weak inversion the lower device reports a gate-to-drain transcapacitance
+of 12 fF and a drain self-capacitance near 1e-19 F, while its current is a few pA, so the rising gate pumps
+charge into a node that nothing restores. Silicon has no such charge below threshold.
+Fix: none in the circuit; the wake figures carry this delay of about 0.3 us, in the baseline as after the
+wake charge path (next section).
 
 Benches
 -------
@@ -400,6 +419,66 @@ and 3.0 nA over 30 to 40, 60 to 80, 120 to 170 and 170 to 220 us, against 0.52 n
 Fix: the power bench averages 40 us from the power-down operating point and prints the change between the
 window's halves. The low-threshold copies leak 6.7 to 10 nA each at ff_hot, so the macro draws 36 nA there
 against 5.1 nA before (runs D4, B1).
+
+**The DAC's gate lines left 0 V only 4 us after pd fell at ss_cold.**
+Symptom: after pd fell, iref, vbn and tg_bias's copies had settled within 1.2 us, but idac then rose at
+0.38 V/us and the tail current at code 63 was within 1 % only 6.84 us after the edge (startup bench at
+ss_cold, generator supply 50 mV under vdd; 6.82 and 6.83 us at and over vdd; run W1 on commit 2758acc).
+Cause: tg_bias's idac copy, 7.0 uA at ss_cold, charges the trim legs' gates on vgl, about 18 pF while the
+legs are off and 45 to 53 pF once they conduct, through xri. Once the legs conduct, vgl settles with
+C/gm of about 0.6 us (the legs' gm is 80 uS at 7 uA), and the tail current needs vgl within 0.9 mV of its
+value (run W2).
+Fix: at the idac copy's output, a copy of about four units (XMwc, 27 uA at ss_cold) charges idac through a
+switch (XMws). The switch is driven from a current comparator: a finger of XMp0 (XMwr) against seven trim-leg
+devices (XMwd) on idac, so the trip follows idac's settled value over process and temperature. The switch
+opens when idac comes within the trip's margin of its settled value, stays open in the settled state
+(10 fA through it at ff_hot) and in power-down (XMwq holds the comparator), and without bias current the
+copies carry nothing, so the planted fault bias_branch_cascoded still rests without current (14 us, wake and
+powerup rows missed). The wake at ss_cold is 4.89, 4.90 and 4.93 us and power-up 4.62, 4.60 and 4.58 us
+(generator supply under, at and over vdd); the function bench's wake is 4.03, 4.78, 3.41, 3.67 and 3.46 us
+at tt, ss_cold, ff_hot, ss_hot_low and ff_hot_low, against 5.45, 6.80, 4.60, 5.03 and 4.60 us. The gains of
+the ac and trim benches at tt, ss_cold and ff_hot move by at most 1e-6 dB (1e-5 dB, the last digit
+printed, for the ac bench's code 0 in lin mode), the mode change is unchanged, the comparator's current
+(2.3 uA at tt) raises supply power at tt from 0.850 mW (run D7) to 0.855 mW, and the power-down current at
+ff_hot goes from 0.038 to 0.041 uA (run W1).
+
+**The first comparator tripped above idac's settled value.**
+Symptom: with a reference of one short lvt PMOS (2/4) against a stack of three 1/20 devices, the macro's
+operating point at ss_cold itself held the path on: the tail current read 110 uA against 95 uA and the
+switch chattered in the settled state (run W2). Cause: a narrow, long reference does not keep a fixed ratio
+to XMp0's 10 um fingers of L 2 over the corners (with a 5 um finger the trip sat 34 mV higher against idac
+at ss_cold than at ff_hot), and wide sensing devices do not follow the 0.5 um trim legs. Fix: the
+reference has XMp0's finger length and nearly its width, and the sensing devices are trim-leg units; the trip, from DC sweeps of a
+replica at each corner, sits 32.0, 43.2, 50.2, 46.3 and 54.4 mV under idac's settled value at trim 0 at
+ss_cold, tt, ff_hot, ss_hot_low and ff_hot_low, and 8 to 15 mV further at trim 8 (run W2).
+
+**With a full finger the comparator's margin was 2.8 sigma at trim 0.**
+Symptom: with a 10 um reference the trip sat 18.8 mV under idac at ss_cold, trim 0, and with the kit's
+mismatch its margin read 18.5 mV mean, 6.7 mV sigma and 1.7 mV least over 30 samples (19.6, 7.6 and 1.8 mV
+over 20 samples at ss_hot_low). A die whose margin falls below zero keeps the path on in the settled state.
+Cause: the reference and the idac copy are separate devices, and the legs run in strong inversion, where a
+1 % current error moves the trip by 1.4 to 2.6 mV. Fix: the reference finger is 9.2 um wide, which puts the
+least margin at 32 mV (4.4 sigma); the mismatch run was not repeated on the final size.
+
+**A comparator with hysteresis woke faster but could rest with the path on.**
+Symptom: a PMOS from vdd into the comparator node, on while the switch conducts, woke the macro in 4.25 us
+(0.42/2) at ss_cold, but at 1/1 the macro's operating point settled with the path on and a tail current of
+320 uA (run W2). Cause: the charge current raises idac by its drop across xri, so any hysteresis large
+enough to help makes a state with the path on self-consistent somewhere. Fix: no hysteresis; the switch
+chatters at the trip while vgl follows, and no state with the path on exists because any charge raises
+idac above the trip.
+
+**The wake does not reach the aim of 3 us.**
+With the detector on idac, the charge current itself lifts idac by its drop across xri, so near the trip the
+path can only deliver (trip - vgl)/R, and vgl approaches with about C/(gm + 1/R); after the path opens, vgl
+settles alone from the trip's margin with C/gm, about 0.6 us, which takes 2.2 to 2.4 us from 30 to 40 mV.
+Decks with an ideal switch behind the same four-unit copy gave 4.34, 4.65, 4.82 and 4.93 us with the
+switch opening 10, 20, 28 and 35 mV under idac's settled value; the same switch on vgl (beyond tg_bias's
+reach, and without a current reference inside tg_trim) gave 3.57 and 4.06 us at 10 and 20 mV under vgl's
+value, and an ideal source that held vgl 5, 10, 20 and 50 mV under its value before the bias woke gave
+2.39, 2.84, 3.23 and 3.78 us (run W2). A path near 3 us needs a detector on vgl with a reference current
+from tg_bias, that is a line between the two cells, and a latch so that the trip may sit at the settled
+value.
 
 Linearizer mode
 ---------------
