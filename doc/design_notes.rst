@@ -86,7 +86,7 @@ Symptom: in every wake at ss_cold the inner nodes of the fixed units' stacks, th
 inner node reached 3.9 V at a gate of 0.6 V, with trapezoidal or Gear integration and 1 ns steps.
 Cause: the kit model's charges. In weak inversion the lower device reports a gate-to-drain transcapacitance
 of 12 fF and a drain self-capacitance near 1e-19 F, while its current is a few pA, so the rising gate pumps
-charge into a node that nothing restores. Silicon has no such charge below threshold.
+charge into a node that nothing restores.
 Fix: none in the circuit; the wake figures carry this delay of about 0.3 us, in the baseline as after the
 wake charge path (next section).
 
