@@ -306,3 +306,51 @@ Figures that no row judges are read from that run's bench logs.
      - not built: the second channel's crosstalk judged with stated supply impedance and in a mismatch run, with a planted shared-vbn fault
      - pending row second_channel
      - not built
+   * - DR-45
+     - ss_cold, lin mode: -33.84 dBc at 600 mVpp (row -40) and -43.27 dBc at 400 mVpp (row -45); with o1's common mode held by the resistor, s·x >= v_o1/V1, and the noise row bounds the diodes' gm
+     - medium
+     - none in this topology; both rows stand in signoff/pending with four attempts; the next attempt carries o1's DC in a current source so that R_L1' can grow, its noise shown first
+     - rows thd400_lin, thd600_lin (run D10); pending rows texel_gain:spec:thd400_lin and thd600_lin
+     - 600 mVpp: -33.84 dBc at ss_cold, -39.61 at tt; 400 mVpp: -43.27 dBc at ss_cold
+   * - DR-46
+     - ss_cold: idac climbs at 0.38 V/us after pd falls, vgn and vgc leave 0 V only at 5.2 us, the tail is within 1 % at 6.8 us
+     - medium
+     - at tg_bias's idac copy a copy of about four units charges idac through a switch that a current comparator on idac (a finger of the copy's PMOS against seven trim-leg units) opens 32 mV or more under idac's settled value, and in power-down; the aim of 3 us is not reached and stands in signoff/pending (wake_aim) with its attempts
+     - startup (rows powerup, wake_generator, stretch row wake_aim), function (row wake), power (ipd_ua); run D10
+     - WAKE_FIGURES
+   * - DR-47
+     - lin mode trimmed to 14.8 dB at 1.8 V, 27 C lands at 14.53 dB at ss_cold and 14.82 dB at ff_hot; the model's lin-mode yield at ss_cold is 99.18 %
+     - medium
+     - lin mode's trim aims code 63 0.12 dB above its target at the trim point (LIN_TRIM_CENTRE_DB), the centre of its drift, -0.26 to +0.01 dB
+     - trim (row gain63_trimmed_lin), model (row model_yield_lin); run D10
+     - LIN_FIGURES
+   * - DR-48
+     - normal mode at ss_cold: 7.49 MHz (11.13 before tg_lin), the off diodes' gates on o1
+     - medium
+     - decided with the signal path drawn: the extracted bandwidth must keep 1 MHz of margin, else the diodes shrink or leave o1 in normal mode; not built
+     - row bandwidth (run D10)
+     - BW_FIGURE
+   * - DR-49
+     - a plain two-mirror distribution loses 3.1 % of iref from 1.8 to 1.62 V; the requirement stated only compliance and output resistance
+     - medium
+     - the iref requirement states the current's stability against the PTAT law, ±0.85 % of its 1.8 V, 27 C value over supply and temperature with the output resistance included, and the gain's sensitivity to iref in each mode
+     - run S1 (sensitivity), runs T5, T7 (margins), T6, T8 (the generator model moved to the allowance); README
+     - 0.1115 to 0.1119 dB/% in normal mode, 0.0630 to 0.0636 dB/% in lin mode
+   * - DR-50
+     - the source bench computed the corner run's supply and temperature and never compared them; ipd_ua was not taken as printed
+     - low
+     - the source bench's post (``python3 -m tg.post source``) refuses a corner run off SIGNOFF_VDD or SIGNOFF_TEMP; the power bench lists ipd_ua in as_printed
+     - source bench at every corner (run D10); tests/test_post.py (a wrong supply, a wrong temperature, a missing or repeated line, a missing log)
+     - every corner run at its own supply and temperature in run D10
+   * - DR-51
+     - a fresh clone's CI took 36 min 27 s and 188 CPU-minutes on one machine, the 30-sample dnl run a quarter of it
+     - medium
+     - the law bench judges model_dnl_lsb, so the 31-unit fault reruns 37 s a corner instead of the model bench; a mismatch sample's model bench runs the macro's first point alone; the yield evaluates each curve once on one BLAS thread; gmin steps of up to 20 with 35 iterations each; the source bench's operating points come from its ac analyses
+     - CI of commit 2758acc (run G1) and of the final commit (run D10) on the same machine; run P1 (values.csv against run G0 row for row)
+     - CI_FIGURES
+   * - DR-54
+     - DR-49's 0.9 % and the output-resistance limit together would put the 30-die trim run near 24.45 and 23.58 dB
+     - high
+     - one allowance for the generator's output resistance and own stability, ±0.85 %, from the least margin of 60 dies (runs T5 and T7) beyond the bench model's own move; the trim's mismatch run repeated with the model moved 0.45 % further at both temperature extremes
+     - runs T5, T6, T7, T8 (make trim-mismatch, with PTAT_MOVE=0.0045 for T6 and T8)
+     - T8_FIGURES

@@ -85,18 +85,27 @@ tt,ss_cold,ff_hot,ss_hot_low,ff_hot_low --at ptat_scale=0.99,1.01 --at lin=0,1` 
 with the extracted array). The allowance is what the trimmed gain has left over 30 dies. The bench model's
 own distribution (`benches/ptat.inc`: an NMOS diode and cascoded copy, then a PMOS diode and copy of L 2)
 moves the gain by -0.0625 dB at ss_cold and +0.0464 dB at ff_hot against an ideal source (row
-iref_source_shift), 0.56 % and 0.42 % of iref. With it the 30-die trim run (run T5 below) leaves 0.053 dB at
-ss_cold and 0.061 dB at ff_hot, another 0.47 % and 0.55 %. A generator may therefore move by 1.03 % and
-0.96 % in all, and the table gives 0.85 %, which is 0.095 dB of gain in normal mode and 0.054 dB in lin
-mode. An output resistance alone would use the whole allowance at 25 V / I_ref (3.5 MΩ at 7 uA, 1.8 MΩ at
+iref_source_shift), 0.56 % and 0.42 % of iref. With it two 30-die trim runs of the same circuit leave at
+least 0.053 dB at ss_cold and 0.061 dB at ff_hot (runs T5 and T7 below, 60 dies a corner: the wake's
+devices, added between them, draw their own mismatch, so T7's dies differ from T5's), another 0.47 % and
+0.55 %. A generator may therefore move by 1.03 % and 0.96 % in all, and the table gives 0.85 %, which is
+0.095 dB of gain in normal mode and 0.054 dB in lin mode. An output resistance alone would use the whole allowance at 25 V / I_ref (3.5 MΩ at 7 uA, 1.8 MΩ at
 13.5 uA), because the pin moves by at most 0.21 V from its trim point (source bench, run D4).
 
 The trim's mismatch run repeated with the generator model moved to the allowance shows it: with
 `ptat_move = 0.0045` the model's current leaves the PTAT law by a further 0.45 % at 85 C and -0.45 % at -40
-C, 0.87 % at ff_hot and 1.01 % at ss_cold in all, each at least the allowance. Every one of the 30 dies stays
-in the window, 23.601 to 23.932 dB at ss_cold and 24.136 to 24.389 dB at ff_hot (run T6: `make
-trim-mismatch PTAT_MOVE=0.0045` on commit 823b875, schematic with the extracted array; run T5, the same
-without the move, gives 23.653 to 23.982 and 24.087 to 24.339 dB).
+C, 0.87 % at ff_hot and 1.01 % at ss_cold in all, each at least the allowance. Every die stays in the
+window (`make trim-mismatch PTAT_MOVE=0.0045`, schematic with the extracted array, 30 dies a corner):
+
+| run | commit | generator model | ss_cold (dB) | ff_hot (dB) |
+|---|---|---|---|---|
+| T5 | 823b875 | as built | 23.653 to 23.982 | 24.087 to 24.339 |
+| T6 | 823b875 | moved 0.45 % | 23.601 to 23.932 | 24.136 to 24.389 |
+| T7 | 25512da (with the wake path) | as built | 23.674 to 24.047 | 24.094 to 24.310 |
+| T8 | 25512da | moved 0.45 % | 23.623 to 23.998 | 24.144 to 24.360 |
+
+The largest trim step in T7 and T8 is 0.1433 to 0.1467 dB; at the corners themselves the two commits give
+the same trimmed gain within 1e-6 dB.
 
 The gain's temperature behaviour assumes that the chip's generator makes its PTAT current as ΔVBE across a
 res_high_po resistor 1.41 um wide drawn as one segment of 22.13 um, as the bench model does. The loads are
@@ -308,7 +317,14 @@ stage 1's signal current (0.530 to 0.535 over the corners in run D7). Its comman
 tg_lin, the stage-2 pair and the buffer alone in each mode, at the corner and at the trim point, and the
 whole macro at codes 0, 1, 2, 4, 8, 16, 31, 32, 48 and 63 and trims 0, 8 and 15 in each mode. In run D7
 the model agrees with the transistors (tg_dac extracted, the rest schematic) within 0.00114 dB at every
-one of these points, in both modes and at every corner.
+one of these points, in both modes and at every corner. In a mismatch sample the macro runs only its first
+point (code 63, default trim), because there the blocks draw other devices than the macro.
+
+The model's DNL (row model_dnl_lsb) comes from the law bench (`python3 -m tg.model_bench law`), which runs
+the model bench's own decks for the gain of every code at the corner and nothing else: the macro's first
+point for the tail's potential, the array and the three stages in normal mode, 37 s a run at ss_cold
+against about 3 minutes for the model bench. Its figures equal the model bench's (0.077827 LSB at ss_cold
+in both), and the planted 31-unit fault reruns it instead of the model bench at every corner.
 
 The yield draws every die's mismatch from block runs of the bench (`tg/draws.py`): 300 instances of a
 small block in one deck, each drawing its own mismatch, solved at the corner and then at the trim point
@@ -364,7 +380,7 @@ new model in the generated datasheet).
     make placement  # centroid errors and the DNL of linear, quadratic and vss-drop gradients through the placement
     make ir-drop    # each unit source's rise above the vss pin in the built GDS
     make crossings  # the benches once at each crossing of crossings/texel_gain.toml (outside CI)
-    make trim-mismatch # the trim bench on 30 mismatch samples at ss_cold and at ff_hot (outside CI)
+    make trim-mismatch # the trim bench on 30 mismatch samples at ss_cold and at ff_hot (outside CI; PTAT_MOVE=0.0045 moves the generator model to its allowance, JOBS=N runs N at once)
     make trim-mismatch-lin # the same in lin mode, with its own trim (outside CI)
     make ptat       # trimmed gain with R_ptat of 1 um segments, and the gain with iref 1 % off (outside CI)
     make characterise  # the datasheet's curves at tt, ss_cold and ff_hot (outside CI)
