@@ -1,7 +1,8 @@
 Texel-Gain array bench: tail current of tg_dac for all 64 codes
 .include cells/tg_trim.spice
-* direct Newton fails at every code and costs 100 iterations before gmin stepping; gmin steps as the macro's
-.option klu noopiter gminfactor=20 itl2=35
+* direct Newton fails at every code and costs 100 iterations before gmin stepping; the macro's larger gmin
+* steps made this deck 16 % slower over the 30 samples, so it keeps the default ones
+.option klu noopiter
 .include benches/ptat.inc
 Vdd vdd 0 {vdd}
 Vsup vsup 0 {vdd + ptat_dsup}
