@@ -24,8 +24,13 @@ commit 926ea14 and, for reference, on commit 2758acc, and the power bench at tt 
 startup bench's wake transient alone with internal nodes saved and the macro's operating points, under the
 headers of W1's runs (wake at ss_cold, generator supply 50 mV under vdd), and DC sweeps of a replica of the
 wake detector in tg_bias alone with idac held at the macro's settled value, at the five corners, with the
-kit's mismatch where a note says so. All of them simulate tg_dac from its extraction and the other blocks
-from their schematics.
+kit's mismatch where a note says so. G0 and G1 are ``bash .ci/run`` in fresh clones of commit 2758acc on
+2026-12-24 on one machine of 8 cores (G0 with design runs of one or two cores beside it, G1 with nothing
+else running), D10 and D11 the same of commits 346368c and 1543458 (nothing else running). P1 is ``signoff
+run`` on both configurations at commit dfc22f2, with other runs beside it. S1 is the ac bench with the PTAT
+current 1 % low and high in both modes at the five corners, and T5 to T8 ``make trim-mismatch`` (T6 and T8
+with ``PTAT_MOVE=0.0045``), as the README describes them. All of them simulate tg_dac from its extraction and
+the other blocks from their schematics.
 
 Block figures of the first cut
 ------------------------------
@@ -181,10 +186,32 @@ fail again at L 1, and the whole macro still fails direct Newton with them, so t
 model was not found. Fix: the dynamic gmin stepping takes steps of up to 20 (``gminfactor=20``) with at most
 35 iterations each (``itl2=35``): over nine dnl runs (five corners, three samples, tt) 25 % fewer
 iterations (239439 against 321589), from -60 % in sample 29 to +28 % at ss_hot_low, and gains within 1e-9 of
-the old path's. The array bench takes 30 % fewer (26742 to 18806 in a sample). Tried and dropped: nodesets
+the old path's. The macro's figures of run P1 equal run G0's row for row except 16 of 334, in their last
+digits, and the transients' settling times, which start from the moved operating points (wake up to
+0.014 us, law error 0.00015 dB). In a sample the array bench took 30 % fewer iterations (26742 to 18806),
+but over its 30 samples of run D10 it ran 16 % longer than in run G1, so it keeps the default steps. Tried and dropped: nodesets
 on the bias nodes, gminfactor 3 to 50 alone, itl2 15 to 200 alone, abstol up to 1e-9, vntol 1e-5 (no
 change), the pin buffers replaced by sources (10 % fewer iterations over 64 codes, the same time), and a
 DC sweep of the code through 8 steps a code (gmin stepping at every point, 356 s).
+
+**The source bench printed the corner run's supply and temperature without checking them.** Symptom: the
+bench compared its supply sweep and trim-point runs with their settings, but the corner run's own supply
+and temperature were read and never compared, so a deck that ran the corner at another condition would
+still print a shift. Fix: the bench prints them (corner_vdd_v, corner_temp_c) and its post refuses a run
+whose values differ from SIGNOFF_VDD and SIGNOFF_TEMP by more than 1e-6; the corner's operating points now
+come from its ac analyses, the same solutions as the separate ``op`` gave (every printed figure equal at
+ss_cold and ff_hot). The power bench's ipd_ua is taken as printed, as iref_pd_ua was, so that a
+power-down current under 0.001 uA is judged as the number it is.
+
+**CI's time against commit 2758acc depends on the machine's load more than on the change.** Symptom: run
+G1 (2758acc) took 27 min 30 s and 129.0 CPU-minutes, run D10 18 min 7 s and 107.3 CPU-minutes (0.83
+times), and run D11, whose work differs from D10's only in the array bench's gmin steps, 21 min 56 s and
+127.7 CPU-minutes: its array bench, the same deck as G1's, took 975 s of run time against 647 s, and its
+Python tests 100 s against 71 s. Run G0 (2758acc, with one or two design runs beside it) took 35 min 28 s
+and 170.4 CPU-minutes. Cause: with eight simulations at once the machine's speed moves by a fifth or more
+between runs; a lone dnl run took 50.5 and 52.3 CPU-s at two times of the day. Fix: none; the two commits'
+times are compared from runs made back to back, and the aim of 0.8 times the CPU time of 2758acc is not
+shown met (the faults' phase fell from 708 s to 226 to 267 s, the spec phase from 749 s to 649 to 761 s).
 
 Circuits
 --------
@@ -456,6 +483,18 @@ Fix: the power bench averages 40 us from the power-down operating point and prin
 window's halves. The low-threshold copies leak 6.7 to 10 nA each at ff_hot, so the macro draws 36 nA there
 against 5.1 nA before (runs D4, B1).
 
+**The generator's requirement allowed more than the trimmed gain had left.** Symptom: the README let a
+generator move its current by 0.9 % against the PTAT law and, besides, have an output resistance down to
+23 V / I_ref, each worth about 0.1 dB, while the 30-die trim run left 0.054 dB at ff_hot (run T3). Cause: the
+two terms act on the same pin current and were given separate budgets. Fix: one allowance for both
+together. The bench model itself moves the gain by -0.0625 dB at ss_cold and +0.0464 dB at ff_hot (0.56 % and
+0.42 % of iref at 0.1115 to 0.1119 dB per per cent, run S1), and runs T5 and T7 (60 dies a corner) leave at
+least 0.053 and 0.061 dB beyond it, 0.47 % and 0.55 %; the requirement is ±0.85 %, below the 0.96 % that
+ff_hot allows. The model's ptat_move parameter adds 0.45 % at 85 C and -0.45 % at -40 C to its own move,
+0.87 % and 1.01 % in all, and the 30-die runs keep every die in the window: 23.623 to 23.998 dB at ss_cold
+and 24.144 to 24.360 dB at ff_hot (run T8), 23.601 to 23.932 and 24.136 to 24.389 dB before the wake path
+(run T6).
+
 **The DAC's gate lines left 0 V only 4 us after pd fell at ss_cold.**
 Symptom: after pd fell, iref, vbn and tg_bias's copies had settled within 1.2 us, but idac then rose at
 0.38 V/us and the tail current at code 63 was within 1 % only 6.84 us after the edge (startup bench at
@@ -518,6 +557,15 @@ value.
 
 Linearizer mode
 ---------------
+
+**Lin mode's trim aimed at its target at the trim point, not at the centre of its drift.** Symptom: lin
+mode trimmed to 14.8 dB at 1.8 V and 27 C gave 14.53 dB at ss_cold and 14.82 dB at ff_hot, and the model's
+yield of lin mode at ss_cold was 99.18 % (run G1). Cause: LIN_TRIM_CENTRE_DB was 0, while lin mode's gain at
+code 63 and default trim drifts from the trim point by -0.256 dB to ss_cold, -0.140 to ff_hot_low, -0.093 to
+ss_hot_low, 0 at tt and +0.015 dB to ff_hot (trim bench of run G1: the corner's code 63 against G32(8) +
+20 log10(67/36) + c at the trim point, with c = -0.218 dB, which lin mode's own tt run also gives). Fix:
+LIN_TRIM_CENTRE_DB = 0.12 dB, the centre of that drift: 14.93, 14.67, 14.96, 14.87 and 14.81 dB at tt,
+ss_cold, ff_hot, ss_hot_low and ff_hot_low, and a lin-mode yield of 99.999 % at ss_cold (run D11).
 
 **The first linearizer missed the noise row in lin mode.** Symptom: 23.5, 21.8 and 24.3 uVrms at tt,
 ss_cold and ff_hot (run L1, limit 20) with diodes of 810/0.18 on a tail of 12 units (30 uA a diode), R_L1'

@@ -60,10 +60,12 @@ weak inversion), so its 2·n·U_T·atanh predistorts the pair's tanh: stage 2's 
 current, and the resistor's share of stage 1's signal current keeps part of the third order. To hold o1's
 common mode, and with it the tail's and the DAC's headroom, lin mode shorts 5 of R_L1's 14 segments, and
 stage 1 runs on 20 units instead of 15 for its own linear range: (I1' + I_d)·R_L1' = I1·R_L1 within 1 %.
-In run D7 (the Results below; schematic with tg_dac extracted) the gain at code 63 is lower, 14.53 to 14.82
-dB over the corners, and lin mode has its own production trim code (target 14.8
-dB at 1.8 V and 27 C); the microcontroller stores one code per mode. The gain law, (code + 4)/67, is the same.
-A mode change settles to 1 % within 2.6 to 2.8 us, and lin mode draws 1.00 mW at tt against 0.85 mW (same run).
+In run D11 (the Results below; schematic with tg_dac extracted) the gain at code 63 after lin mode's own
+trim is lower, 14.67 to 14.96 dB over the corners. Lin mode has its own production trim code, picked as normal
+mode's is: code 63 is aimed at 14.92 dB at 1.8 V and 27 C, 0.12 dB above the mode's target of 14.8 dB, the
+centre of its drift from the trim point to the corners (-0.26 to +0.01 dB, design notes). The
+microcontroller stores one code per mode. The gain law, (code + 4)/67, is the same. A mode change settles
+to 1 % within 2.6 to 2.8 us, and lin mode draws 1.01 mW at tt against 0.85 mW (same run).
 
 
 iref enters through a low-drop switch (20 mV at ss_cold) into a wide-swing cascoded diode, so the pin sits
@@ -155,12 +157,14 @@ coloured from what the GDS holds, and marks any site where it differs from the t
 
 ## Results
 
-Every figure comes from run D7: `make check` in a fresh clone of commit 8ac1ac3 on 2026-12-24, unless a
-line names another run. Its values equal those of run D5 (commit 5ab2e70, before the model of both modes
-and the cheaper benches) in every row that both runs hold, except the model's yield in the mismatch samples
-and one THD sample's sixth digit. tg_dac.toml ends SIGNOFF PASS; texel_gain.toml ends SIGNOFF OPEN, its only
+Every figure comes from run D11: `bash .ci/run` (which calls `make check`) in a fresh clone of commit
+1543458 on 2026-12-24, unless a line names another run. Against run G1 (the same of commit 2758acc on the
+same machine) the wake path moved the wake, power-up, power and power-down rows, lin mode's new trim target
+its trimmed gains and model yield, and the wake path's devices, which draw their own mismatch, every
+mismatch sample's draws; the operating points' new gmin steps moved 16 other figures in their last digits
+(design notes). tg_dac.toml ends SIGNOFF PASS; texel_gain.toml ends SIGNOFF OPEN, its only
 failures the lin-mode rows thd400_lin and thd600_lin, which stand in `signoff/pending` with their attempts
-(as does the stretch row codestep_glitch's aim). In the macro, tg_dac is simulated from its extracted layout (C only)
+(as do the stretch rows codestep_glitch and wake_aim). In the macro, tg_dac is simulated from its extracted layout (C only)
 and every other block from its schematic (transistors with junction areas and estimated wire capacitance).
 iref comes from the transistor generator model. Corners: tt (1.8 V, 27 C), ss_cold (ss, resistors and
 capacitors high, 1.62 V, -40 C), ff_hot (ff, low, 1.98 V, 85 C), and the project's ss_hot_low and
@@ -176,7 +180,7 @@ then the gain is measured at the corner.
 | input noise, 1 kHz to 1 MHz, code 63 | <= 20 uVrms | 13.76 | 12.76 | 14.19 | 14.07 | 14.23 | noise |
 | THD, code 63, 200 mVpp, 100 kHz (worse of trim 8 and 0) | <= -40 dBc | -49.18 | -44.92 | -52.29 | -52.09 | -52.15 | thd |
 | -3 dB bandwidth, code 63, 2 pF | >= 5 MHz | 8.51 | 7.49 | 9.84 | 9.46 | 9.58 | ac |
-| supply power, code 63 | <= 1.6 mW (tt) | 0.850 | | | | | power |
+| supply power, code 63 | <= 1.6 mW (tt) | 0.855 | | | | | power |
 | gm/ID at code 63 over code 0 | >= 0.9 | 0.941 | 0.926 | 0.944 | 0.939 | 0.943 | ac |
 | the same at trim 15 (project row) | >= 0.9 | 0.938 | 0.923 | 0.942 | 0.937 | 0.941 | ac |
 | largest trim step at code 32 | <= 0.15 dB | 0.1442 | 0.1443 | 0.1439 | 0.1439 | 0.1439 | trim |
@@ -184,8 +188,8 @@ then the gain is measured at the corner.
 | trim up, code 15 against 8 | >= 12 % | 12.26 | 12.27 | 12.23 | 12.23 | 12.23 | trim |
 | whole macro, gain at code 63 (transient) | 23 to 25 dB (tt) | 24.16 | | | | | function |
 | whole macro, worst law error, codes 0/21/42/63 | <= 1.0 dB | 0.59 | 0.72 | 0.58 | 0.61 | 0.60 | function |
-| wake from power-down | <= 10 us | 5.45 | 6.80 | 4.60 | 5.03 | 4.60 | function |
-| power-down current, settled (stretch) | <= 1 uA (ff_hot) | | | 0.038 | | | power |
+| wake from power-down | <= 10 us | 4.07 | 4.85 | 3.37 | 3.64 | 3.49 | function |
+| power-down current, settled (stretch) | <= 1 uA (ff_hot) | | | 0.041 | | | power |
 | least V_DS - V_dsat of sinks and cascodes (project row) | >= 50 mV | 81.4 | 65.7 | 67.7 | 73.7 | 68.7 | ac |
 | V_DS of a stage-2 pair device, code 63 (project row) | >= 0.12 V | 0.203 | 0.164 | 0.238 | 0.229 | 0.231 | ac |
 | vdd - V(iref) (project row iref_margin) | >= 0.8 V | 1.103 | 0.895 | 1.289 | 0.886 | 0.926 | ac |
@@ -199,21 +203,23 @@ then the gain is measured at the corner.
 | model against transistors, worst of ten codes and trims 0, 8, 15, both modes (project row; aim 0.1 dB) | <= 0.25 dB | 0.0008 | 0.0007 | 0.0009 | 0.0011 | 0.0010 | model |
 | model's DNL (project row) | <= 0.5 LSB | 0.063 | 0.078 | 0.062 | 0.064 | 0.064 | model |
 | INL against the best line (stretch, model) | <= 1 LSB | 0.574 | 0.697 | 0.577 | 0.568 | 0.587 | model |
-| model yield, 100000 dies, normal mode (reported) | - | 100 | 99.999 | 100 | 100 | 100 | model |
-| model yield, 100000 dies, lin mode (reported) | - | 100 | 99.18 | 100 | 100 | 100 | model |
+| model yield, 100000 dies, normal mode (reported) | - | 100 | 100 | 100 | 100 | 100 | model |
+| model yield, 100000 dies, lin mode (reported) | - | 100 | 99.999 | 100 | 100 | 100 | model |
 
 Rows judged with the generator's supply 50 mV below and above vdd (ptat_dsup -0.05 and +0.05 V):
 
 | row | limit | corner | -50 mV | +50 mV | bench |
 |---|---|---|---|---|---|
 | current into iref with pd high (iref_powerdown) | <= 1 uA | ff_hot | 0.00086 | 0.00094 | power |
-| power-up: tail current within 1 % of its operating point after a 1 us supply ramp (powerup) | <= 10 us | ss_cold | 6.57 | 6.51 | startup |
-| wake: the same after pd falls (wake_generator) | <= 10 us | ss_cold | 6.84 | 6.82 | startup |
+| power-up: tail current within 1 % of its operating point after a 1 us supply ramp (powerup) | <= 10 us | ss_cold | 4.63 | 4.57 | startup |
+| wake: the same after pd falls (wake_generator) | <= 10 us | ss_cold | 4.89 | 4.89 | startup |
+| the same against its aim (wake_aim, stretch) | <= 3 us | ss_cold | 4.89 | 4.89 | startup |
 
 The power-down current is averaged over 40 us from the power-down operating point, which the transient
 after a pd edge reaches within about 0.3 ms (at ff_hot 36.4 nA averaged over 300 to 400 us after the edge
-against 36.1 nA at the operating point, design notes, before the linearizer); it reads 0.56 nA at tt and
-38 nA at ff_hot, and moves by less than 0.01 % over the window.
+against 36.1 nA at the operating point, design notes, before the linearizer); it reads 41 nA at ff_hot in
+run D11 (38 nA before the wake path, whose comparator and switch leak the rest) and moved by less than
+0.01 % over the window in run D7.
 
 The supply term of the DAC current is -0.139 % at 1.62 V and +0.123 % at 1.98 V at tt (-0.13 to -0.20 %
 and +0.10 to +0.18 % at the other corners' processes and temperatures), against -0.85 % and +0.48 % before
@@ -232,7 +238,7 @@ reported beside them.
 
 | row (lin mode unless named) | limit | tt | ss_cold | ff_hot | ss_hot_low | ff_hot_low | bench |
 |---|---|---|---|---|---|---|---|
-| gain at code 63 after lin mode's trim (reported) | - | 14.79 | 14.53 | 14.82 | 14.73 | 14.66 | trim |
+| gain at code 63 after lin mode's trim (reported) | - | 14.93 | 14.67 | 14.96 | 14.87 | 14.81 | trim |
 | gain range, code 0 to 63 | >= 22 dB | 23.87 | 23.73 | 23.89 | 23.86 | 23.87 | ac |
 | DNL | <= 0.5 LSB | 0.063 | 0.078 | 0.062 | 0.064 | 0.064 | dnl |
 | input noise, 1 kHz to 1 MHz, code 63 | <= 20 uVrms | 18.85 | 17.55 | 19.46 | 19.41 | 19.50 | noise |
@@ -243,7 +249,7 @@ reported beside them.
 | THD, code 63, 600 mVpp, normal mode (reported) | - | -31.85 | -27.25 | -35.13 | -34.92 | -34.98 | swing |
 | -3 dB bandwidth, code 63, 2 pF | >= 5 MHz | 19.91 | 17.03 | 23.50 | 21.81 | 22.62 | ac |
 | least V_DS - V_dsat of sinks and cascodes | >= 50 mV | 81.4 | 65.7 | 67.7 | 68.0 | 68.7 | ac |
-| supply power, code 63 | <= 1.6 mW (tt) | 1.004 |  |  |  |  | power |
+| supply power, code 63 | <= 1.6 mW (tt) | 1.009 |  |  |  |  | power |
 | largest trim step at code 32 | <= 0.15 dB | 0.1442 | 0.1443 | 0.1439 | 0.1439 | 0.1439 | trim |
 | trim down, code 0 against 8 | >= 12 % | 12.40 | 12.41 | 12.38 | 12.38 | 12.38 | trim |
 | trim up, code 15 against 8 | >= 12 % | 12.26 | 12.27 | 12.23 | 12.23 | 12.23 | trim |
@@ -255,8 +261,9 @@ the resistor's share of stage 1's current and stage 1's own swing cannot both be
 noise row bounds the diodes' current. Against normal mode, lin mode gains 8.6 to 9.4 dB of THD at 400 mVpp
 and 6.6 to 8.6 dB at 600 mVpp.
 
-The 30-sample trim in lin mode (run T4: the command of `make trim-mismatch-lin` on commit 5ab2e70, lin
-mode's own trim, schematic with tg_dac extracted): trimmed gain at code 63 14.404 to 14.681 dB at ss_cold
+The 30-sample trim in lin mode with its earlier target (code 63 aimed at 14.8 dB at the trim point; run T4:
+the command of `make trim-mismatch-lin` on commit 5ab2e70, schematic with tg_dac extracted; not run again
+with the centred target, which moves every die up by one trim step of about 0.144 dB or none): trimmed gain at code 63 14.404 to 14.681 dB at ss_cold
 (σ 0.072) and 14.773 to 14.899 dB at ff_hot (σ 0.036), from 13.986 to 15.129 and 14.491 to 15.213 dB
 untrimmed; trim codes 4 to 11 and 5 to 10; largest step 0.1428 to 0.1472 dB; down 12.24 to 12.51 %, up
 12.10 to 12.39 %.
@@ -266,21 +273,21 @@ Fixed-seed mismatch runs at tt, same run:
 | row | limit | samples | figure | bench |
 |---|---|---|---|---|
 | array_dnl, extracted array alone (tg_dac.toml) | <= 0.5 LSB | 30 | worst 0.168 | array |
-| DNL of the macro (dnl_mismatch) | <= 0.5 LSB | 30 | worst 0.208 | dnl |
-| largest trim step (trim_step_mismatch, project row) | <= 0.15 dB | 30 | 0.14299 to 0.14705 dB | trim |
-| gain at code 63 after trim (gain63_trimmed_mismatch, project row) | 23.6 to 24.4 dB | 30 | 24.11 to 24.25 dB (σ 0.042) | trim |
-| gain at code 63 before trim (reported) | - | 30 | 23.73 to 24.84 dB (σ 0.26); trim codes 3 to 11 | trim |
-| THD at code 63 (thd_mismatch, project row) | <= -40 dBc | 10 | worst -43.93 dBc | thd |
-| input-referred offset at code 63 (offset_mismatch, reported) | - | 30 | σ 0.92 mV; mean ± 3σ -3.17 to +2.37 mV | dnl |
-| model yield on trimmed gain, DNL and trim step, 100000 dies a sample (model_yield, stretch) | - | 2 at each of tt, ss_cold, ff_hot | 99.873 to 100 % | model |
+| DNL of the macro (dnl_mismatch) | <= 0.5 LSB | 30 | worst 0.151 | dnl |
+| largest trim step (trim_step_mismatch, project row) | <= 0.15 dB | 30 | 0.14358 to 0.14650 dB | trim |
+| gain at code 63 after trim (gain63_trimmed_mismatch, project row) | 23.6 to 24.4 dB | 30 | 24.11 to 24.26 dB (σ 0.038) | trim |
+| gain at code 63 before trim (reported) | - | 30 | 23.73 to 24.86 dB (σ 0.25); trim codes 3 to 11 | trim |
+| THD at code 63 (thd_mismatch, project row) | <= -40 dBc | 10 | worst -44.73 dBc | thd |
+| input-referred offset at code 63 (offset_mismatch, reported) | - | 30 | σ 0.70 mV; mean ± 3σ -2.26 to +1.92 mV | dnl |
+| model yield on trimmed gain, DNL and trim step, 100000 dies a sample (model_yield, stretch) | - | 2 at each of tt, ss_cold, ff_hot | 99.999 to 100 % | model |
 
-The linearizer's devices take their own draws, so every sample's draws differ from run D4's (there: DNL
-worst 0.164, THD worst -46.77 dBc, offset σ 0.77 mV). The mismatch samples draw the generator model's transistors too, so the untrimmed spread includes the
+The wake path's devices take their own draws, so every sample's draws differ from run G1's (there: DNL
+worst 0.208, THD worst -43.93 dBc, offset σ 0.92 mV, trimmed gain 24.11 to 24.25 dB). The mismatch samples draw the generator model's transistors too, so the untrimmed spread includes the
 generator's own mismatch (σ 0.25 dB against 0.18 dB with the ideal source in run D3). The trim's mismatch
-run at ss_cold and ff_hot (run T3: the command of `make trim-mismatch` on the cells and benches of commit
-fc5afda, 30 samples each) gives a trimmed gain of 23.683 to 24.010 dB at ss_cold and 24.130 to 24.346 dB
-at ff_hot, with the largest step 0.1431 to 0.1477 dB. Every die meets the row, but not the aim of 0.2 dB
-inside the band (least margin 0.054 dB, listed in `signoff/pending` with its attempts and cause).
+runs at ss_cold and ff_hot (runs T5 and T7 in the table of the generator's requirement above, 30 samples each)
+give a trimmed gain of 23.653 to 24.047 dB at ss_cold and 24.087 to 24.339 dB at ff_hot, with the largest
+step 0.1428 to 0.1472 dB. Every die meets the row, but not the aim of 0.2 dB inside the band (least margin
+0.053 dB, listed in `signoff/pending` with its attempts and cause).
 
 With tg_dac simulated from its schematic instead, the bandwidth and the DNL at the five corners equalled
 the extracted figures within 0.001 MHz and 1e-6 LSB in run D2 (`signoff sim signoff/texel_gain.toml ac
@@ -297,7 +304,7 @@ gradients of 1 mV at 100 um from the centre give 0.0020 LSB (x², code 2), 0.002
 are recorded in `doc/crossings.rst` (run X3, every row met there). `doc/design_review.rst` holds the review
 table and `doc/design_notes.rst` each design failure met, with its cause and fix.
 
-Seven planted faults are caught in run D7: the stage-2 pair's W and L exchanged (fails weak_inversion), the
+Seven planted faults are caught in run D11: the stage-2 pair's W and L exchanged (fails weak_inversion), the
 32-unit group built from 31 units (two entries: it fails dnl on the transistors and model_dnl_lsb in the
 model), the iref switch's gate tied to vdd so that it never opens (fails iref_powerdown: 13.6 uA), the
 cascode-bias branch fed from a copy that its own line cascodes (fails wake_generator: the bias rests
@@ -312,10 +319,10 @@ tail current that the drawn array gives at that code and trim, and A2(I) = gm1·
 read from a sweep of the cascoded stage-2 pair over the tail current (α the cascode's current division,
 0.950 to 0.956, and g_out·R_L2 0.013 to 0.019 over the corners). A1 is stage 1's own, 2·R_L1/(R_s + 2/gm1)
 in normal mode and 2/((G_L' + g_d)(R_s + 2/gm1')) in lin mode, where the diodes carry g_d/(G_L' + g_d) of
-stage 1's signal current (0.530 to 0.535 over the corners in run D7). Its command bench `model`
+stage 1's signal current (0.530 to 0.535 over the corners in run D11). Its command bench `model`
 (`tg/model_bench.py`) simulates the extracted tg_dac on tg_trim at nine codes and every trim, stage 1 with
 tg_lin, the stage-2 pair and the buffer alone in each mode, at the corner and at the trim point, and the
-whole macro at codes 0, 1, 2, 4, 8, 16, 31, 32, 48 and 63 and trims 0, 8 and 15 in each mode. In run D7
+whole macro at codes 0, 1, 2, 4, 8, 16, 31, 32, 48 and 63 and trims 0, 8 and 15 in each mode. In run D11
 the model agrees with the transistors (tg_dac extracted, the rest schematic) within 0.00114 dB at every
 one of these points, in both modes and at every corner. In a mismatch sample the macro runs only its first
 point (code 63, default trim), because there the blocks draw other devices than the macro.
@@ -329,34 +336,35 @@ in both), and the planted 31-unit fault reruns it instead of the model bench at 
 The yield draws every die's mismatch from block runs of the bench (`tg/draws.py`): 300 instances of a
 small block in one deck, each drawing its own mismatch, solved at the corner and then at the trim point
 with the same draws. Every block is built from its cell's schematic device lines (tg_dac's unit too, not
-its extraction). Each sigma is printed with its 95 % interval; in run D7 at tt:
+its extraction). Each sigma is printed with its 95 % interval; in run D11 at tt (the wake path's devices in
+the decks' tg_bias take draws of their own, so each block draws other devices than in run D7, and every
+sigma moved within its interval):
 
 | drawn | block (300 instances) | sigma at tt | 95 % interval | over the corners |
 |---|---|---|---|---|
-| DAC unit current | tg_dac's unit (source, switch, cascode) | 0.885 % | 0.819 to 0.962 % | 0.665 to 1.206 % |
-| trim leg current | tg_trim's leg and its switch | 0.567 % | 0.525 to 0.616 % | 0.420 to 0.731 % |
-| reference, idac/iref | tg_bias's two mirrors | 1.767 % | 1.636 to 1.921 % | 1.370 to 2.456 % |
-| load segment | res_high_po 1.41 x 1 um | 2.446 % | 2.264 to 2.659 % | 2.439 to 2.463 % |
-| R_L1/R_s (from the segment) | 56 over 12 segments | 0.778 % | 0.720 to 0.846 % | 0.776 to 0.784 % |
-| R_L2 pair's ratio (from the segment) | 8 segments a side | 1.223 % | 1.132 to 1.329 % | 1.219 to 1.232 % |
-| stage-2 pair's offset | tg_stage2's pair and cascodes | 0.315 mV | 0.291 to 0.342 mV | 0.314 to 0.315 mV |
-| stage-2 pair's n (gm/I_D) | the same | 0.0013 % | 0.0012 to 0.0014 % | 0.0009 to 0.0015 % |
-| lin mode's diode g_d | tg_lin's diodes and tail | 0.186 % | 0.172 to 0.202 % | 0.143 to 0.248 % |
-| lin mode's diode share (from g_d and the segment) | - | 0.209 % | 0.194 to 0.227 % | 0.201 to 0.225 % |
-
-The share's row is printed from run D8 on (`make check` in a fresh clone of commit bd3488b, whose
-values.csv equals run D7's row for row).
+| DAC unit current | tg_dac's unit (source, switch, cascode) | 0.865 % | 0.800 to 0.940 % | 0.652 to 1.179 % |
+| trim leg current | tg_trim's leg and its switch | 0.564 % | 0.523 to 0.614 % | 0.417 to 0.729 % |
+| reference, idac/iref | tg_bias's two mirrors | 1.706 % | 1.580 to 1.855 % | 1.323 to 2.374 % |
+| load segment | res_high_po 1.41 x 1 um | 2.473 % | 2.290 to 2.689 % | 2.466 to 2.491 % |
+| R_L1/R_s (from the segment) | 56 over 12 segments | 0.787 % | 0.728 to 0.855 % | 0.784 to 0.793 % |
+| R_L2 pair's ratio (from the segment) | 8 segments a side | 1.237 % | 1.145 to 1.344 % | 1.233 to 1.246 % |
+| stage-2 pair's offset | tg_stage2's pair and cascodes | 0.330 mV | 0.306 to 0.359 mV | 0.330 to 0.331 mV |
+| stage-2 pair's n (gm/I_D) | the same | 0.0014 % | 0.0013 to 0.0015 % | 0.0010 to 0.0017 % |
+| lin mode's diode g_d | tg_lin's diodes and tail | 0.192 % | 0.178 to 0.209 % | 0.148 to 0.257 % |
+| lin mode's diode share (from g_d and the segment) | - | 0.212 % | 0.197 to 0.231 % | 0.203 to 0.229 % |
 
 The kit draws only the threshold of nfet_01v8, so n hardly moves. Each die then takes its trim code at
 the trim point as production does, and passes when its largest trim step there is at most 0.15 dB, its
 DNL at the corner within 0.5 LSB and its trimmed gain at code 63 within 23.6 to 24.4 dB (lin mode: 14.8
-dB, its own target, within 0.4 dB). Over 100000 dies a mode in run D7 (model) the yield is 100 % at every corner
-but ss_cold, where 1 die in 100000 misses the gain window in normal mode and 0.82 % in lin mode (its
-nominal trimmed gain, 14.53 dB, sits 0.13 dB from the window's edge); no die misses on DNL or trim step.
-The trimmed gain's sigma is 0.042 to 0.061 dB, most of it the trim's quantisation. Stage 1's devices, the
+dB, its own target, within 0.4 dB). Over 100000 dies a mode in run D11 (model) the yield is 100 % at every
+corner but ss_cold, where 1 die in 100000 misses the gain window in lin mode (its nominal trimmed gain, 14.67
+dB, sits 0.27 dB inside the window; 0.82 % missed in run D7, when lin mode's trim aimed at its target at
+the trim point and the nominal gain sat 0.13 dB from the edge); no die misses on DNL or trim step. The
+trimmed gain's sigma is 0.042 to 0.060 dB, most of it the trim's quantisation. Stage 1's devices, the
 buffer and tg_trim's turn and replica devices are not drawn. In a mismatch sample each block deck draws
-its own devices, so the model there describes a different die from the macro of that sample (0.016 to
-0.74 dB apart at code 63 in run D7's samples); the agreement rows are judged at the corners, where nothing is drawn.
+its own devices, so the model there describes a different die from the macro of that sample (0.13 to 0.76
+dB apart at code 63 in run D11's samples); the agreement rows are judged at the corners, where nothing is
+drawn, and in a sample the macro runs its first point alone.
 `make model-yield` draws the yield again, with any number of dies, from the blocks that the sign-off run
 keeps in each corner's folder.
 
