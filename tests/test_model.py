@@ -150,8 +150,8 @@ def test_groups_refuse_codes_that_do_not_set_them(codes):
 # ---- stage 1 ------------------------------------------------------------------------------------
 def test_stage1_follows_r_l1_and_r_s_in_normal_mode():
     stage1 = model.Stage1(A1, R_SEGMENT)
-    r_s = 3 * R_SEGMENT
-    inv_gm = 2 * 7 * R_SEGMENT / A1 - r_s
+    r_s = 2 * R_SEGMENT                                    # three chains of 6
+    inv_gm = 2 * 14 / 3 * R_SEGMENT / A1 - r_s
     assert stage1.inv_gm == pytest.approx(inv_gm, rel=1e-12)
     assert stage1.factor(0, 0, 0, 0) == pytest.approx(1, rel=1e-12)
     assert stage1.factor(0.01, 0, 0, 0) == pytest.approx(1.01, rel=1e-12)
@@ -168,8 +168,8 @@ def test_diodes_share_of_a_weak_inversion_pair():
     assert share == pytest.approx(17.5 / (17.5 + 1.3 * 25.85 / 6), rel=1e-12)
     assert share == pytest.approx(0.7576, abs=1e-4)
 
-    r_seg = 2 * 6e3 / 9                                    # R_L1' = 6 kohm: two chains of 9 a side
-    r_s = 3 * r_seg
+    r_seg = 3 * 6e3 / 9                                    # R_L1' = 6 kohm: three chains of 9 a side
+    r_s = 2 * r_seg
     inv_gm = 2 * n * u_t / 25e-6                           # stage 1's pair at 25 uA a side
     a1 = 2 / ((g_l + g_d) * (r_s + inv_gm))
     assert model.a1_lin(g_l, g_d, r_s, inv_gm) == pytest.approx(a1, rel=1e-12)
@@ -193,34 +193,41 @@ def test_stage1_refuses_loads_that_cannot_give_its_gain():
 
 # ---- loads and the trim ratio -------------------------------------------------------------------
 def test_load_errors_of_known_segments():
-    assert model.LOAD_SEGMENTS == 84
-    zero = model.load_errors(np.zeros((2, 84)))
+    n = model.LOAD_SEGMENTS
+    assert n == 118
+    zero = model.load_errors(np.zeros((2, n)))
     for e in zero:
         assert e == pytest.approx([0, 0], abs=1e-15)
-    for e in model.load_errors(np.full((2, 84), 0.01)):
+    for e in model.load_errors(np.full((2, n), 0.01)):
         assert e == pytest.approx([0.01, 0.01], rel=1e-12)
 
-    top = np.zeros((1, 84))
+    par = lambda *r: 1 / sum(1 / x for x in r)
+    r_l1, r_l1s = 14 / 3, 9 / 3                            # three chains of 14, of 9 in lin mode
+    top = np.zeros((1, n))
     top[0, :5] = 0.1                                       # R_L1 chain pa, the 5 segments next to vdd
     e_l1, e_l1s, e_s, e_l2 = model.load_errors(top)
-    par = lambda a, b: a * b / (a + b)
-    assert e_l1[0] == pytest.approx(0.5 * (par(14.5, 14) + 7) / 7 - 1, rel=1e-12)
+    assert e_l1[0] == pytest.approx(0.5 * (par(14.5, 14, 14) + r_l1) / r_l1 - 1, rel=1e-12)
     assert e_l1s[0] == 0 and e_s[0] == 0 and e_l2[0] == 0
 
-    bottom = np.zeros((1, 84))
+    bottom = np.zeros((1, n))
     bottom[0, 13] = 0.1                                    # chain pa's segment at o1p
     e_l1, e_l1s, _, _ = model.load_errors(bottom)
-    assert e_l1s[0] == pytest.approx(0.5 * (par(9.1, 9) + 4.5) / 4.5 - 1, rel=1e-12)
-    assert e_l1[0] == pytest.approx(0.5 * (par(14.1, 14) + 7) / 7 - 1, rel=1e-12)
+    assert e_l1s[0] == pytest.approx(0.5 * (par(9.1, 9, 9) + r_l1s) / r_l1s - 1, rel=1e-12)
+    assert e_l1[0] == pytest.approx(0.5 * (par(14.1, 14, 14) + r_l1) / r_l1 - 1, rel=1e-12)
 
-    r_s = np.zeros((1, 84))
-    r_s[0, 56] = 0.1                                       # R_s, chain a
+    side_n = np.zeros((1, n))
+    side_n[0, 3 * 14 + 2 * 14 + 13] = 0.1                  # chain nc's segment at o1n
+    e_l1, e_l1s, _, _ = model.load_errors(side_n)
+    assert e_l1[0] == pytest.approx(0.5 * (par(14.1, 14, 14) + r_l1) / r_l1 - 1, rel=1e-12)
+
+    r_s = np.zeros((1, n))
+    r_s[0, 84 + 6] = 0.1                                   # R_s, chain b
     e_l1, e_l1s, e_s, e_l2 = model.load_errors(r_s)
-    assert e_s[0] == pytest.approx(par(6.1, 6) / 3 - 1, rel=1e-12)
+    assert e_s[0] == pytest.approx(par(6, 6.1, 6) / 2 - 1, rel=1e-12)
     assert e_l1[0] == 0 and e_l1s[0] == 0 and e_l2[0] == 0
 
-    r_l2 = np.zeros((1, 84))
-    r_l2[0, 83] = 0.1                                      # R_L2, side n
+    r_l2 = np.zeros((1, n))
+    r_l2[0, n - 1] = 0.1                                   # R_L2, side n
     e_l1, e_l1s, e_s, e_l2 = model.load_errors(r_l2)
     assert e_l2[0] == pytest.approx(0.1 / 16, rel=1e-12)
     assert e_l1[0] == 0 and e_l1s[0] == 0 and e_s[0] == 0
@@ -246,10 +253,13 @@ def walk(segments, start, steps):
 @pytest.mark.parametrize("cell, prefix, count, start, end, switch", [
     ("cells/tg_stage1.spice", "XRL1pa", model.R_L1_SEGMENTS, "vdd", "o1p", "XMlpa"),
     ("cells/tg_stage1.spice", "XRL1pb", model.R_L1_SEGMENTS, "vdd", "o1p", "XMlpb"),
+    ("cells/tg_stage1.spice", "XRL1pc", model.R_L1_SEGMENTS, "vdd", "o1p", "XMlpc"),
     ("cells/tg_stage1.spice", "XRL1na", model.R_L1_SEGMENTS, "vdd", "o1n", "XMlna"),
     ("cells/tg_stage1.spice", "XRL1nb", model.R_L1_SEGMENTS, "vdd", "o1n", "XMlnb"),
+    ("cells/tg_stage1.spice", "XRL1nc", model.R_L1_SEGMENTS, "vdd", "o1n", "XMlnc"),
     ("cells/tg_stage1.spice", "XRsa", model.R_S_SEGMENTS, "sp", "sn", None),
     ("cells/tg_stage1.spice", "XRsb", model.R_S_SEGMENTS, "sp", "sn", None),
+    ("cells/tg_stage1.spice", "XRsc", model.R_S_SEGMENTS, "sp", "sn", None),
     ("cells/tg_stage2.spice", "XRLP", model.R_L2_SEGMENTS, "vdd", "o2p", None),
     ("cells/tg_stage2.spice", "XRLN", model.R_L2_SEGMENTS, "vdd", "o2n", None)])
 def test_segment_counts_match_the_cells(cell, prefix, count, start, end, switch):
@@ -263,6 +273,14 @@ def test_segment_counts_match_the_cells(cell, prefix, count, start, end, switch)
     if switch is not None:
         drain, _, source = devices[switch][:3]
         assert {drain, source} == {"vdd", walk(segments, "vdd", model.R_L1_SHORTED)}
+
+
+def test_chain_counts_match_the_cells():
+    devices = device_lines("cells/tg_stage1.spice")
+    chains = lambda prefix: {re.fullmatch(prefix + r"([a-z])\d+", n).group(1) for n in devices
+                             if re.fullmatch(prefix + r"[a-z]\d+", n)}
+    assert len(chains("XRL1p")) == len(chains("XRL1n")) == model.R_L1_CHAINS
+    assert len(chains("XRs")) == model.R_S_CHAINS
 
 
 def test_trim_ratio_of_unit_legs():
@@ -633,7 +651,7 @@ def test_bench_figures_of_both_modes_and_its_files(ideal_run):
 
 @pytest.mark.parametrize("short, parameter, scale", [
     ("u", "unit", 1), ("leg", "leg", 1), ("ref", "reference", 1), ("seg", "segment", 1),
-    ("rl1_rs", "segment", math.sqrt(1 / 56 + 1 / 12)), ("rl2", "segment", math.sqrt(1 / 16)),
+    ("rl1_rs", "segment", math.sqrt(1 / 84 + 1 / 18)), ("rl2", "segment", math.sqrt(1 / 16)),
     ("rl2_ratio", "segment", math.sqrt(2 / 8)), ("n", "gm_id", 1), ("gd", "gd", 1)])
 def test_bench_sigmas_of_known_draws(ideal_run, short, parameter, scale):
     got = ideal_run[0]

@@ -18,8 +18,8 @@ at stage 1's output in that mode and its source where the tail current puts it, 
 body effect. Between the swept currents each parameter is interpolated in log-log (monotone cubic).
 
 I_min is the four fixed units, I_b the binary groups; s(t) = I_tail(63, t)/I_tail(63, 8) is the trim's
-scale of every unit. A1 is stage 1's own at 10 kHz; R_L1 and R_s are 7 and 3 load segments (two chains of
-14 and of 6), G_L' and g_d stage 1's in lin mode, and 2/gm1 the rest of A1. LSB, DNL and INL are
+scale of every unit. A1 is stage 1's own at 10 kHz; R_L1 and R_s are 14/3 and 2 load segments (three chains
+of 14 and of 6), G_L' and g_d stage 1's in lin mode, and 2/gm1 the rest of A1. LSB, DNL and INL are
 tg.measure's. Input noise is
 
     S_in(f) = S_1(f)/|A1(f)|^2 + S_2(f)/|A1 A2(f)|^2 + S_buf(f)/|A1 A2 A_buf(f)|^2
@@ -28,7 +28,7 @@ with S_k each block's own output noise density, integrated from 1 kHz to 1 MHz.
 
 The yield draws each die's mismatch at the corner and at the trim point, correlated as the block runs
 show: every unit of the array (I_b moves by its units' mean), every trim leg and the two fixed stacks
-(109 units each, one draw), the reference's error on every unit, each of the 84 load segments of R_L1,
+(109 units each, one draw), the reference's error on every unit, each of the 118 load segments of R_L1,
 R_s and R_L2 (so R_L1, R_L1' and R_s move together as drawn), the stage-2 pair's offset (A2 times
 sech^2(V_os gm1/I)) and its gm/I_D (n), and in lin mode the diodes' g_d. Stage 1's devices, the buffer
 and tg_trim's turn and replica devices are not drawn. Each die's trim is picked at the trim point as
@@ -240,14 +240,16 @@ def input_noise(freq, s1, a1f, s2, a2f, s3, abuf_f, band=NOISE_BAND_HZ):
 
 
 # ---- stage 1 ------------------------------------------------------------------------------------
-# R_L1 is two chains of 14 segments a side, lin mode shorts the top 5 of each; R_s is two chains of 6
+# R_L1 is three chains of 14 segments a side, lin mode shorts the top 5 of each; R_s is three chains of 6
 # (cells/tg_stage1.spice); R_L2 is one chain of 8 a side (cells/tg_stage2.spice). tests/test_model.py
 # reads the counts in the cells.
 R_L1_SEGMENTS = 14
+R_L1_CHAINS = 3
 R_L1_SHORTED = 5
 R_S_SEGMENTS = 6
+R_S_CHAINS = 3
 R_L2_SEGMENTS = 8
-LOAD_SEGMENTS = 4 * R_L1_SEGMENTS + 2 * R_S_SEGMENTS + 2 * R_L2_SEGMENTS
+LOAD_SEGMENTS = 2 * R_L1_CHAINS * R_L1_SEGMENTS + R_S_CHAINS * R_S_SEGMENTS + 2 * R_L2_SEGMENTS
 
 
 def a1_normal(r_l1, r_s, inv_gm):
@@ -273,8 +275,8 @@ class Stage1:
         if not all(math.isfinite(x) and x > 0 for x in (a1, r_seg)):
             raise ValueError("A1 and the segment must be positive")
         self.a1, self.lin = a1, lin
-        self.r_l1 = r_seg * R_L1_SEGMENTS / 2
-        self.r_s = r_seg * R_S_SEGMENTS / 2
+        self.r_l1 = r_seg * R_L1_SEGMENTS / R_L1_CHAINS
+        self.r_s = r_seg * R_S_SEGMENTS / R_S_CHAINS
         if lin:
             if not all(x is not None and math.isfinite(x) and x > 0 for x in (g_l, g_d)):
                 raise ValueError("lin mode needs G_L' and g_d")
@@ -294,22 +296,23 @@ class Stage1:
 
 
 def load_errors(segments):
-    """(e_L1, e_L1', e_s, e_L2) of dies from their drawn segments' relative errors, (dies, 84): four
-    chains of R_L1 (pa, pb, na, nb, each from vdd down), R_s's two chains, then R_L2's two sides; e_L1,
-    e_L1' and e_L2 are of the two sides' mean."""
+    """(e_L1, e_L1', e_s, e_L2) of dies from their drawn segments' relative errors, (dies, LOAD_SEGMENTS):
+    R_L1's chains of side p (pa, pb, pc, each from vdd down), then side n's, R_s's chains, then R_L2's
+    two sides; e_L1, e_L1' and e_L2 are of the two sides' mean."""
     d = 1 + np.asarray(segments, dtype=float)
-    n1, k, ns, n2 = R_L1_SEGMENTS, R_L1_SHORTED, R_S_SEGMENTS, R_L2_SEGMENTS
-    chains = [d[:, j * n1:(j + 1) * n1] for j in range(4)]
-    par = lambda a, b: a * b / (a + b)
-    full = [c.sum(axis=1) for c in chains]
-    low = [c[:, k:].sum(axis=1) for c in chains]
-    s = d[:, 4 * n1:4 * n1 + 2 * ns]
-    r2 = d[:, 4 * n1 + 2 * ns:]
-    r_s = par(s[:, :ns].sum(axis=1), s[:, ns:].sum(axis=1))
-    e_l1 = 0.5 * (par(full[0], full[1]) + par(full[2], full[3])) / (n1 / 2) - 1
-    e_l1s = 0.5 * (par(low[0], low[1]) + par(low[2], low[3])) / ((n1 - k) / 2) - 1
+    n1, c1, k, ns, cs, n2 = (R_L1_SEGMENTS, R_L1_CHAINS, R_L1_SHORTED, R_S_SEGMENTS, R_S_CHAINS,
+                             R_L2_SEGMENTS)
+    par = lambda rs: 1 / sum(1 / r for r in rs)
+    chain = lambda j, start=0: d[:, j * n1 + start:(j + 1) * n1].sum(axis=1)
+    full = [par([chain(side * c1 + j) for j in range(c1)]) for side in (0, 1)]
+    low = [par([chain(side * c1 + j, k) for j in range(c1)]) for side in (0, 1)]
+    s = d[:, 2 * c1 * n1:2 * c1 * n1 + cs * ns]
+    r2 = d[:, 2 * c1 * n1 + cs * ns:]
+    r_s = par([s[:, j * ns:(j + 1) * ns].sum(axis=1) for j in range(cs)])
+    e_l1 = 0.5 * (full[0] + full[1]) / (n1 / c1) - 1
+    e_l1s = 0.5 * (low[0] + low[1]) / ((n1 - k) / c1) - 1
     e_l2 = 0.5 * (r2[:, :n2].sum(axis=1) + r2[:, n2:].sum(axis=1)) / n2 - 1
-    return e_l1, e_l1s, r_s / (ns / 2) - 1, e_l2
+    return e_l1, e_l1s, r_s / (ns / cs) - 1, e_l2
 
 
 # ---- the trim ratio -----------------------------------------------------------------------------

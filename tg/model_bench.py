@@ -612,8 +612,8 @@ def mode_figures(blocks, mode, st, dies, seed):
 
 def sigma_figures(st, share):
     """The sigma of every drawn parameter at the corner with its 95 % interval, in % (the offset in mV).
-    R_L1/R_s, R_L2's mean and the R_L2 pair's ratio follow from the segment's: R_L1 is 56 segments in
-    all (two sides of two chains of 14), R_s 12, R_L2 8 a side; the diodes' share (relative) from g_d's
+    R_L1/R_s, R_L2's mean and the R_L2 pair's ratio follow from the segment's: R_L1 is 84 segments in
+    all (two sides of three chains of 14), R_s 18, R_L2 8 a side; the diodes' share (relative) from g_d's
     and the segment's."""
     out = {}
     names = {"u": "unit", "leg": "leg", "ref": "reference", "seg": "segment", "n": "gm_id", "gd": "gd"}
@@ -621,16 +621,16 @@ def sigma_figures(st, share):
         x = st[key]
         out.update({"sigma_%s_pct" % short: 100 * x["sigma"], "sigma_%s_lo_pct" % short: 100 * x["low"],
                     "sigma_%s_hi_pct" % short: 100 * x["high"]})
-    n1 = 4 * model.R_L1_SEGMENTS
-    ns = 2 * model.R_S_SEGMENTS
+    n1 = 2 * model.R_L1_CHAINS * model.R_L1_SEGMENTS
+    ns = model.R_S_CHAINS * model.R_S_SEGMENTS
     n2 = model.R_L2_SEGMENTS
     for short, k in (("rl1_rs", math.sqrt(1 / n1 + 1 / ns)), ("rl2", math.sqrt(1 / (2 * n2))),
                      ("rl2_ratio", math.sqrt(2 / n2))):
         for q in ("", "lo_", "hi_"):
             out["sigma_%s_%spct" % (short, q)] = k * out["sigma_seg_%spct" % q]
     # the diodes' share s = g_d/(g_d + G_L') a side moves by (1 - s) of g_d's and R_L1''s errors; R_L1' is
-    # 36 segments in all
-    n1s = 4 * (model.R_L1_SEGMENTS - model.R_L1_SHORTED)
+    # 54 segments in all
+    n1s = 2 * model.R_L1_CHAINS * (model.R_L1_SEGMENTS - model.R_L1_SHORTED)
     for q in ("", "lo_", "hi_"):
         out["sigma_share_%spct" % q] = (1 - share) * math.hypot(out["sigma_gd_%spct" % q],
                                                                 out["sigma_seg_%spct" % q] / math.sqrt(n1s))
