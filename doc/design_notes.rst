@@ -576,6 +576,25 @@ Fix: a diode current of 17.5 uA (a tail of 7 units), R_L1' 9 of 14 segments, dio
 um² for flicker): 18.85, 17.55 and 19.47 uVrms, 19.41 and 19.51 at ss_hot_low and ff_hot_low (run D5).
 Doubling the diodes' width alone gave 22.9 to 23.7 uVrms (run L1).
 
+**Lin mode's input noise exceeded 20 uVrms at 85 C with typical or high resistors.** Symptom: 20.65
+uVrms at tt and 21.70 uVrms at ss with resistors and capacitors high, both at 1.62 V and 85 C, against
+19.50 uVrms at ff_hot_low; normal mode gave 15.16 and 15.99 uVrms there (run N1: ``signoff sim
+signoff/texel_gain.toml noise --corner tt,ss_cold --at temp=85 --at vdd=1.62 --at lin=0,1`` on commit
+8de8921, schematic with tg_dac extracted). Cause: every current is the PTAT voltage across res_high_po, so
+at a given temperature higher resistors lower the currents and gm while the loads' and R_s's thermal noise
+rises, and stage 1's input noise goes as the square root of the resistance. Every hot corner of the
+sign-off paired 85 C with low resistors. In lin mode at tt, 85 C and 1.62 V, stage 1 gave 69 % of the
+noise power (R_L1' 29 %, R_s 20 %, the sinks 13 %, the pair 6 %), the diodes 7 %, stage 2 17 % and the
+buffer 5 % (the same deck with ngspice's noise contributions). Fix: stage 1 and tg_lin run at 1.5 times
+the current on two thirds of the impedance. R_L1 and R_s are three chains instead of two, and the pair,
+the sinks, the lin-mode sinks, the diodes and their tail are 1.5 times as wide, which keeps A1, o1's common
+mode and the diodes' share and takes a third off stage 1's noise power. Run N2 (the same command on
+commit 3f54a66) gives 18.12 and 18.99 uVrms in lin mode and 12.60 and 13.28 uVrms in normal mode. The
+sinks' fingers are 13.44 um wide because at 13.5 um the narrow-width effect gave them 0.45 % more current,
+which raised the gain at code 63 by 0.02 dB and moved the nominal trim code at ss_cold from 8 to 7. The
+change costs 0.14 mW in normal mode and 0.22 mW in lin mode at tt. It also adds 1270 um² of gate on vbn,
+which iref charges at a wake, so the startup bench's wake at ss_cold rose from 4.89 to 5.37 us.
+
 **Lin mode misses -40 dBc at 600 mVpp at ss_cold, and -45 dBc at 400 mVpp there.** Symptom: -33.84 and
 -43.27 dBc at ss_cold, -39.61 dBc at 600 mVpp at tt (run D5); the hot corners give -43.3 to -43.8 and -51.3
 to -51.8 dBc. Cause: holding o1's common mode fixes (I1' + I_d)·R_L1' = I1·R_L1 = V1, 0.21 V at ss_cold. The
