@@ -27,7 +27,9 @@ The array (tg_dac) is simulated from its C-only extraction, as in the macro's co
 other block from its schematic (transistors with junction areas and estimated wire capacitance). The run is
 ``make crossings`` at commit 820f7ac on 2026-12-23 (run X3), which draws the array and then runs ``signoff
 sim -j 2 crossings/texel_gain.toml ac trim thd noise power dnl function codestep --corner <the five
-crossings> --samples 0``. The mismatch rows were not run at the crossings. Power, function_typical,
+crossings> --samples 0``. The run is of normal mode only. Commit 820f7ac predates the linearizer (lin = 1), which has not been run at
+the crossings, and the later changes to the bias input and to stage 1. The mismatch rows were not run at the
+crossings. Power, function_typical,
 powerdown_current and iref_pd_ua are held to their limits at one corner only, so their figures here are for
 reference. The last seven rows are the project's own rows of ``signoff/texel_gain.toml``, read from the
 benches' logs, since this configuration does not judge them.

@@ -8,7 +8,8 @@ of the plan, cases 1 and 2 from the second, DR-11 to DR-16 from the review of th
 under mismatch, the array split out and drawn, the model), DR-17 to DR-31 from the review of the built
 macro and of the plan's later parts, DR-32 to DR-44 from the fourth review (the bias input, the supply
 term, the drawing's own checks) and from its reading of the later work, DR-45 to DR-51 and DR-54 from the
-fifth review (the bias input, the linearizer mode and the model as built, and the generator's allowance).
+fifth review (the bias input, the linearizer mode and the model as built, and the generator's allowance), DR-57 from lin mode's noise hot
+with typical and high resistors.
 DR-24 to DR-26, DR-31, DR-44 and the fifth review's findings on the second channel (DR-52, DR-53, DR-55,
 DR-56) concern parts not built yet; each stands in ``signoff/pending`` until it is. Severity: high where a
 binding row or a check fails, medium where a figure is misread or a margin is gone, low where the fault is
@@ -17,7 +18,8 @@ one of form.
 Figures come from run D4, ``signoff run`` on both configurations at commit fc5afda on 2026-12-23, unless a
 row names another run (run D5 is ``make check`` in a fresh clone of commit 5ab2e70, the linearizer mode,
 run D7 the same of commit 8ac1ac3, the model of both modes, runs G1, D10 and D11 ``bash .ci/run`` in fresh
-clones of commits 2758acc, 346368c and 1543458 on one machine; runs B1, K1, L1, P1, P2, S1, T2 to T8, W1 and W2 are described in ``doc/design_notes.rst`` and the README); rows DR-1 to DR-31 kept their run D3 figures where D4 does not judge them. The macro is simulated
+clones of commits 2758acc, 346368c and 1543458 on one machine, runs G2 and D12 the same of commits 2758acc
+and 6c3e5d6 on another; runs B1, K1, L1, N1, N2, P1, P2, S1, T2 to T9, W1 and W2 are described in ``doc/design_notes.rst`` and the README); rows DR-1 to DR-31 kept their run D3 figures where D4 does not judge them. The macro is simulated
 with tg_dac extracted from its layout (C only), every other block from its schematic (transistors with
 junction areas and estimated wire capacitance) and iref from the transistor generator model. Corners: tt,
 ss_cold, ff_hot and the project's ss_hot_low and ff_hot_low (ss or ff, resistors low, 1.62 V, 85 C).
@@ -314,25 +316,25 @@ Figures that no row judges are read from that run's bench logs.
      - medium
      - none in this topology; both rows stand in signoff/pending with four attempts; the next attempt carries o1's DC in a current source so that R_L1' can grow, its noise shown first
      - rows thd400_lin, thd600_lin (run D10); pending rows texel_gain:spec:thd400_lin and thd600_lin
-     - 600 mVpp: -33.84 dBc at ss_cold, -39.61 at tt; 400 mVpp: -43.27 dBc at ss_cold
+     - 600 mVpp: -33.86 dBc at ss_cold, -39.61 at tt; 400 mVpp: -43.29 dBc at ss_cold (run D12; -33.84 and -43.27 in run D10)
    * - DR-46
      - ss_cold: idac climbs at 0.38 V/us after pd falls, vgn and vgc leave 0 V only at 5.2 us, the tail is within 1 % at 6.8 us
      - medium
      - at tg_bias's idac copy a copy of about four units charges idac through a switch that a current comparator on idac (a finger of the copy's PMOS against seven trim-leg units) opens 32 mV or more under idac's settled value, and in power-down; the aim of 3 us is not reached and stands in signoff/pending (wake_aim) with its attempts
      - startup (rows powerup, wake_generator, stretch row wake_aim), function (row wake), power (ipd_ua); run D10
-     - wake (startup) 4.89 us at ss_cold against 6.82 to 6.84 us before (aim 3 us missed); row wake 3.37 to 4.85 us against 4.60 to 6.80; power-up 4.57 to 4.63 us; power-down current 0.041 uA at ff_hot (run D11)
+     - wake (startup) 5.37 us at ss_cold, 4.89 us in run D11 before stage 1 at 1.5 times the current, 6.82 to 6.84 us before the wake path (aim 3 us missed); row wake 3.69 to 5.30 us; power-up 5.00 to 5.05 us; power-down current 0.042 uA at ff_hot (run D12)
    * - DR-47
      - lin mode trimmed to 14.8 dB at 1.8 V, 27 C lands at 14.53 dB at ss_cold and 14.82 dB at ff_hot; the model's lin-mode yield at ss_cold is 99.18 %
      - medium
      - lin mode's trim aims code 63 0.12 dB above its target at the trim point (LIN_TRIM_CENTRE_DB), the centre of its drift, -0.26 to +0.01 dB
      - trim (row gain63_trimmed_lin), model (row model_yield_lin); run D10
-     - lin mode's trimmed gain 14.93 / 14.67 / 14.96 / 14.87 / 14.81 dB at tt, ss_cold, ff_hot, ss_hot_low, ff_hot_low; model yield in lin mode 99.999 % at ss_cold, 100 % elsewhere (run D11)
+     - lin mode's trimmed gain 14.93 / 14.66 / 14.96 / 14.87 / 14.81 dB at tt, ss_cold, ff_hot, ss_hot_low, ff_hot_low; model yield in lin mode 100 % at every corner (run D12)
    * - DR-48
      - normal mode at ss_cold: 7.49 MHz (11.13 before tg_lin), the off diodes' gates on o1
      - medium
      - decided with the signal path drawn: the extracted bandwidth must keep 1 MHz of margin, else the diodes shrink or leave o1 in normal mode; not built
      - row bandwidth (run D10)
-     - 7.49 MHz at ss_cold in normal mode, schematic with tg_dac extracted (run D11)
+     - 8.72 MHz at ss_cold in normal mode, schematic with tg_dac extracted (run D12; 7.49 MHz in run D11)
    * - DR-49
      - a plain two-mirror distribution loses 3.1 % of iref from 1.8 to 1.62 V; the requirement stated only compliance and output resistance
      - medium
@@ -350,10 +352,16 @@ Figures that no row judges are read from that run's bench logs.
      - medium
      - the law bench judges model_dnl_lsb, so the 31-unit fault reruns 37 s a corner instead of the model bench; a mismatch sample's model bench runs the macro's first point alone; the yield evaluates each curve once on one BLAS thread; the macro's operating points take gmin steps of up to 20 with 35 iterations each; the source bench's operating points come from its ac analyses
      - CI of commit 2758acc (run G1) and of the final commit (run D10) on the same machine; run P1 (values.csv against run G0 row for row)
-     - G1 (2758acc): 27 min 30 s, 129.0 CPU-minutes; D10 (346368c): 18 min 7 s, 107.3 CPU-minutes (0.83 times); D11 (1543458, the same work): 21 min 56 s, 127.7 CPU-minutes, the machine slower under load; the aim of 0.8 times is not shown met
+     - G1 (2758acc): 27 min 30 s, 129.0 CPU-minutes; D10 (346368c): 18 min 7 s, 107.3 CPU-minutes (0.83 times); D11 (1543458, the same work): 21 min 56 s, 127.7 CPU-minutes, the machine slower under load; the aim of 0.8 times is not shown met; on another machine G2 (2758acc) 75 min 4 s, 378.9 CPU-minutes, and D12 (6c3e5d6) 50 min 14 s, 306.5 CPU-minutes (0.67 and 0.81 times)
    * - DR-54
      - DR-49's 0.9 % and the output-resistance limit together would put the 30-die trim run near 24.45 and 23.58 dB
      - high
      - one allowance for the generator's output resistance and own stability, ±0.85 %, from the least margin of 60 dies (runs T5 and T7) beyond the bench model's own move; the trim's mismatch run repeated with the model moved 0.45 % further at both temperature extremes
      - runs T5, T6, T7, T8 (make trim-mismatch, with PTAT_MOVE=0.0045 for T6 and T8)
      - with the model moved 0.45 %: 23.623 to 23.998 dB at ss_cold and 24.144 to 24.360 dB at ff_hot over 30 dies (run T8); 23.601 to 23.932 and 24.136 to 24.389 dB (run T6)
+   * - DR-57
+     - lin mode, 1.62 V, 85 C, tt and ss with high resistors: 20.65 and 21.70 uVrms
+     - high
+     - stage 1 and tg_lin at 1.5 times the current on two thirds of the impedance
+     - rows input_noise_hot, input_noise_lin_hot (run D12)
+     - 18.12 and 18.99 uVrms

@@ -3,7 +3,7 @@
 Texel-Gain is a 6-bit programmable-gain amplifier macro for the ADC input of a mixed-signal microcontroller,
 on SKY130 (sky130A, 1.8 V devices). Its differential gain is linear in magnitude with the code,
 (code + 4)/67 of the gain at code 63, which is 24 dB after a production trim, and its input noise is about
-14 uVrms from 1 kHz to 1 MHz. The gain law comes from a weak-inversion pair whose tail current is set by a
+11.5 uVrms from 1 kHz to 1 MHz. The gain law comes from a weak-inversion pair whose tail current is set by a
 current-steering DAC, I_tail = (code + 4)·I_u, with I_u derived from the chip's PTAT reference. In weak
 inversion gm = I/(n·U_T), and the loads are the same resistor as the PTAT generator's, so U_T and the sheet
 resistance cancel and a 4-bit geometric trim takes out n's spread and the die's mismatch.
@@ -54,18 +54,18 @@ g1 g0 t3 t2 t1 t0 lin`.
 ## Modes
 
 With lin = 0 the macro is the amplifier described above. With lin = 1, tg_lin puts a diode-connected NMOS
-pair on stage 1's outputs o1p and o1n, their sources joined on a cascoded copy of 7 units (2·I_d, 35 uA at
+pair on stage 1's outputs o1p and o1n, their sources joined on a cascoded copy of 10.5 units (2·I_d, 52.5 uA at
 27 C) of tg_bias's untrimmed PTAT reference. The pair is drawn like the stage-2 pair (L 0.18, body at vss,
 weak inversion), so its 2·n·U_T·atanh predistorts the pair's tanh: stage 2's output follows the diodes'
 current, and the resistor's share of stage 1's signal current keeps part of the third order. To hold o1's
-common mode, and with it the tail's and the DAC's headroom, lin mode shorts 5 of R_L1's 14 segments, and
-stage 1 runs on 20 units instead of 15 for its own linear range: (I1' + I_d)·R_L1' = I1·R_L1 within 1 %.
-In run D11 (the Results below; schematic with tg_dac extracted) the gain at code 63 after lin mode's own
-trim is lower, 14.67 to 14.96 dB over the corners. Lin mode has its own production trim code, picked as normal
+common mode, and with it the tail's and the DAC's headroom, lin mode shorts 5 of the 14 segments of each
+of R_L1's chains, and stage 1 runs on 30 units instead of 22.5 for its own linear range: (I1' + I_d)·R_L1' =
+I1·R_L1 within 1 %. In run D12 (the Results below; schematic with tg_dac extracted) the gain at code 63
+after lin mode's own trim is lower, 14.66 to 14.96 dB over the corners. Lin mode has its own production trim code, picked as normal
 mode's is: code 63 is aimed at 14.92 dB at 1.8 V and 27 C, 0.12 dB above the mode's target of 14.8 dB, the
 centre of its drift from the trim point to the corners (-0.26 to +0.01 dB, design notes). The
 microcontroller stores one code per mode. The gain law, (code + 4)/67, is the same. A mode change settles
-to 1 % within 2.6 to 2.8 us, and lin mode draws 1.01 mW at tt against 0.85 mW (same run).
+to 1 % within 2.8 to 3.4 us, and lin mode draws 1.22 mW at tt against 0.99 mW (same run).
 
 
 iref enters through a low-drop switch (20 mV at ss_cold) into a wide-swing cascoded diode, so the pin sits
@@ -105,9 +105,11 @@ window (`make trim-mismatch PTAT_MOVE=0.0045`, schematic with the extracted arra
 | T6 | 823b875 | moved 0.45 % | 23.601 to 23.932 | 24.136 to 24.389 |
 | T7 | 25512da (with the wake path) | as built | 23.674 to 24.047 | 24.094 to 24.310 |
 | T8 | 25512da | moved 0.45 % | 23.623 to 23.998 | 24.144 to 24.360 |
+| T9 | 3f54a66 (stage 1 at 1.5 times the current) | as built | 23.682 to 24.011 | 24.151 to 24.323 |
 
 The largest trim step in T7 and T8 is 0.1433 to 0.1467 dB; at the corners themselves the two commits give
-the same trimmed gain within 1e-6 dB.
+the same trimmed gain within 1e-6 dB. Run T9 is T7's command on stage 1 at 1.5 times the current, with the
+same largest step; the moved model was not run on it.
 
 The gain's temperature behaviour assumes that the chip's generator makes its PTAT current as ΔVBE across a
 res_high_po resistor 1.41 um wide drawn as one segment of 22.13 um, as the bench model does. The loads are
@@ -157,12 +159,11 @@ coloured from what the GDS holds, and marks any site where it differs from the t
 
 ## Results
 
-Every figure comes from run D11: `bash .ci/run` (which calls `make check`) in a fresh clone of commit
-1543458 on 2026-12-24, unless a line names another run. Against run G1 (the same of commit 2758acc on the
-same machine) the wake path moved the wake, power-up, power and power-down rows, lin mode's new trim target
-its trimmed gains and model yield, and the wake path's devices, which draw their own mismatch, every
-mismatch sample's draws; the operating points' new gmin steps moved 16 other figures in their last digits
-(design notes). tg_dac.toml ends SIGNOFF PASS; texel_gain.toml ends SIGNOFF OPEN, its only
+Every figure comes from run D12: `bash .ci/run` (which calls `make check`) in a fresh clone of commit
+6c3e5d6 on 2026-12-24, unless a line names another run. Against run D11 (the same of commit 1543458),
+stage 1 and tg_lin at 1.5 times the current on two thirds of the impedance lowered the input noise, raised
+the bandwidth, the power and the times of wake, power-up and mode change, and gave stage 1's and tg_lin's
+devices new draws in the mismatch samples; the gains moved by at most 0.01 dB (design notes). tg_dac.toml ends SIGNOFF PASS; texel_gain.toml ends SIGNOFF OPEN, its only
 failures the lin-mode rows thd400_lin and thd600_lin, which stand in `signoff/pending` with their attempts
 (as do the stretch rows codestep_glitch and wake_aim). In the macro, tg_dac is simulated from its extracted layout (C only)
 and every other block from its schematic (transistors with junction areas and estimated wire capacitance).
@@ -173,52 +174,53 @@ then the gain is measured at the corner.
 
 | row | limit | tt | ss_cold | ff_hot | ss_hot_low | ff_hot_low | bench |
 |---|---|---|---|---|---|---|---|
-| gain at code 63 after trim | 23.6 to 24.4 dB | 24.23 | 23.91 | 24.28 | 23.96 | 24.00 | trim |
-| gain at code 63 before trim (reported) | - | 24.23 | 23.91 | 24.28 | 24.10 | 24.00 | trim |
+| gain at code 63 after trim | 23.6 to 24.4 dB | 24.23 | 23.92 | 24.28 | 23.97 | 24.00 | trim |
+| gain at code 63 before trim (reported) | - | 24.23 | 23.92 | 24.28 | 24.11 | 24.00 | trim |
 | gain range, code 0 to 63 | >= 22 dB | 23.87 | 23.73 | 23.89 | 23.86 | 23.87 | ac |
 | DNL | <= 0.5 LSB | 0.063 | 0.078 | 0.063 | 0.064 | 0.064 | dnl |
-| input noise, 1 kHz to 1 MHz, code 63 | <= 20 uVrms | 13.76 | 12.76 | 14.19 | 14.07 | 14.23 | noise |
+| input noise, 1 kHz to 1 MHz, code 63 | <= 20 uVrms | 11.45 | 10.62 | 11.80 | 11.71 | 11.85 | noise |
+| the same at 1.62 V and 85 C, tt and ss with high resistors (project row input_noise_hot) | <= 20 uVrms | 12.60 | 13.28 | | | | noise |
 | THD, code 63, 200 mVpp, 100 kHz (worse of trim 8 and 0) | <= -40 dBc | -49.18 | -44.92 | -52.29 | -52.09 | -52.15 | thd |
-| -3 dB bandwidth, code 63, 2 pF | >= 5 MHz | 8.51 | 7.49 | 9.84 | 9.46 | 9.58 | ac |
-| supply power, code 63 | <= 1.6 mW (tt) | 0.855 | | | | | power |
+| -3 dB bandwidth, code 63, 2 pF | >= 5 MHz | 9.98 | 8.72 | 11.63 | 11.00 | 11.27 | ac |
+| supply power, code 63 | <= 1.6 mW (tt) | 0.991 | | | | | power |
 | gm/ID at code 63 over code 0 | >= 0.9 | 0.941 | 0.926 | 0.944 | 0.939 | 0.943 | ac |
 | the same at trim 15 (project row) | >= 0.9 | 0.938 | 0.923 | 0.942 | 0.937 | 0.941 | ac |
 | largest trim step at code 32 | <= 0.15 dB | 0.1442 | 0.1443 | 0.1439 | 0.1439 | 0.1439 | trim |
 | trim down, code 0 against 8 | >= 12 % | 12.40 | 12.41 | 12.38 | 12.37 | 12.38 | trim |
 | trim up, code 15 against 8 | >= 12 % | 12.26 | 12.27 | 12.23 | 12.23 | 12.23 | trim |
 | whole macro, gain at code 63 (transient) | 23 to 25 dB (tt) | 24.16 | | | | | function |
-| whole macro, worst law error, codes 0/21/42/63 | <= 1.0 dB | 0.59 | 0.72 | 0.58 | 0.61 | 0.60 | function |
-| wake from power-down | <= 10 us | 4.07 | 4.85 | 3.37 | 3.64 | 3.49 | function |
-| power-down current, settled (stretch) | <= 1 uA (ff_hot) | | | 0.041 | | | power |
-| least V_DS - V_dsat of sinks and cascodes (project row) | >= 50 mV | 81.4 | 65.7 | 67.7 | 73.7 | 68.7 | ac |
-| V_DS of a stage-2 pair device, code 63 (project row) | >= 0.12 V | 0.203 | 0.164 | 0.238 | 0.229 | 0.231 | ac |
+| whole macro, worst law error, codes 0/21/42/63 | <= 1.0 dB | 0.59 | 0.72 | 0.59 | 0.61 | 0.60 | function |
+| wake from power-down | <= 10 us | 4.39 | 5.30 | 3.69 | 3.95 | 3.79 | function |
+| power-down current, settled (stretch) | <= 1 uA (ff_hot) | | | 0.042 | | | power |
+| least V_DS - V_dsat of sinks and cascodes (project row) | >= 50 mV | 81.4 | 65.7 | 67.7 | 73.4 | 68.7 | ac |
+| V_DS of a stage-2 pair device, code 63 (project row) | >= 0.12 V | 0.203 | 0.164 | 0.237 | 0.230 | 0.230 | ac |
 | vdd - V(iref) (project row iref_margin) | >= 0.8 V | 1.103 | 0.895 | 1.289 | 0.886 | 0.926 | ac |
 | the generator's share of the gain's drift from the trim point (project row iref_source_shift) | -0.1 to 0.1 dB | 0 | -0.062 | 0.047 | -0.019 | -0.017 | source |
 | tail current at code 63, 1.62 V against 1.8 V (project row) | -0.2 to 0.2 % (tt) | -0.139 | | | | | source |
 | tail current at code 63, 1.98 V against 1.8 V (project row) | -0.2 to 0.2 % (tt) | 0.123 | | | | | source |
-| worst settling of five code steps to 0.1 % (project row) | <= 0.5 us | 0.195 | 0.233 | 0.193 | 0.176 | 0.172 | codestep |
-| worst error during a code step over the step (stretch, aim 3) | - | 8.8 | 6.2 | 9.3 | 4.4 | 6.5 | codestep |
+| worst settling of five code steps to 0.1 % (project row) | <= 0.5 us | 0.194 | 0.233 | 0.192 | 0.171 | 0.172 | codestep |
+| worst error during a code step over the step (stretch, aim 3) | - | 8.9 | 6.3 | 9.5 | 4.5 | 6.6 | codestep |
 | model against transistors, gain at code 63 | <= 0.25 dB | 0.0007 | 0.0006 | 0.0008 | 0.0008 | 0.0008 | model |
 | the same in lin mode (project row) | <= 0.25 dB | 0.0007 | 0.0006 | 0.0008 | 0.0009 | 0.0008 | model |
 | model against transistors, worst of ten codes and trims 0, 8, 15, both modes (project row; aim 0.1 dB) | <= 0.25 dB | 0.0008 | 0.0007 | 0.0009 | 0.0011 | 0.0010 | model |
 | model's DNL (project row) | <= 0.5 LSB | 0.063 | 0.078 | 0.062 | 0.064 | 0.064 | model |
-| INL against the best line (stretch, model) | <= 1 LSB | 0.574 | 0.697 | 0.577 | 0.568 | 0.587 | model |
+| INL against the best line (stretch, model) | <= 1 LSB | 0.574 | 0.696 | 0.577 | 0.568 | 0.588 | model |
 | model yield, 100000 dies, normal mode (reported) | - | 100 | 100 | 100 | 100 | 100 | model |
-| model yield, 100000 dies, lin mode (reported) | - | 100 | 99.999 | 100 | 100 | 100 | model |
+| model yield, 100000 dies, lin mode (reported) | - | 100 | 100 | 100 | 100 | 100 | model |
 
 Rows judged with the generator's supply 50 mV below and above vdd (ptat_dsup -0.05 and +0.05 V):
 
 | row | limit | corner | -50 mV | +50 mV | bench |
 |---|---|---|---|---|---|
 | current into iref with pd high (iref_powerdown) | <= 1 uA | ff_hot | 0.00086 | 0.00094 | power |
-| power-up: tail current within 1 % of its operating point after a 1 us supply ramp (powerup) | <= 10 us | ss_cold | 4.63 | 4.57 | startup |
-| wake: the same after pd falls (wake_generator) | <= 10 us | ss_cold | 4.89 | 4.89 | startup |
-| the same against its aim (wake_aim, stretch) | <= 3 us | ss_cold | 4.89 | 4.89 | startup |
+| power-up: tail current within 1 % of its operating point after a 1 us supply ramp (powerup) | <= 10 us | ss_cold | 5.05 | 5.00 | startup |
+| wake: the same after pd falls (wake_generator) | <= 10 us | ss_cold | 5.37 | 5.32 | startup |
+| the same against its aim (wake_aim, stretch) | <= 3 us | ss_cold | 5.37 | 5.32 | startup |
 
 The power-down current is averaged over 40 us from the power-down operating point, which the transient
 after a pd edge reaches within about 0.3 ms (at ff_hot 36.4 nA averaged over 300 to 400 us after the edge
-against 36.1 nA at the operating point, design notes, before the linearizer); it reads 41 nA at ff_hot in
-run D11 (38 nA before the wake path, whose comparator and switch leak the rest) and moved by less than
+against 36.1 nA at the operating point, design notes, before the linearizer); it reads 42 nA at ff_hot in
+run D12 (38 nA before the wake path, whose comparator and switch leak the rest) and moved by less than
 0.01 % over the window in run D7.
 
 The supply term of the DAC current is -0.139 % at 1.62 V and +0.123 % at 1.98 V at tt (-0.13 to -0.20 %
@@ -226,7 +228,7 @@ and +0.10 to +0.18 % at the other corners' processes and temperatures), against 
 the copies were cascoded.
 
 The code steps are 31 to 32, 32 to 31, 62 to 63, 63 to 0 and 0 to 63 with 3 mV DC at the input. The large
-steps settle without overshoot; the steps of one LSB at the major carry first err by 4.4 to 9.3 times
+steps settle without overshoot; the steps of one LSB at the major carry first err by 4.5 to 9.5 times
 their size, above the aim of 3 (listed in `signoff/pending`), because each bit's dump line switches one
 inverter delay after its select line and a unit's internal node swings about 0.8 V between the two states. Before the array was redrawn (run K1 in `doc/design_notes.rst`) the worst settling was 0.41 to
 0.64 us and the worst error 25.7 to 28.9 times the step.
@@ -238,22 +240,23 @@ reported beside them.
 
 | row (lin mode unless named) | limit | tt | ss_cold | ff_hot | ss_hot_low | ff_hot_low | bench |
 |---|---|---|---|---|---|---|---|
-| gain at code 63 after lin mode's trim (reported) | - | 14.93 | 14.67 | 14.96 | 14.87 | 14.81 | trim |
+| gain at code 63 after lin mode's trim (reported) | - | 14.93 | 14.66 | 14.96 | 14.87 | 14.81 | trim |
 | gain range, code 0 to 63 | >= 22 dB | 23.87 | 23.73 | 23.89 | 23.86 | 23.87 | ac |
-| DNL | <= 0.5 LSB | 0.063 | 0.078 | 0.062 | 0.064 | 0.064 | dnl |
-| input noise, 1 kHz to 1 MHz, code 63 | <= 20 uVrms | 18.85 | 17.55 | 19.46 | 19.41 | 19.50 | noise |
-| THD, code 63, 200 mVpp (worse of trim 8 and 0) | <= -40 dBc | -58.17 | -53.98 | -61.71 | -61.30 | -61.49 | thd |
-| THD, code 63, 400 mVpp | <= -45 dBc | -48.01 | -43.27 | -51.78 | -51.35 | -51.55 | swing |
+| DNL | <= 0.5 LSB | 0.063 | 0.078 | 0.062 | 0.063 | 0.064 | dnl |
+| input noise, 1 kHz to 1 MHz, code 63 | <= 20 uVrms | 16.55 | 15.43 | 17.11 | 17.11 | 17.16 | noise |
+| the same at 1.62 V and 85 C, tt and ss with high resistors (project row input_noise_lin_hot) | <= 20 uVrms | 18.12 | 18.99 | | | | noise |
+| THD, code 63, 200 mVpp (worse of trim 8 and 0) | <= -40 dBc | -58.17 | -54.00 | -61.69 | -61.31 | -61.48 | thd |
+| THD, code 63, 400 mVpp | <= -45 dBc | -48.01 | -43.29 | -51.77 | -51.35 | -51.53 | swing |
 | THD, code 63, 400 mVpp, normal mode (reported) | - | -39.19 | -34.71 | -42.39 | -42.19 | -42.25 | swing |
-| THD, code 63, 600 mVpp | <= -40 dBc | -39.61 | -33.84 | -43.76 | -43.33 | -43.51 | swing |
+| THD, code 63, 600 mVpp | <= -40 dBc | -39.61 | -33.86 | -43.74 | -43.34 | -43.49 | swing |
 | THD, code 63, 600 mVpp, normal mode (reported) | - | -31.85 | -27.25 | -35.13 | -34.92 | -34.98 | swing |
-| -3 dB bandwidth, code 63, 2 pF | >= 5 MHz | 19.91 | 17.03 | 23.50 | 21.81 | 22.62 | ac |
-| least V_DS - V_dsat of sinks and cascodes | >= 50 mV | 81.4 | 65.7 | 67.7 | 68.0 | 68.7 | ac |
-| supply power, code 63 | <= 1.6 mW (tt) | 1.009 |  |  |  |  | power |
+| -3 dB bandwidth, code 63, 2 pF | >= 5 MHz | 21.80 | 18.55 | 25.93 | 23.78 | 24.91 | ac |
+| least V_DS - V_dsat of sinks and cascodes | >= 50 mV | 81.4 | 65.7 | 67.7 | 67.6 | 68.7 | ac |
+| supply power, code 63 | <= 1.6 mW (tt) | 1.222 | | | | | power |
 | largest trim step at code 32 | <= 0.15 dB | 0.1442 | 0.1443 | 0.1439 | 0.1439 | 0.1439 | trim |
 | trim down, code 0 against 8 | >= 12 % | 12.40 | 12.41 | 12.38 | 12.38 | 12.38 | trim |
 | trim up, code 15 against 8 | >= 12 % | 12.26 | 12.27 | 12.23 | 12.23 | 12.23 | trim |
-| mode change settled to 1 % (both directions, lin = 0 and 1) | <= 10 us | 2.7 | 2.8 | 2.6 | 2.6 | 2.6 | modechange |
+| mode change settled to 1 % (both directions, lin = 0 and 1) | <= 10 us | 3.3 | 3.4 | 2.8 | 3.1 | 2.8 | modechange |
 
 Lin mode misses -45 dBc at 400 mVpp at ss_cold and -40 dBc at 600 mVpp at tt and ss_cold; both rows stand in
 `signoff/pending` with three attempts and the reason (`doc/design_notes.rst`): with o1's common mode held,
@@ -275,19 +278,20 @@ Fixed-seed mismatch runs at tt, same run:
 | array_dnl, extracted array alone (tg_dac.toml) | <= 0.5 LSB | 30 | worst 0.168 | array |
 | DNL of the macro (dnl_mismatch) | <= 0.5 LSB | 30 | worst 0.151 | dnl |
 | largest trim step (trim_step_mismatch, project row) | <= 0.15 dB | 30 | 0.14358 to 0.14650 dB | trim |
-| gain at code 63 after trim (gain63_trimmed_mismatch, project row) | 23.6 to 24.4 dB | 30 | 24.11 to 24.26 dB (σ 0.038) | trim |
-| gain at code 63 before trim (reported) | - | 30 | 23.73 to 24.86 dB (σ 0.25); trim codes 3 to 11 | trim |
-| THD at code 63 (thd_mismatch, project row) | <= -40 dBc | 10 | worst -44.73 dBc | thd |
-| input-referred offset at code 63 (offset_mismatch, reported) | - | 30 | σ 0.70 mV; mean ± 3σ -2.26 to +1.92 mV | dnl |
-| model yield on trimmed gain, DNL and trim step, 100000 dies a sample (model_yield, stretch) | - | 2 at each of tt, ss_cold, ff_hot | 99.999 to 100 % | model |
+| gain at code 63 after trim (gain63_trimmed_mismatch, project row) | 23.6 to 24.4 dB | 30 | 24.11 to 24.26 dB (σ 0.046) | trim |
+| gain at code 63 before trim (reported) | - | 30 | 23.75 to 24.93 dB (σ 0.26); trim codes 3 to 11 | trim |
+| THD at code 63 (thd_mismatch, project row) | <= -40 dBc | 10 | worst -45.43 dBc | thd |
+| input-referred offset at code 63 (offset_mismatch, reported) | - | 30 | σ 0.65 mV; mean ± 3σ -2.02 to +1.88 mV | dnl |
+| model yield on trimmed gain, DNL and trim step, 100000 dies a sample (model_yield, stretch) | - | 2 at each of tt, ss_cold, ff_hot | 99.998 to 100 % | model |
 
-The wake path's devices take their own draws, so every sample's draws differ from run G1's (there: DNL
-worst 0.208, THD worst -43.93 dBc, offset σ 0.92 mV, trimmed gain 24.11 to 24.25 dB). The mismatch samples draw the generator model's transistors too, so the untrimmed spread includes the
-generator's own mismatch (σ 0.25 dB against 0.18 dB with the ideal source in run D3). The trim's mismatch
-runs at ss_cold and ff_hot (runs T5 and T7 in the table of the generator's requirement above, 30 samples each)
-give a trimmed gain of 23.653 to 24.047 dB at ss_cold and 24.087 to 24.339 dB at ff_hot, with the largest
-step 0.1428 to 0.1472 dB. Every die meets the row, but not the aim of 0.2 dB inside the band (least margin
-0.053 dB, listed in `signoff/pending` with its attempts and cause).
+Stage 1's and tg_lin's devices changed, so their draws differ from run D11's in every sample (there: THD
+worst -44.73 dBc, offset σ 0.70 mV, untrimmed gain 23.73 to 24.86 dB), while the worst DNL, the trim steps and the trimmed range came out as in
+run D11. The mismatch samples draw the generator model's transistors too, so the untrimmed spread includes the
+generator's own mismatch (σ 0.26 dB against 0.18 dB with the ideal source in run D3). The trim's mismatch run at ss_cold and ff_hot (run T9 in the table of the generator's requirement above, 30
+samples each) gives a trimmed gain of 23.682 to 24.011 dB at ss_cold and 24.151 to 24.323 dB at ff_hot,
+with the largest step 0.1433 to 0.1467 dB (runs T5 and T7, before stage 1 at 1.5 times the current: 23.653
+to 24.047 dB and 24.087 to 24.339 dB). Every die meets the row, but not the aim of 0.2 dB inside the band
+(least margin 0.077 dB, 0.053 dB in runs T5 and T7, listed in `signoff/pending` with its attempts and cause).
 
 With tg_dac simulated from its schematic instead, the bandwidth and the DNL at the five corners equalled
 the extracted figures within 0.001 MHz and 1e-6 LSB in run D2 (`signoff sim signoff/texel_gain.toml ac
@@ -301,15 +305,17 @@ centroid at the centre (error 0 pitches) and no DNL from a linear threshold grad
 any direction, against 0.120 LSB for a table with every g5 unit on one side (tests/cases). Quadratic
 gradients of 1 mV at 100 um from the centre give 0.0020 LSB (x², code 2), 0.0021 LSB (y², code 8) and
 0.0008 LSB (xy, code 4), and the drawn vss drop 0.00004 LSB. The crossings of the specification's ranges
-are recorded in `doc/crossings.rst` (run X3, every row met there). `doc/design_review.rst` holds the review
+are recorded in `doc/crossings.rst` (run X3, every row judged there met). Run X3 is of commit 820f7ac, before
+the bias input, the linearizer and stage 1 at 1.5 times the current, and ran normal mode only, so lin mode
+has not been run at the crossings. `doc/design_review.rst` holds the review
 table and `doc/design_notes.rst` each design failure met, with its cause and fix.
 
-Seven planted faults are caught in run D11: the stage-2 pair's W and L exchanged (fails weak_inversion), the
+Seven planted faults are caught in run D12: the stage-2 pair's W and L exchanged (fails weak_inversion), the
 32-unit group built from 31 units (two entries: it fails dnl on the transistors and model_dnl_lsb in the
 model), the iref switch's gate tied to vdd so that it never opens (fails iref_powerdown: 13.6 uA), the
 cascode-bias branch fed from a copy that its own line cascodes (fails wake_generator: the bias rests
 without current for the whole 14 us record), lin mode's load switches tied off so that R_L1 is never
-shortened (fails headroom_lin: -74.6 mV at ss_hot_low; normal mode is unchanged), and one unit's switch gate tapped from the
+shortened (fails headroom_lin: -75.1 mV at ss_hot_low; normal mode is unchanged), and one unit's switch gate tapped from the
 neighbouring select line (fails lvs of tg_dac).
 
 ## Model
@@ -319,26 +325,24 @@ tail current that the drawn array gives at that code and trim, and A2(I) = gm1·
 read from a sweep of the cascoded stage-2 pair over the tail current (α the cascode's current division,
 0.950 to 0.956, and g_out·R_L2 0.013 to 0.019 over the corners). A1 is stage 1's own, 2·R_L1/(R_s + 2/gm1)
 in normal mode and 2/((G_L' + g_d)(R_s + 2/gm1')) in lin mode, where the diodes carry g_d/(G_L' + g_d) of
-stage 1's signal current (0.530 to 0.535 over the corners in run D11). Its command bench `model`
+stage 1's signal current (0.530 to 0.535 over the corners in run D12). Its command bench `model`
 (`tg/model_bench.py`) simulates the extracted tg_dac on tg_trim at nine codes and every trim, stage 1 with
 tg_lin, the stage-2 pair and the buffer alone in each mode, at the corner and at the trim point, and the
-whole macro at codes 0, 1, 2, 4, 8, 16, 31, 32, 48 and 63 and trims 0, 8 and 15 in each mode. In run D11
-the model agrees with the transistors (tg_dac extracted, the rest schematic) within 0.00114 dB at every
+whole macro at codes 0, 1, 2, 4, 8, 16, 31, 32, 48 and 63 and trims 0, 8 and 15 in each mode. In run D12
+the model agrees with the transistors (tg_dac extracted, the rest schematic) within 0.00115 dB at every
 one of these points, in both modes and at every corner. In a mismatch sample the macro runs only its first
 point (code 63, default trim), because there the blocks draw other devices than the macro.
 
 The model's DNL (row model_dnl_lsb) comes from the law bench (`python3 -m tg.model_bench law`), which runs
 the model bench's own decks for the gain of every code at the corner and nothing else: the macro's first
 point for the tail's potential, the array and the three stages in normal mode, 37 s a run at ss_cold
-against about 3 minutes for the model bench. Its figures equal the model bench's (0.077827 LSB at ss_cold
-in both), and the planted 31-unit fault reruns it instead of the model bench at every corner.
+against about 3 minutes for the model bench. Its figures equal the model bench's (0.077779 LSB at ss_cold in both in run D12), and the planted 31-unit fault reruns it instead of the model bench at every corner.
 
 The yield draws every die's mismatch from block runs of the bench (`tg/draws.py`): 300 instances of a
 small block in one deck, each drawing its own mismatch, solved at the corner and then at the trim point
 with the same draws. Every block is built from its cell's schematic device lines (tg_dac's unit too, not
-its extraction). Each sigma is printed with its 95 % interval; in run D11 at tt (the wake path's devices in
-the decks' tg_bias take draws of their own, so each block draws other devices than in run D7, and every
-sigma moved within its interval):
+its extraction). Each sigma is printed with its 95 % interval; in run D12 at tt (tg_lin's diodes and tail are 1.5 times as wide
+as in run D11, so g_d's sigma and the diode share's fell, and R_L1/R_s follows from 84 and 18 segments):
 
 | drawn | block (300 instances) | sigma at tt | 95 % interval | over the corners |
 |---|---|---|---|---|
@@ -346,24 +350,23 @@ sigma moved within its interval):
 | trim leg current | tg_trim's leg and its switch | 0.564 % | 0.523 to 0.614 % | 0.417 to 0.729 % |
 | reference, idac/iref | tg_bias's two mirrors | 1.706 % | 1.580 to 1.855 % | 1.323 to 2.374 % |
 | load segment | res_high_po 1.41 x 1 um | 2.473 % | 2.290 to 2.689 % | 2.466 to 2.491 % |
-| R_L1/R_s (from the segment) | 56 over 12 segments | 0.787 % | 0.728 to 0.855 % | 0.784 to 0.793 % |
+| R_L1/R_s (from the segment) | 84 over 18 segments | 0.642 % | 0.595 to 0.698 % | 0.640 to 0.647 % |
 | R_L2 pair's ratio (from the segment) | 8 segments a side | 1.237 % | 1.145 to 1.344 % | 1.233 to 1.246 % |
 | stage-2 pair's offset | tg_stage2's pair and cascodes | 0.330 mV | 0.306 to 0.359 mV | 0.330 to 0.331 mV |
 | stage-2 pair's n (gm/I_D) | the same | 0.0014 % | 0.0013 to 0.0015 % | 0.0010 to 0.0017 % |
-| lin mode's diode g_d | tg_lin's diodes and tail | 0.192 % | 0.178 to 0.209 % | 0.148 to 0.257 % |
-| lin mode's diode share (from g_d and the segment) | - | 0.212 % | 0.197 to 0.231 % | 0.203 to 0.229 % |
+| lin mode's diode g_d | tg_lin's diodes and tail | 0.157 % | 0.145 to 0.171 % | 0.121 to 0.210 % |
+| lin mode's diode share (from g_d and the segment) | - | 0.173 % | 0.160 to 0.188 % | 0.166 to 0.187 % |
 
 The kit draws only the threshold of nfet_01v8, so n hardly moves. Each die then takes its trim code at
 the trim point as production does, and passes when its largest trim step there is at most 0.15 dB, its
 DNL at the corner within 0.5 LSB and its trimmed gain at code 63 within 23.6 to 24.4 dB (lin mode: 14.8
-dB, its own target, within 0.4 dB). Over 100000 dies a mode in run D11 (model) the yield is 100 % at every
-corner but ss_cold, where 1 die in 100000 misses the gain window in lin mode (its nominal trimmed gain, 14.67
-dB, sits 0.27 dB inside the window; 0.82 % missed in run D7, when lin mode's trim aimed at its target at
-the trim point and the nominal gain sat 0.13 dB from the edge); no die misses on DNL or trim step. The
+dB, its own target, within 0.4 dB). Over 100000 dies a mode in run D12 (model) the yield is 100 % at every
+corner in both modes (in run D11 one lin-mode die in 100000 missed the gain window at ss_cold, where the
+nominal trimmed gain sits 0.26 dB inside it; 0.82 % missed in run D7, when lin mode's trim aimed at its
+target at the trim point and the nominal gain sat 0.13 dB from the edge); no die misses on DNL or trim step. The
 trimmed gain's sigma is 0.042 to 0.060 dB, most of it the trim's quantisation. Stage 1's devices, the
 buffer and tg_trim's turn and replica devices are not drawn. In a mismatch sample each block deck draws
-its own devices, so the model there describes a different die from the macro of that sample (0.13 to 0.76
-dB apart at code 63 in run D11's samples); the agreement rows are judged at the corners, where nothing is
+its own devices, so the model there describes a different die from the macro of that sample (0.27 to 0.79 dB apart at code 63 in run D12's samples); the agreement rows are judged at the corners, where nothing is
 drawn, and in a sample the macro runs its first point alone.
 `make model-yield` draws the yield again, with any number of dies, from the blocks that the sign-off run
 keeps in each corner's folder.
