@@ -585,15 +585,19 @@ at a given temperature higher resistors lower the currents and gm while the load
 rises, and stage 1's input noise goes as the square root of the resistance. Every hot corner of the
 sign-off paired 85 C with low resistors. In lin mode at tt, 85 C and 1.62 V, stage 1 gave 69 % of the
 noise power (R_L1' 29 %, R_s 20 %, the sinks 13 %, the pair 6 %), the diodes 7 %, stage 2 17 % and the
-buffer 5 % (the same deck with ngspice's noise contributions). Fix: stage 1 and tg_lin run at 1.5 times
+buffer 5 % (run N1's tt deck with ngspice's noise contributions). Fix: stage 1 and tg_lin run at 1.5 times
 the current on two thirds of the impedance. R_L1 and R_s are three chains instead of two, and the pair,
 the sinks, the lin-mode sinks, the diodes and their tail are 1.5 times as wide, which keeps A1, o1's common
 mode and the diodes' share and takes a third off stage 1's noise power. Run N2 (the same command on
 commit 3f54a66) gives 18.12 and 18.99 uVrms in lin mode and 12.60 and 13.28 uVrms in normal mode. The
 sinks' fingers are 13.44 um wide because at 13.5 um the narrow-width effect gave them 0.45 % more current,
-which raised the gain at code 63 by 0.02 dB and moved the nominal trim code at ss_cold from 8 to 7. The
-change costs 0.14 mW in normal mode and 0.22 mW in lin mode at tt. It also adds 1270 um² of gate on vbn,
-which iref charges at a wake, so the startup bench's wake at ss_cold rose from 4.89 to 5.37 us.
+which raised the gain at code 63 by 0.02 dB and moved the nominal trim code at ss_cold from 8 to 7. Four chains (twice the current) gave 16.25 uVrms at ss with high resistors, but lin mode's gain there rose
+by 1.2 dB, which was not examined further; three chains cost less power. The change costs 0.14 mW in normal
+mode and 0.22 mW in lin mode at tt (run D12 against run D11, schematic with tg_dac extracted). It also adds
+1270 um² of gate on vbn, which iref charges at a wake, so the startup bench's wake at ss_cold rose from 4.89
+us (run W1) to 5.37 us (run D12). Not fixed: a diode tail of L 3 instead of 6 took 400 um² off vbn and gave
+5.11 us, but it tracks the L 6 reference poorly, and lin mode's gain at code 63 at ss_cold rose by 0.30 dB
+(design decks of the ac and startup benches, schematic with tg_dac extracted), so the tail stays at L 6.
 
 **Lin mode misses -40 dBc at 600 mVpp at ss_cold, and -45 dBc at 400 mVpp there.** Symptom: -33.84 and
 -43.27 dBc at ss_cold, -39.61 dBc at 600 mVpp at tt (run D5); the hot corners give -43.3 to -43.8 and -51.3

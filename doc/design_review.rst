@@ -206,7 +206,7 @@ Figures that no row judges are read from that run's bench logs.
    * - DR-27
      - a diode beside R_L1 on a forced total carries an exponential remainder
      - high
-     - tg_lin: the diodes are a pair with joined sources on a forced 2·I_d (a cascoded mirror of 7 units on vbn); R_L1 carries I1' + I_d
+     - tg_lin: the diodes are a pair with joined sources on a forced 2·I_d (a cascoded mirror of 10.5 units on vbn); R_L1 carries I1' + I_d
      - rows headroom_lin, input_noise_lin, thd_lin and gain63_trimmed_lin (run D5)
      - lin mode's trimmed gain 14.53 to 14.82 dB over the corners; headroom 65.7 mV at least
    * - DR-28
@@ -284,13 +284,13 @@ Figures that no row judges are read from that run's bench logs.
    * - DR-40
      - lin mode would run the DAC out of headroom when hot
      - high
-     - lin mode shorts the top 5 of R_L1's 14 segments (PMOS 60/0.15 on linb): (I1' + I_d)·R_L1' = I1·R_L1 within 1 %; headroom in lin mode at every corner
+     - lin mode shorts the top 5 of the 14 segments of each of R_L1's chains (PMOS 60/0.15 on linb): (I1' + I_d)·R_L1' = I1·R_L1 within 1 %; headroom in lin mode at every corner
      - row headroom_lin (run D5); fault lin_load_switch_open fails it
      - hm_dac_cas 67.9 mV at ss_hot_low in lin mode against 73.7 mV in normal mode
    * - DR-41
      - -40 dBc at 600 mVpp cannot close with the diodes' share alone
      - high
-     - stage 1 raised from 15 to 20 units in lin mode (5 switched units a side), no R_s win-back, sized in block transients at ss_cold, tt and ff_hot (run L1); the row is still missed at ss_cold and stands in signoff/pending with three attempts: with o1 held, s·x >= v_o1/V1, and the noise row keeps I_d down
+     - stage 1 raised by a third in lin mode (22.5 to 30 units, 7.5 switched units a side), no R_s win-back, sized in block transients at ss_cold, tt and ff_hot (run L1); the row is still missed at ss_cold and stands in signoff/pending with three attempts: with o1 held, s·x >= v_o1/V1, and the noise row keeps I_d down
      - rows thd400_lin, thd600_lin (run D5); pending rows texel_gain:spec:thd400_lin and thd600_lin
      - 600 mVpp: -33.84 dBc at ss_cold, -39.61 at tt, -43.33 to -43.77 hot (at most -40); 400 mVpp: -43.27 at ss_cold (at most -45)
    * - DR-42
@@ -360,8 +360,8 @@ Figures that no row judges are read from that run's bench logs.
      - runs T5, T6, T7, T8 (make trim-mismatch, with PTAT_MOVE=0.0045 for T6 and T8)
      - with the model moved 0.45 %: 23.623 to 23.998 dB at ss_cold and 24.144 to 24.360 dB at ff_hot over 30 dies (run T8); 23.601 to 23.932 and 24.136 to 24.389 dB (run T6)
    * - DR-57
-     - lin mode, 1.62 V, 85 C, tt and ss with high resistors: 20.65 and 21.70 uVrms
+     - lin mode, 1.62 V, 85 C, tt and ss, high resistors: 20.65, 21.70 uVrms (run N1)
      - high
-     - stage 1 and tg_lin at 1.5 times the current on two thirds of the impedance
+     - stage 1 and tg_lin at 1.5 times the current, two thirds the impedance
      - rows input_noise_hot, input_noise_lin_hot (run D12)
      - 18.12 and 18.99 uVrms

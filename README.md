@@ -3,7 +3,7 @@
 Texel-Gain is a 6-bit programmable-gain amplifier macro for the ADC input of a mixed-signal microcontroller,
 on SKY130 (sky130A, 1.8 V devices). Its differential gain is linear in magnitude with the code,
 (code + 4)/67 of the gain at code 63, which is 24 dB after a production trim, and its input noise is about
-11.5 uVrms from 1 kHz to 1 MHz. The gain law comes from a weak-inversion pair whose tail current is set by a
+11.5 uVrms from 1 kHz to 1 MHz (run D12, schematic with tg_dac extracted). The gain law comes from a weak-inversion pair whose tail current is set by a
 current-steering DAC, I_tail = (code + 4)·I_u, with I_u derived from the chip's PTAT reference. In weak
 inversion gm = I/(n·U_T), and the loads are the same resistor as the PTAT generator's, so U_T and the sheet
 resistance cancel and a 4-bit geometric trim takes out n's spread and the die's mismatch.
